@@ -1,0 +1,57 @@
+# =============================================================================
+# Makefile      netlists, RTL, simulations and checks of bpdsm
+# =============================================================================
+
+CELLS   := input_gm resonator coupling_hpf summer comparator dac clock_rx bias level_shift
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON  ?= python3
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+CONFIGS  = $(wildcard signoff/*.toml)
+
+.PHONY: all netlists rtl sim check test clean
+
+all: netlists rtl
+
+# -----------------------------------------------------------------------------
+# Leaf-cell netlists
+# -----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem can exit 0 without a netlist when HOME has no .xschem, so the file is checked
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $*.sch >/dev/null
+	@grep -q '^.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)
+
+# -----------------------------------------------------------------------------
+# Sequencer RTL for d_cosim
+# -----------------------------------------------------------------------------
+rtl: build/rtl/wake_seq.vvp
+
+build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# -----------------------------------------------------------------------------
+# Whole circuit at typical, with plots
+# -----------------------------------------------------------------------------
+sim: all
+	signoff sim signoff/bpdsm.toml loop --corner tt
+	$(PYTHON) -m bpdsm.plots build/signoff/bpdsm.sim.loop/spec/loop/tt doc/plots
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

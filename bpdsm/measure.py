@@ -1,0 +1,214 @@
+# =============================================================================
+# measure.py      waveform measurements of the modulator benches
+# =============================================================================
+"""Tone fit, SNDR, resonance, settling, ring-down and full-scale measurements."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement whose input is missing, garbled or out of its range."""
+
+
+def _vector(values, name, length=None):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"{name}: expected a non-empty 1-D array")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: holds NaN or infinity")
+    if length is not None and array.size != length:
+        raise MeasureError(f"{name}: {array.size} points against {length}")
+    return array
+
+
+# -----------------------------------------------------------------------------
+# Tone fit and SNDR
+# -----------------------------------------------------------------------------
+def tone_fit(times, samples, frequency):
+    """Least-squares amplitude and phase of a tone of known frequency (with offset)."""
+    times = _vector(times, "times")
+    samples = _vector(samples, "samples", times.size)
+    if frequency <= 0:
+        raise MeasureError("tone frequency must be positive")
+    if times.size < 4:
+        raise MeasureError("too few samples for a tone fit")
+    phase = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+    (cos_part, sin_part, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(cos_part, sin_part)), float(np.arctan2(-sin_part, cos_part))
+
+
+def tone_dbfs(times, bits, frequency):
+    """Fitted tone of a +-1 bitstream in dB relative to full scale (amplitude 1)."""
+    amplitude, _ = tone_fit(times, bits, frequency)
+    if amplitude <= 0:
+        raise MeasureError("no tone found")
+    return 20 * np.log10(amplitude)
+
+
+def sndr_db(bits, sample_rate, tone, band, tone_bins=3):
+    """SNDR of a bitstream in a band around a tone, from a Blackman-windowed FFT."""
+    bits = _vector(bits, "bits")
+    low, high = band
+    if not low < tone < high:
+        raise MeasureError("the tone lies outside the band")
+    if bits.size < 256:
+        raise MeasureError("too few samples for an SNDR")
+    window = np.blackman(bits.size)
+    power = np.abs(np.fft.rfft((bits - bits.mean()) * window)) ** 2
+    freqs = np.fft.rfftfreq(bits.size, 1 / sample_rate)
+    in_band = (freqs >= low) & (freqs <= high)
+    if in_band.sum() < 4 * tone_bins:
+        raise MeasureError("the band holds too few FFT bins")
+    centre = int(np.argmin(np.abs(freqs - tone)))
+    signal_bins = np.zeros_like(in_band)
+    signal_bins[max(centre - tone_bins, 0):centre + tone_bins + 1] = True
+    signal = power[signal_bins].sum()
+    noise = power[in_band & ~signal_bins].sum()
+    if noise <= 0:
+        raise MeasureError("no noise in the band")
+    return float(10 * np.log10(signal / noise))
+
+
+# -----------------------------------------------------------------------------
+# Bitstream from the comparator outputs
+# -----------------------------------------------------------------------------
+def bits_from_cml(times, positive, negative, sample_times):
+    """+-1 decisions of a differential CML output read at the given instants."""
+    times = _vector(times, "times")
+    difference = _vector(positive, "positive", times.size) - _vector(negative, "negative", times.size)
+    sample_times = _vector(sample_times, "sample_times")
+    if sample_times.min() < times[0] or sample_times.max() > times[-1]:
+        raise MeasureError("sample instants outside the waveform")
+    levels = np.interp(sample_times, times, difference)
+    return np.where(levels > 0, 1.0, -1.0)
+
+
+def crossings(times, signal, rising=True, level=0.0):
+    """Interpolated times where a signal crosses a level in one direction."""
+    times = _vector(times, "times")
+    signal = _vector(signal, "signal", times.size) - level
+    if rising:
+        index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    else:
+        index = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    fraction = signal[index] / (signal[index] - signal[index + 1])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+# -----------------------------------------------------------------------------
+# Resonance
+# -----------------------------------------------------------------------------
+def resonance(freqs, impedance):
+    """Peak frequency and signed Q of a tank from its complex AC impedance.
+
+    Q is the peak over the -3 dB width of |Z|. Its sign is that of the real part of Z at
+    the peak: a tank whose net conductance is negative shows a phase near 180 degrees.
+    """
+    freqs = _vector(freqs, "freqs")
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != freqs.shape or not np.all(np.isfinite(impedance)):
+        raise MeasureError("impedance: garbled or of another length than freqs")
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError("freqs must rise")
+    magnitude = np.abs(impedance)
+    top = int(np.argmax(magnitude))
+    if top in (0, freqs.size - 1):
+        raise MeasureError("the peak lies at the edge of the sweep")
+    # parabolic refinement of the peak
+    y0, y1, y2 = magnitude[top - 1:top + 2]
+    shift = 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2) if (y0 - 2 * y1 + y2) != 0 else 0.0
+    f_peak = freqs[top] + shift * (freqs[top + 1] - freqs[top - 1]) / 2
+    half = magnitude[top] / np.sqrt(2)
+    below = np.nonzero(magnitude[:top] < half)[0]
+    above = np.nonzero(magnitude[top:] < half)[0]
+    if below.size == 0 or above.size == 0:
+        raise MeasureError("the sweep does not reach the -3 dB points")
+    i = below[-1]
+    f_low = np.interp(half, [magnitude[i], magnitude[i + 1]], [freqs[i], freqs[i + 1]])
+    j = top + above[0]
+    f_high = np.interp(half, [magnitude[j], magnitude[j - 1]], [freqs[j], freqs[j - 1]])
+    q = f_peak / (f_high - f_low)
+    sign = 1.0 if impedance[top].real >= 0 else -1.0
+    return float(f_peak), float(sign * q)
+
+
+def ring_ratio(times, signal, kick_window=20e-9, tail_window=100e-9, least_kick=5e-3):
+    """Amplitude in the last tail_window over the amplitude just after the kick."""
+    times = _vector(times, "times")
+    signal = _vector(signal, "signal", times.size)
+    if times[-1] - times[0] < kick_window + tail_window:
+        raise MeasureError("ring-down too short")
+    start = np.abs(signal[times <= times[0] + kick_window]).max()
+    if start < least_kick:
+        raise MeasureError(f"no kick: {start * 1e3:.2f} mV after the start")
+    tail = np.abs(signal[times >= times[-1] - tail_window]).max()
+    return float(tail / start)
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+def settle_time(times, signal, edge, window, tolerance=0.02, final_span=0.1, reference=None):
+    """Time from an edge until a signal stays within tolerance of its final value.
+
+    The final value is the mean over the last final_span of the window. The band is
+    tolerance times the size of that final value, or of reference where the signal
+    returns to zero.
+    """
+    times = _vector(times, "times")
+    signal = _vector(signal, "signal", times.size)
+    end = edge + window
+    if edge < times[0] or end > times[-1]:
+        raise MeasureError("settling window outside the waveform")
+    inside = (times >= edge) & (times <= end)
+    if inside.sum() < 10:
+        raise MeasureError("too few points in the settling window")
+    t, y = times[inside], signal[inside]
+    final = y[t >= end - final_span * window].mean()
+    scale = abs(final) if reference is None else abs(reference)
+    if scale == 0:
+        raise MeasureError("no step size to settle against")
+    band = tolerance * scale
+    outside = np.nonzero(np.abs(y - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise MeasureError("never settles inside the window")
+    # interpolate the last exit from the band
+    y0, y1 = abs(y[last] - final), abs(y[last + 1] - final)
+    fraction = (y0 - band) / (y0 - y1) if y0 != y1 else 0.0
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - edge)
+
+
+# -----------------------------------------------------------------------------
+# Full scale and stress
+# -----------------------------------------------------------------------------
+def dac_average(times, current_p, current_n, period):
+    """Average of (ip - in) over the last whole period of a held data value."""
+    times = _vector(times, "times")
+    difference = _vector(current_p, "current_p", times.size) - _vector(current_n, "current_n", times.size)
+    if times[-1] - times[0] < period:
+        raise MeasureError("less than one period of DAC current")
+    inside = times >= times[-1] - period
+    return float(np.trapezoid(difference[inside], times[inside]) / (times[inside][-1] - times[inside][0]))
+
+
+def full_scale(dac_current, effective_resistance):
+    """Peak differential full-scale input: Idac times Reff, both in (ip - in) units."""
+    if dac_current == 0 or effective_resistance <= 0:
+        raise MeasureError("full scale needs a DAC current and a positive Reff")
+    return abs(dac_current) * effective_resistance
+
+
+def worst(values, larger_is_worse=True):
+    """The worst entry of a name -> value mapping, as (name, value)."""
+    if not values:
+        raise MeasureError("nothing to pick the worst from")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name}: not a number")
+    pick = max if larger_is_worse else min
+    name = pick(values, key=values.get)
+    return name, values[name]

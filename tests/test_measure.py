@@ -1,0 +1,188 @@
+# =============================================================================
+# test_measure.py      known answers for the waveform measurements
+# =============================================================================
+import numpy as np
+import pytest
+
+from bpdsm import measure
+from bpdsm.measure import MeasureError
+
+
+# -----------------------------------------------------------------------------
+# Tone fit and SNDR
+# -----------------------------------------------------------------------------
+def test_tone_fit_amplitude_and_phase():
+    t = np.arange(300) * 1e-9
+    x = 0.5 * np.cos(2 * np.pi * 251e6 * t + 0.3) + 0.1
+    amplitude, phase = measure.tone_fit(t, x, 251e6)
+    assert amplitude == pytest.approx(0.5, rel=1e-6)
+    assert phase == pytest.approx(0.3, abs=1e-6)
+
+
+def test_tone_dbfs_of_half_scale_bitstream():
+    t = np.arange(300) * 1e-9
+    assert measure.tone_dbfs(t, 0.5 * np.sin(2 * np.pi * 251e6 * t), 251e6) == pytest.approx(-6.02, abs=0.01)
+    assert measure.tone_dbfs(t, np.sin(2 * np.pi * 251e6 * t), 251e6) == pytest.approx(0.0, abs=0.01)
+
+
+def test_tone_fit_rejects_garbled_input():
+    t = np.arange(10) * 1e-9
+    with pytest.raises(MeasureError):
+        measure.tone_fit(t, np.ones(9), 1e8)
+    with pytest.raises(MeasureError):
+        measure.tone_fit(t, np.full(10, np.nan), 1e8)
+    with pytest.raises(MeasureError):
+        measure.tone_fit([], [], 1e8)
+
+
+def test_sndr_of_sine_in_white_noise():
+    n, fs = 2 ** 16, 1e9
+    rng = np.random.default_rng(7)
+    tone = 250e6 + 80 * fs / n
+    t = np.arange(n) / fs
+    sigma = 0.01
+    x = 0.5 * np.sin(2 * np.pi * tone * t) + rng.normal(0, sigma, n)
+    band = (248e6, 252e6)
+    # noise in the band less the seven bins kept for the tone
+    noise_width = band[1] - band[0] - 7 * fs / n
+    expected = 10 * np.log10((0.5 ** 2 / 2) / (sigma ** 2 * noise_width / (fs / 2)))
+    assert measure.sndr_db(x, fs, tone, band) == pytest.approx(expected, abs=1.0)
+    # twice the noise amplitude costs 6 dB
+    y = 0.5 * np.sin(2 * np.pi * tone * t) + rng.normal(0, 2 * sigma, n)
+    assert measure.sndr_db(y, fs, tone, band) == pytest.approx(expected - 6.02, abs=1.0)
+
+
+def test_sndr_rejects_tone_outside_band():
+    with pytest.raises(MeasureError):
+        measure.sndr_db(np.ones(1024), 1e9, 260e6, (248e6, 252e6))
+
+
+# -----------------------------------------------------------------------------
+# Bits and crossings
+# -----------------------------------------------------------------------------
+def test_bits_follow_the_differential_sign():
+    t = np.linspace(0, 4e-9, 401)
+    p = np.where(t < 2e-9, 2.5, 2.2)
+    n = np.where(t < 2e-9, 2.2, 2.5)
+    bits = measure.bits_from_cml(t, p, n, [1e-9, 3e-9])
+    assert list(bits) == [1.0, -1.0]
+    assert list(measure.bits_from_cml(t, n, p, [1e-9, 3e-9])) == [-1.0, 1.0]
+    with pytest.raises(MeasureError):
+        measure.bits_from_cml(t, p, n, [5e-9])
+
+
+def test_crossings_tell_rising_from_falling():
+    t = np.linspace(0, 1.9e-9, 1901)
+    x = np.sin(2 * np.pi * 1e9 * t)
+    assert measure.crossings(t, x, rising=True) == pytest.approx([1e-9], abs=2e-12)
+    assert measure.crossings(t, x, rising=False) == pytest.approx([0.5e-9, 1.5e-9], abs=2e-12)
+
+
+# -----------------------------------------------------------------------------
+# Resonance and ring-down
+# -----------------------------------------------------------------------------
+def _tank(freqs, f0, q, sign=1.0):
+    c = 20e-12
+    w0 = 2 * np.pi * f0
+    inductance = 1 / (w0 ** 2 * c)
+    conductance = sign * w0 * c / q
+    w = 2 * np.pi * freqs
+    return 1 / (conductance + 1j * w * c + 1 / (1j * w * inductance))
+
+
+def test_resonance_known_tank():
+    f = np.linspace(240e6, 260e6, 20001)
+    f_peak, q = measure.resonance(f, _tank(f, 250e6, 250))
+    assert f_peak == pytest.approx(250e6, rel=1e-4)
+    assert q == pytest.approx(250, rel=0.01)
+    f_peak, q = measure.resonance(f, _tank(f, 251e6, 125))
+    assert q == pytest.approx(125, rel=0.01)
+
+
+def test_resonance_sign_of_an_unstable_tank():
+    f = np.linspace(240e6, 260e6, 20001)
+    _, q = measure.resonance(f, _tank(f, 250e6, 250, sign=-1.0))
+    assert q == pytest.approx(-250, rel=0.01)
+
+
+def test_resonance_peak_at_sweep_edge_fails():
+    f = np.linspace(255e6, 260e6, 501)
+    with pytest.raises(MeasureError):
+        measure.resonance(f, _tank(f, 250e6, 250))
+    with pytest.raises(MeasureError):
+        measure.resonance(f[::-1], _tank(f[::-1], 250e6, 250))
+
+
+def test_ring_ratio_of_decaying_tone():
+    t = np.linspace(0, 2e-6, 400001)
+    tau = 1e-6
+    x = 0.015 * np.exp(-t / tau) * np.cos(2 * np.pi * 250e6 * t)
+    ratio = measure.ring_ratio(t, x)
+    assert ratio == pytest.approx(np.exp(-1.9e-6 / tau), rel=0.02)
+    growing = 0.015 * np.exp(t / (4 * tau)) * np.cos(2 * np.pi * 250e6 * t)
+    assert measure.ring_ratio(t, growing) > 1
+
+
+def test_ring_ratio_without_kick_fails():
+    t = np.linspace(0, 2e-6, 20001)
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(t, 1e-4 * np.cos(2 * np.pi * 250e6 * t))
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+def test_settle_time_of_first_order_step():
+    t = np.linspace(0, 2e-9, 20001)
+    edge, tau = 0.5e-9, 30e-12
+    y = np.where(t < edge, 0.0, 1e-3 * (1 - np.exp(-(t - edge) / tau)))
+    settle = measure.settle_time(t, y, edge, 0.5e-9)
+    assert settle == pytest.approx(tau * np.log(50), rel=0.02)
+    # a negative step settles the same way
+    assert measure.settle_time(t, -y, edge, 0.5e-9) == pytest.approx(settle, rel=1e-6)
+    # the wrong edge, 100 ps early, reads 100 ps longer
+    assert measure.settle_time(t, y, edge - 0.1e-9, 0.6e-9) == pytest.approx(settle + 0.1e-9, rel=0.02)
+
+
+def test_settle_time_of_return_to_zero():
+    t = np.linspace(0, 2e-9, 20001)
+    edge, tau = 0.5e-9, 30e-12
+    y = np.where(t < edge, 1e-3, 1e-3 * np.exp(-(t - edge) / tau))
+    settle = measure.settle_time(t, y, edge, 0.5e-9, reference=1e-3)
+    assert settle == pytest.approx(tau * np.log(50), rel=0.02)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, y - y, edge, 0.5e-9)
+
+
+def test_settle_time_outside_waveform_fails():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, np.ones(101), 0.8e-9, 0.5e-9)
+
+
+# -----------------------------------------------------------------------------
+# Full scale and worst pick
+# -----------------------------------------------------------------------------
+def test_full_scale_of_rz_dac():
+    t = np.linspace(0, 2e-9, 2001)
+    low_half = (t % 1e-9) >= 0.5e-9
+    ip = np.where(low_half, 1e-3, 0.5e-3)
+    i_n = np.where(low_half, 0.0, 0.5e-3)
+    idac = measure.dac_average(t, ip, i_n, 1e-9)
+    assert idac == pytest.approx(0.5e-3, rel=0.01)
+    # Reff of 440 ohm in (ip - in) units gives 0.22 V, not the 0.44 V of a per-side count
+    assert measure.full_scale(idac, 440.0) == pytest.approx(0.22, rel=0.01)
+    assert measure.dac_average(t, i_n, ip, 1e-9) == pytest.approx(-0.5e-3, rel=0.01)
+    with pytest.raises(MeasureError):
+        measure.full_scale(0.0, 440.0)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst({"a": 1.2, "b": 1.4}) == ("b", 1.4)
+    assert measure.worst({"b": 1.4, "a": 1.2}) == ("b", 1.4)
+    assert measure.worst({"a": 1.2, "b": 1.4}, larger_is_worse=False) == ("a", 1.2)
+    assert measure.worst({"b": 1.4, "a": 1.2}, larger_is_worse=False) == ("a", 1.2)
+    with pytest.raises(MeasureError):
+        measure.worst({})
+    with pytest.raises(MeasureError):
+        measure.worst({"a": float("nan")})
