@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bpdsm import measure, spice  # noqa: E402
+from bpdsm import bench, measure, spice  # noqa: E402
 
 START = 40e-9      # ten pulses after the reset is released
 HALF = 0.5e-9
@@ -39,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"dac post failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_bench(main, "dac")

@@ -13,7 +13,12 @@ from bpdsm import bench, measure, model, spice  # noqa: E402
 TONE = 251e6
 ENABLE = 40e-9
 CLOCKS = 300
-STOP = 520e-9
+STOP = 495e-9
+# The supply ramp leaves slow nodes behind for a few tens of ns, which no real
+# power-down sees, so the stress probes start just before enable.
+STRESS_FROM = ENABLE - 5e-9
+# reltol 1e-3 ran a 60 ns test of the core about a quarter faster than 1e-4
+FAST = ".option method=gear reltol=1e-3 klu"
 NPN = ("npn13g2",)
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
 WAVES = bench.LOOP_WAVES
@@ -46,7 +51,7 @@ def stress_probes(netlist_text):
             labels[label] = (path, kind)
             lines.append(f"let {label} = {_node(a)} - {_node(b)}")
             for extreme in extremes:
-                lines.append(f"meas tran {label}_{extreme} {extreme} {label}")
+                lines.append(f"meas tran {label}_{extreme} {extreme} {label} from={STRESS_FROM:g}")
     if not labels:
         raise spice.SimulationError("no npn13G2 or sg13_lv device found in the core")
     return lines, labels
@@ -86,7 +91,7 @@ def whole_circuit(corner, ctrim, gtrim, vin_amp):
                "wrdata loop.txt " + " ".join(
                    "v(" + w + ")" if w in ("valid", "dout_p", "dout_n") else w for w in WAVES),
                *probes]
-    text = bench.deck(corner, "whole modulator from enable", body, control, params)
+    text = bench.deck(corner, "whole modulator from enable", body, control, params, FAST)
     log = spice.run(text, corner.folder, "loop")
     data = spice.read_wrdata(corner.folder / "loop.txt", WAVES)
     return data, stress_figures(spice.measures(log), labels)
@@ -118,10 +123,10 @@ def analyse(data, corner):
 def model_tone(f_peak_mhz, q_eff, idac, reff):
     """Tone of the behavioural loop at -6 dBFS with this corner's tank and full scale.
 
-    The loop delay (0.52 ns from the rising edge to the DAC pulse) and the direct path
-    are nominal, not yet measured at the corner.
+    The loop delay and the direct path are the design values, not yet measured at the
+    corner.
     """
-    p = model.LoopParameters(f0=f_peak_mhz * 1e6, q=q_eff, dac1=2 * idac, r_eff=reff, t_d=0.52e-9)
+    p = model.LoopParameters(f0=f_peak_mhz * 1e6, q=q_eff, dac1=2 * idac, r_eff=reff)
     bits = model.simulate(p, TONE, 0.5, 4096)
     t = np.arange(bits.size) * p.period
     return measure.tone_dbfs(t[1024:], bits[1024:], TONE)
@@ -152,8 +157,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_bench(main, "loop")

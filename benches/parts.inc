@@ -12,8 +12,8 @@
 * vdda also feeds the coil centre tap, so its current is the whole analog supply.
 * A transient starts with the supplies off and ramps them: the operating point of
 * the whole core at full supply does not converge from a cold start.
-vdda  vdda  0 dc {vdd}  pwl(0 {on_start * vdd}  {t_ramp} {vdd})
-vddl  vddl  0 dc {vddl} pwl(0 {on_start * vddl} {t_ramp} {vddl})
+vdda  vdda  0 pwl(0 {on_start * vdd}  {t_ramp} {vdd})
+vddl  vddl  0 pwl(0 {on_start * vddl} {t_ramp} {vddl})
 vss   vss   0 0
 
 * -----------------------------------------------------------------------------
@@ -27,14 +27,18 @@ rcoil_n coil_n vdda   3.14
 * -----------------------------------------------------------------------------
 * PTAT bias current from its own supply
 * -----------------------------------------------------------------------------
-vbsup vbsup 0 dc {vdd} pwl(0 {on_start * vdd} {t_ramp} {vdd})
+vbsup vbsup 0 pwl(0 {on_start * vdd} {t_ramp} {vdd})
 bbias vbsup ibias i = 50u * (temper + 273.15) / 300.15
 
 * -----------------------------------------------------------------------------
 * IF input: 50 ohm per side, 20 pF AC coupling
 * -----------------------------------------------------------------------------
-vin_p  in_src_p 0 dc 0 sin(0 {vin_amp / 2}  {fin})
-vin_n  in_src_n 0 dc 0 sin(0 {-vin_amp / 2} {fin})
+* The sources sit at vdda in DC, so the coupling capacitors start empty at the
+* power-down level of the pins. The DC level of an AC-coupled source is free, and
+* the wake-up still moves the pins by the whole bias step.
+vin_ref in_ref   0      pwl(0 {on_start * vdd} {t_ramp} {vdd})
+vin_p   in_src_p in_ref sin(0 {vin_amp / 2}  {fin})
+vin_n   in_src_n in_ref sin(0 {-vin_amp / 2} {fin})
 rin_p  in_src_p in_ac_p 50
 rin_n  in_src_n in_ac_n 50
 cin_p  in_ac_p  inp 20p
@@ -46,9 +50,9 @@ cin_n  in_ac_n  inn 20p
 * -----------------------------------------------------------------------------
 * The jitter is a seeded Gaussian offset on one side, held for each period and
 * stepped mid-period: 4 mV over the 8 mV/ps differential slope is 0.5 ps.
-vck_p  ck_edge_p 0 pulse({-ck_amp} {ck_amp} 0 50p 50p 450p 1n)
+vck_p  ck_edge_p in_ref pulse({-ck_amp} {ck_amp} 0 50p 50p 450p 1n)
 vjit   ck_src_p ck_edge_p trrandom(2 1n 0.25n 4m 0)
-vck_n  ck_src_n 0 pulse({ck_amp} {-ck_amp} 0 50p 50p 450p 1n)
+vck_n  ck_src_n in_ref pulse({ck_amp} {-ck_amp} 0 50p 50p 450p 1n)
 rck_p  ck_src_p ck_ac_p 50
 rck_n  ck_src_n ck_ac_n 50
 cck_p  ck_ac_p  clkp 2p

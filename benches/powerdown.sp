@@ -13,14 +13,14 @@ xcore vdda vss vddl inp inn clkp clkn ibias tankp tankn dout_p dout_n
 
 .control
 set num_threads=1
-tran 5p 100n 0 5p
+tran 5p 200n 0 10p
 let idda = -i(vdda)
 let icoil_p = (v(vdda) - v(coil_p)) / 3.14
 let icoil_n = (v(vdda) - v(coil_n)) / 3.14
-meas tran idda_avg avg idda from=50n to=100n
-meas tran icoil_p_avg avg icoil_p from=50n to=100n
-meas tran icoil_n_avg avg icoil_n from=50n to=100n
-meas tran vibias avg v(ibias) from=50n to=100n
+meas tran idda_avg avg idda from=150n to=200n
+meas tran icoil_p_avg avg icoil_p from=150n to=200n
+meas tran icoil_n_avg avg icoil_n from=150n to=200n
+meas tran vibias avg v(ibias) from=150n to=200n
 let idda_ua = idda_avg * 1e6
 let icoil_p_ua = icoil_p_avg * 1e6
 let icoil_n_ua = icoil_n_avg * 1e6

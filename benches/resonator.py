@@ -14,6 +14,8 @@ from bpdsm import bench, measure, spice  # noqa: E402
 # than the voltage step, so 3 mV here starts the tank near 15 mV.
 KICK = 3e-3
 KICK_RANGE = (10e-3, 20e-3)
+# the kick is read over the first quarter period, before an unstable tank has grown
+KICK_WINDOW = 1e-9
 RING_TIME = 2e-6
 
 
@@ -27,10 +29,10 @@ def ring_down(corner, ctrim, gtrim):
     text = bench.deck(corner, "tank ring-down", body, control, bench.trim_parameters(ctrim, gtrim))
     spice.run(text, corner.folder, "ring")
     data = spice.read_wrdata(corner.folder / "ring.txt", ["vt"])
-    start = np.abs(data["vt"][data["scale"] <= 20e-9]).max()
+    start = np.abs(data["vt"][data["scale"] <= KICK_WINDOW]).max()
     if not KICK_RANGE[0] <= start <= KICK_RANGE[1]:
         raise measure.MeasureError(f"kick of {start * 1e3:.1f} mV outside 10 to 20 mV")
-    return start, measure.ring_ratio(data["scale"], data["vt"])
+    return start, measure.ring_ratio(data["scale"], data["vt"], kick_window=KICK_WINDOW)
 
 
 def main():
@@ -46,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"resonator bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_bench(main, "resonator")

@@ -12,9 +12,10 @@ ven      en      0 pwl(0 0 {t_en} 0 {t_en + 100p} {vddl})
 * -----------------------------------------------------------------------------
 * Bridges and the RTL
 * -----------------------------------------------------------------------------
-* XSPICE bridges default to 1 ns delays, so every delay and edge is set here.
+* XSPICE bridges default to 1 ns delays, so every delay and edge is set here. One
+* threshold for both levels: an X between them counts as a second posedge.
 aseq_in  [clk_seq en] [d_clk_seq d_en] seq_adc
-.model seq_adc adc_bridge(in_low = {0.3 * vddl} in_high = {0.7 * vddl} rise_delay = 1p fall_delay = 1p)
+.model seq_adc adc_bridge(in_low = {0.5 * vddl} in_high = {0.5 * vddl} rise_delay = 1p fall_delay = 1p)
 aseq     [d_clk_seq d_en] [d_bias_on d_res_on d_dac_run d_valid] null seq_rtl
 .model seq_rtl d_cosim(simulation = "ivlng" sim_args = ["$ROOT/build/rtl/wake_seq.vvp"])
 aseq_out [d_bias_on d_res_on d_dac_run d_valid] [bias_on res_on dac_run valid] seq_dac

@@ -4,6 +4,7 @@
 """Deck assembly, trim search and full scale at one corner."""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -40,17 +41,26 @@ class Corner:
         self.header = spice.header_lines()
 
 
+def run_bench(main, name):
+    """Run a command bench, exiting non-zero with a one-line reason when it fails."""
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def include(path):
     """Text of an include file, with $ROOT set to the project."""
     return Path(path).read_text().replace("$ROOT", str(ROOT))
 
 
-def deck(corner, title, body, control, parameters=None):
+def deck(corner, title, body, control, parameters=None, options=OPTIONS):
     """A whole deck: header, core, bench parts, the bench's own lines and control."""
     params = {"vin_amp": 0.0, "fin": 251e6, "t_en": 10e-9, "ck_amp": 0.1, "t_ramp": 20e-9, "on_start": 0,
               "c0": 0, "c1": 0, "c2": 0, "c3": 0, "g0": 0, "g1": 0, "g2": 0}
     params.update(parameters or {})
-    lines = [f"* {title}", *corner.header, OPTIONS, include(CORE),
+    lines = [f"* {title}", *corner.header, options, include(CORE),
              ".param " + " ".join(f"{k}={v:g}" for k, v in params.items()),
              *body, ".control", "set num_threads=1", *control, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -120,10 +130,11 @@ def trim_search(corner, log=print):
         peaks[ctrim] = freqs[int(np.argmax(magnitude))] / 1e6
         log(f"peak_ctrim{ctrim}_mhz = {peaks[ctrim]:.3f}")
     ctrim = trim.pick_ctrim(peaks)
-    # 10 kHz steps around the chosen peak resolve Q up to about 2000
+    # 10 kHz steps resolve Q up to about 2000, and +-25 MHz reaches the -3 dB points of
+    # a tank with |Q| down to 5
     centre = peaks[ctrim] * 1e6
     sweeps = tank_sweeps(corner, [(ctrim, g) for g in range(8)], "gtrim",
-                         (centre - 10e6, centre + 10e6, 2001))
+                         (centre - 25e6, centre + 25e6, 5001))
     q_by_code, peak_by_code = {}, {}
     for (_, gtrim), (freqs, impedance) in sweeps.items():
         peak_by_code[gtrim], q_by_code[gtrim] = measure.resonance(freqs, impedance)

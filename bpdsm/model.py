@@ -37,11 +37,11 @@ class LoopParameters:
     rcor: float = 2000.0
     ccor: float = 1.5e-12
     c_in: float = 0.09e-12       # summer input and wiring
-    t_d: float = 0.55e-9         # rising edge to start of the DAC pulse
+    t_d: float = 0.52e-9         # rising edge to start of the DAC pulse
     width: float = 0.5e-9        # DAC pulse width
     period: float = 1e-9
     dac1: float = 1e-3           # DAC1 peak (ip - in)
-    k: float = -0.2              # direct path, in units of one DAC1 pulse step Vp
+    k: float = -0.1              # direct path, in units of one DAC1 pulse step Vp
     offset: float = 0.0          # summer-input-referred offset, V
     jitter: float = 0.0          # rms clock jitter, s
     noise: float = 0.0           # summer-input-referred noise, V rms per sample

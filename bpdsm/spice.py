@@ -84,28 +84,6 @@ def read_wrdata(path, names):
     return columns
 
 
-def read_raw_last(path):
-    """Last point of every vector in an ASCII raw file written by ngspice's write."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise SimulationError(f"{path}: not an ASCII raw file") from None
-    names = [lines[names_at + i].split()[1] for i in range(count)]
-    body = " ".join(lines[values_at:]).split()
-    # each point is an index followed by one value per variable
-    step = count + 1
-    if len(body) < step or len(body) % step:
-        raise SimulationError(f"{path}: {len(body)} values do not fill whole points")
-    last = body[-step:]
-    return {name: float(value) for name, value in zip(names, last[1:])}
-
-
 # -----------------------------------------------------------------------------
 # Netlist walk
 # -----------------------------------------------------------------------------

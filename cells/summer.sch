@@ -36,14 +36,15 @@ C {lab_pin.sym} 200 -330 0 0 {name=l3 lab=vdda}
 C {lab_pin.sym} 200 -270 0 0 {name=l4 lab=outn}
 T {Large for matching, 0.1 mV offset.
 Larger adds cap at the outputs.} 220 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RTP w=8e-6 l=18.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 -300 0 0 {name=RTP w=4e-6 l=19.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l5 lab=vdda}
 C {lab_pin.sym} 400 -270 0 0 {name=l6 lab=bp}
-T {600 ohm, bp at vdda - 0.15 V} 420 -340 0 0 0.2 0.2 {}
-T {Kept at 0.15 V below vdda (not 0.4 V). A full DAC2
-pulse doubles the drop, and at 0.4 V pair B would
-reach 1.6 V VCE and the DAC2 data pair would saturate.} 420 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RTN w=8e-6 l=18.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {36 ohm, 18 mV per DAC2 pulse} 420 -340 0 0 0.2 0.2 {}
+T {Sets the direct path at a tenth of one DAC1 pulse step
+at the decision (k = -0.1 for a 0.52 T loop delay). bp sits
+9 mV below vdda, so pair B's base-collector is forward by
+at most 0.16 V.} 420 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 -300 0 0 {name=RTN w=4e-6 l=19.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -330 0 0 {name=l7 lab=vdda}
 C {lab_pin.sym} 600 -270 0 0 {name=l8 lab=bn}
 T {same as RTP} 620 -340 0 0 0.2 0.2 {}

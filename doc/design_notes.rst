@@ -76,6 +76,60 @@ cancel it.
 The tail gate recovered slowly after each clock edge and spoiled the 2% settling. A 0.6 pF
 capacitor holds it.
 
+1.10 Sequencer stepping twice per clock
+---------------------------------------
+
+The first loop run raised valid 67 ns after enable instead of about 130 ns. The adc_bridge in
+front of the d_cosim sequencer had separate low and high thresholds, so each clock edge passed
+through X, and Verilog counts 0 to X and X to 1 as two rising edges. The bridge now has one
+threshold at half the logic supply.
+
+1.11 Direct path eight times too strong
+---------------------------------------
+
+With 600 ohm terminations, a DAC2 pulse gave 85 mV at the summer output against about 43 mV for
+one DAC1 pulse through the tank, a direct-path coefficient near -1.7. The model (0.52 T loop
+delay, Q = 200) gives its best SNDR between k = 0 and k = -0.1 and loses 8 dB at k = -0.2. The
+terminations are now 36 ohm of rsil, for k of about -0.1.
+
+1.12 Loop closed with the wrong sign
+------------------------------------
+
+The first whole-loop run at tt with the 36 ohm terminations read -13.2 dBFS, with the tank
+swinging near 100 mV at 243 MHz and the bits in a 0011 pattern. The bits were correlated
+with the tank voltage at -0.8: the summer's pairs take their outputs from the collectors, so
+they invert, and the core had wired sp to the comparator's positive input. Both the resonator
+path and the direct path were positive feedback. The summer outputs now cross at the
+comparator input.
+
+1.13 Power-down current read during settling
+--------------------------------------------
+
+The power-down deck read 94 uA at fast_hot. Almost all of it is the ctrim bank charging: the
+switch nodes are held at vss through 100 kohm, which with the 6 pF of the largest bit is a
+600 ns time constant, and the deck starts from a supply ramp and reads at 150 to 200 ns. In a
+block run of the resonator alone at fast_hot, the same 87 uA flowed through the bank
+capacitors at 200 ns, while every transistor of the block carried under 0.1 uA. The deck's
+reading is therefore not yet a static figure.
+
+1.14 Collector-emitter voltage during the supply ramp
+-----------------------------------------------------
+
+The first loop run read 2.04 V across the resonator pair at 20 ns, the end of the bench's 20 ns
+supply ramp, while the pair's base bias (15 kohm into 2.3 pF) still lagged the supply. The ramp
+is a bench device for convergence and no real supply rises that fast, so the stress probes now
+start 5 ns before enable, 20 ns after the ramp.
+
+1.15 Whole-loop run too long
+----------------------------
+
+The loop bench did not finish in 30 minutes at any corner with reltol 1e-4: about 105,000 time
+points at 21 ms each. The whole-circuit transient now runs at reltol 1e-3, which brought the
+whole bench at tt to 24 minutes, and its time limit is 60 minutes. Summer pair A drawn as 8
+instances of four emitters per side (the same emitter area as 32 single emitters) would cut
+the device count further, but with it the operating point of the tank bench failed at tt, so
+pair A stays at 32 instances.
+
 2 Open points
 =============
 

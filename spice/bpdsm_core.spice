@@ -34,7 +34,9 @@ xgm   inp inn tankp tankn ib_gm on_a vdda vss input_gm
 xres  tankp tankn ib_res res_on_a ct0 ct1 ct2 ct3 gt0 gt1 gt2 vdda vss resonator
 xhpf  tankp tankn hp hn vb_sum vss coupling_hpf
 xsum  hp hn d2p d2n sp sn vb_sum ib_sum on_a vdda vss summer
-xcmp  sp sn ckl_p ckl_n qp qn dout_p dout_n ib_cmp on_a vdda vss comparator
+* The summer pairs invert (collector loads), so sp and sn cross at the comparator:
+* a tank above zero then sets qp high, which sinks DAC1 from tankp.
+xcmp  sn sp ckl_p ckl_n qp qn dout_p dout_n ib_cmp on_a vdda vss comparator
 
 * -----------------------------------------------------------------------------
 * Feedback DACs

@@ -18,12 +18,56 @@ the summer cancels it for both the input and the DAC1 path.
  ibias --> bias (six PTAT lines, opened in power-down)      en, clk_seq --> wake_seq --> valid
 ```
 
+## Ports
+
+The macro's pins are listed below. The tank coil (two uncoupled 10 nH halves with 3.14 ohm each,
+Q = 5 at 250 MHz) is outside the core, from tankp and tankn to vdda.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| vdda, vss | supply | 2.25 to 2.75 V | analog supply (also the coil centre tap) and ground |
+| vddl | supply | 1.08 to 1.32 V | logic supply |
+| inp, inn | input | analog | IF input, biased inside at vdda - 0.85 V, driven through 50 ohm and at most 20 pF of coupling per side |
+| clkp, clkn | input | analog | 1 GHz clock, 400 mV peak-to-peak differential, biased inside at vdda - 0.5 V, at most 2 pF of coupling per side |
+| ibias | input | analog | PTAT bias current, 50 uA at 27 C, sunk by the macro |
+| tankp, tankn | inout | analog | coil ends |
+| dout_p, dout_n | output | analog | bitstream, CML levels below vdda |
+| clk_seq | input | vddl | 125 MHz sequencer clock |
+| en | input | vddl | enable, asynchronous |
+| ctrim[3:0], gtrim[2:0] | input | vddl | static trims of the tank capacitance and the negative-resistance tail |
+| valid | output | vddl | output data valid |
+
+The coupling limits set the wake-up: in power-down the pins rise to vdda, and after enable they
+must reach their bias before valid.
+
 ## Results
 
 The figures below are from the first transistor cut, simulated as xschem schematics with
 estimated wire loads (no layout yet). Each names the bench of `signoff/bpdsm.toml` that made it.
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/bpdsm.toml BENCH --corner CORNER` runs of
+this first cut on the xschem schematics with estimated wire loads (no layout yet), except where
+the model is named. Unmet rows are marked.
+
+| Row | Figure | Corner | Source | Bench |
+|---|---|---|---|---|
+| function_tt | -7.02 dBFS (window -7.5 to -4.5) | tt | schematic | loop |
+| wakeup_valid | 131 ns (at most 200) | tt | schematic | loop |
+| active_power | 46.3 mW (at most 60) | tt | schematic | loop |
+| tank swing | 35 mV differential peak (budget 50) | tt | schematic | loop |
+| lv_stress | 1.20 V (at most 1.32) | tt | schematic | loop |
+| npn_vce | 1.77 V, unmet (at most 1.5), during the bench's supply ramp | tt | schematic | loop |
+| model_agreement | 1.31 dB, unmet (at most 1) | tt | model and schematic | loop |
+| function, slow and fast | no figure: the run stops with "timestep too small" | slow_cold, fast_hot | schematic | loop |
+| resonator_peak | 249.32, 249.07, 249.77 MHz (248.75 to 251.25) | tt, slow_cold, fast_hot | schematic | resonator |
+| resonator_q | 202, 169, 328 (80 to 400) | tt, slow_cold, fast_hot | schematic | resonator |
+| resonator_quiet | 0.0004, 0.0001, 0.0069 (at most 0.5) | tt, slow_cold, fast_hot | schematic | resonator |
+| dac_settling | 111, 129, 92 ps (at most 300) | tt, slow_cold, fast_hot | schematic | dac |
+| powerdown_current | 93.7 uA, unmet (at most 2), read while the trim bank still charges | fast_hot | schematic | powerdown |
+| sndr | 49.7 dB worst of 12 tones, with design values | nominal | model | not yet a bench |
+
+The loop figures at tt are from one run with ctrim 7 and gtrim 3, full scale 0.221 V
+(Idac 0.498 mA times Reff 443.5 ohm). The plots in doc/plots come from the same run.
 
 Rows not met or not built yet are listed, with their best figure, in `signoff/pending`, which
 CI prints.
