@@ -45,9 +45,9 @@ must reach their bias before valid.
 The figures below are from the first transistor cut, simulated as xschem schematics with
 estimated wire loads (no layout yet). Each names the bench of `signoff/bpdsm.toml` that made it.
 
-The figures below come from `signoff sim signoff/bpdsm.toml BENCH --corner CORNER` runs of
-this first cut on the xschem schematics with estimated wire loads (no layout yet), except where
-the model is named. Unmet rows are marked.
+The figures below come from `signoff run signoff/bpdsm.toml` as `.ci/run` ran it on a clean
+clone of commit cfc26ad (22 minutes on 8 cores), on the xschem schematics with estimated wire
+loads (no layout yet), except where the model is named. Unmet rows are marked.
 
 | Row | Figure | Corner | Source | Bench |
 |---|---|---|---|---|
@@ -60,14 +60,17 @@ the model is named. Unmet rows are marked.
 | model_agreement | 1.31 dB, unmet (at most 1) | tt | model and schematic | loop |
 | function, slow and fast | no figure: the run stops with "timestep too small" | slow_cold, fast_hot | schematic | loop |
 | resonator_peak | 249.32, 249.07, 249.77 MHz (248.75 to 251.25) | tt, slow_cold, fast_hot | schematic | resonator |
-| resonator_q | 202, 169, 328 (80 to 400) | tt, slow_cold, fast_hot | schematic | resonator |
-| resonator_quiet | 0.0004, 0.0001, 0.0069 (at most 0.5) | tt, slow_cold, fast_hot | schematic | resonator |
-| dac_settling | 111, 129, 92 ps (at most 300) | tt, slow_cold, fast_hot | schematic | dac |
+| resonator_q | 202, 169, 329 (80 to 400) | tt, slow_cold, fast_hot | schematic | resonator |
+| resonator_quiet | 0.0004, 0.0001, 0.0071 (at most 0.5) | tt, slow_cold, fast_hot | schematic | resonator |
+| dac_settling | 109, 129, 92 ps (at most 300) | tt, slow_cold, fast_hot | schematic | dac |
 | powerdown_current | 93.7 uA, unmet (at most 2), read while the trim bank still charges | fast_hot | schematic | powerdown |
-| sndr | 49.7 dB worst of 12 tones, with design values | nominal | model | not yet a bench |
+| sndr | 49.7 dB worst of 12 tones, with design values | nominal | model | `bpdsm.model.worst_sndr`, not yet a bench |
 
 The loop figures at tt are from one run with ctrim 7 and gtrim 3, full scale 0.221 V
-(Idac 0.498 mA times Reff 443.5 ohm). The plots in doc/plots come from the same run.
+(Idac 0.498 mA times Reff 443.5 ohm). The plots in doc/plots come from an earlier
+`signoff sim` run of the loop bench at tt on the same sources, which gave the same figures.
+Both planted-fault entries (the doubled pair tail, against resonator_q and resonator_quiet)
+were caught in that CI run.
 
 Rows not met or not built yet are listed, with their best figure, in `signoff/pending`, which
 CI prints.
