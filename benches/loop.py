@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bpdsm import bench, measure, model, spice  # noqa: E402
+from bpdsm import bench, fullscale, measure, model, spice, tank  # noqa: E402
 
 TONE = 251e6
 ENABLE = 40e-9
@@ -134,9 +134,9 @@ def model_tone(f_peak_mhz, q_eff, idac, reff):
 
 def main():
     corner = bench.Corner()
-    ctrim, gtrim, f_peak, q_eff = bench.trim_search(corner, log=lambda line: None)
-    reff = bench.input_reff(corner)
-    idac = bench.dac_current(corner)
+    ctrim, gtrim, f_peak, q_eff = tank.trim_search(corner, log=lambda line: None)
+    reff = fullscale.input_reff(corner)
+    idac = fullscale.dac_current(corner)
     full_scale = measure.full_scale(idac, reff)
     print(f"ctrim = {ctrim}")
     print(f"gtrim = {gtrim}")

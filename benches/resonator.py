@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from bpdsm import bench, measure, spice  # noqa: E402
+from bpdsm import bench, measure, spice, tank  # noqa: E402
 
 # The .ic also sets a coil current of V / 3.14 ohm, which rings about five times larger
 # than the voltage step, so 3 mV here starts the tank near 15 mV.
@@ -21,7 +21,7 @@ RING_TIME = 2e-6
 
 def ring_down(corner, ctrim, gtrim):
     """2 us of the tank bench from a differential kick of about 15 mV, no input."""
-    body = [*bench.TANK,
+    body = [*tank.TANK,
             f".ic v(tankp)={{vdd + {KICK / 2:g}}} v(tankn)={{vdd - {KICK / 2:g}}}"]
     control = [f"tran 50p {RING_TIME:g} 0 50p", "set wr_singlescale",
                "let vt = v(tankp) - v(tankn)", "linearize vt",
@@ -37,7 +37,7 @@ def ring_down(corner, ctrim, gtrim):
 
 def main():
     corner = bench.Corner()
-    ctrim, gtrim, f_peak, q_eff = bench.trim_search(corner)
+    ctrim, gtrim, f_peak, q_eff = tank.trim_search(corner)
     print(f"ctrim = {ctrim}")
     print(f"gtrim = {gtrim}")
     print(f"f_peak_mhz = {f_peak:.3f}")
