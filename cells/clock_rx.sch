@@ -20,12 +20,12 @@ C {iopin.sym} -400 -640 0 0 {name=p9 lab=vdda}
 C {iopin.sym} -400 -610 0 0 {name=p10 lab=vss}
 
 T {---- bias and power-down ----} 0 -960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -850 0 0 {name=MD l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -850 0 0 {name=MD l=1.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -880 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 -850 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -820 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -850 0 0 {name=l4 lab=vss}
-T {200 uA line, 50 uA per 10 um unit} 40 -900 0 0 0.2 0.2 {}
+T {200 uA line, 50 uA per 5 um by 1.5 um unit. The long channel holds every tail within 5% of the line ratio.} 40 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -850 0 0 {name=MOFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -880 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 180 -850 0 0 {name=l6 lab=onb}
@@ -50,12 +50,12 @@ C {sg13g2_pr/rppd.sym} 700 -880 0 0 {name=RB w=1e-6 l=7.42e-6 model=rppd body=vs
 C {lab_pin.sym} 700 -910 0 0 {name=l17 lab=vdda}
 C {lab_pin.sym} 700 -850 0 0 {name=l18 lab=vbias}
 T {2 k at 250 uA sets the input at vdda - 0.5 V and recharges the 2 pF couplings in about 12 ns after power-down} 720 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -750 0 0 {name=MB l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -750 0 0 {name=MB l=1.5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -780 0 0 {name=l19 lab=vbias}
 C {lab_pin.sym} 680 -750 0 0 {name=l20 lab=ib}
 C {lab_pin.sym} 720 -720 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 720 -750 0 0 {name=l22 lab=vss}
-T {five units, 250 uA; off lets vbias rise to vdda} 740 -770 0 0 0.2 0.2 {}
+T {five units, 250 uA, off lets vbias rise to vdda} 740 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 -880 0 0 {name=RINP w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -910 0 0 {name=l23 lab=vbias}
 C {lab_pin.sym} 1000 -850 0 0 {name=l24 lab=ckp}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 180 -250 0 0 {name=l40 lab=ckn}
 C {lab_pin.sym} 220 -220 0 0 {name=l41 lab=t1}
 C {lab_pin.sym} 220 -250 0 0 {name=l42 lab=vss}
 T {matches Q1A} 240 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -120 0 0 {name=M1 l=0.5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -120 0 0 {name=M1 l=1.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -150 0 0 {name=l43 lab=t1}
 C {lab_pin.sym} 80 -120 0 0 {name=l44 lab=ib}
 C {lab_pin.sym} 120 -90 0 0 {name=l45 lab=vss}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 680 -250 0 0 {name=l56 lab=s1n}
 C {lab_pin.sym} 720 -220 0 0 {name=l57 lab=t2}
 C {lab_pin.sym} 720 -250 0 0 {name=l58 lab=vss}
 T {matches Q2A} 740 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -120 0 0 {name=M2 l=0.5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -120 0 0 {name=M2 l=1.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -150 0 0 {name=l59 lab=t2}
 C {lab_pin.sym} 580 -120 0 0 {name=l60 lab=ib}
 C {lab_pin.sym} 620 -90 0 0 {name=l61 lab=vss}
@@ -140,13 +140,13 @@ C {lab_pin.sym} 1080 -380 0 0 {name=l68 lab=l2n}
 C {lab_pin.sym} 1120 -350 0 0 {name=l69 lab=latn}
 C {lab_pin.sym} 1120 -380 0 0 {name=l70 lab=vss}
 T {matches Q4A} 1140 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -220 0 0 {name=M4A l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -220 0 0 {name=M4A l=1.5u w=70u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -250 0 0 {name=l71 lab=latp}
 C {lab_pin.sym} 880 -220 0 0 {name=l72 lab=ib}
 C {lab_pin.sym} 920 -190 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 920 -220 0 0 {name=l74 lab=vss}
-T {0.4 mA, fast fall into four clock bases} 940 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -220 0 0 {name=M4B l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.7 mA, stays on through the fast fall into four clock bases} 940 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -220 0 0 {name=M4B l=1.5u w=70u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -250 0 0 {name=l75 lab=latn}
 C {lab_pin.sym} 1080 -220 0 0 {name=l76 lab=ib}
 C {lab_pin.sym} 1120 -190 0 0 {name=l77 lab=vss}
@@ -154,15 +154,23 @@ C {lab_pin.sym} 1120 -220 0 0 {name=l78 lab=vss}
 T {matches M4A} 1140 -200 0 0 0.2 0.2 {}
 
 T {---- stages 3 and 4 and DAC clock followers ----} 0 40 0 0 0.25 0.25 {}
-T {Stage 3 runs slow on purpose. Its delay makes the latch clock lead the DAC clock by about 13 ps, and stage 4 restores the edge.} 0 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R3P w=1e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Stage 3 runs slow on purpose (CDP, CDN). Its delay makes the latch clock lead the DAC clock by about 21 ps, and stage 4 restores the edge. Stages 3 and 4 swing only 0.17 V because their bases sit at vdda.} 0 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R3P w=2e-6 l=4.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=l79 lab=vdda}
 C {lab_pin.sym} 100 230 0 0 {name=l80 lab=d3p}
-T {1.37 k at 0.3 mA, sets the lead} 120 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R3N w=1e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {570 ohm, 0.17 V swing keeps Q6 base-collector under 0.25 V} 120 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R3N w=2e-6 l=4.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l81 lab=vdda}
 C {lab_pin.sym} 300 230 0 0 {name=l82 lab=d3n}
 T {matches R3P} 320 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 80 0 0 {name=CDP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 50 0 0 {name=l200 lab=d3p}
+C {lab_pin.sym} 300 110 0 0 {name=l201 lab=vss}
+T {about 40 fF, slows stage 3 so the latch clock leads by about 20 ps} 320 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 80 0 0 {name=CDN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 50 0 0 {name=l202 lab=d3n}
+C {lab_pin.sym} 400 110 0 0 {name=l203 lab=vss}
+T {matches CDP} 420 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 330 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 300 0 0 {name=l83 lab=d3n}
 C {lab_pin.sym} -20 330 0 0 {name=l84 lab=l2p}
@@ -175,17 +183,17 @@ C {lab_pin.sym} 180 330 0 0 {name=l88 lab=l2n}
 C {lab_pin.sym} 220 360 0 0 {name=l89 lab=t3}
 C {lab_pin.sym} 220 330 0 0 {name=l90 lab=vss}
 T {matches Q3A} 240 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 460 0 0 {name=M3 l=0.5u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 460 0 0 {name=M3 l=1.5u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 430 0 0 {name=l91 lab=t3}
 C {lab_pin.sym} 80 460 0 0 {name=l92 lab=ib}
 C {lab_pin.sym} 120 490 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 120 460 0 0 {name=l94 lab=vss}
 T {6 units, 0.3 mA} 140 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=R6P w=2e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=R6P w=2e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 170 0 0 {name=l95 lab=vdda}
 C {lab_pin.sym} 500 230 0 0 {name=l96 lab=d2p}
-T {620 ohm, 0.3 V swing} 520 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R6N w=2e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {340 ohm, 0.17 V swing} 520 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R6N w=2e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 170 0 0 {name=l97 lab=vdda}
 C {lab_pin.sym} 700 230 0 0 {name=l98 lab=d2n}
 T {matches R6P} 720 180 0 0 0.2 0.2 {}
@@ -201,7 +209,7 @@ C {lab_pin.sym} 680 330 0 0 {name=l104 lab=d3n}
 C {lab_pin.sym} 720 360 0 0 {name=l105 lab=t4}
 C {lab_pin.sym} 720 330 0 0 {name=l106 lab=vss}
 T {matches Q6A} 740 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 460 0 0 {name=M6 l=0.5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 460 0 0 {name=M6 l=1.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 430 0 0 {name=l107 lab=t4}
 C {lab_pin.sym} 580 460 0 0 {name=l108 lab=ib}
 C {lab_pin.sym} 620 490 0 0 {name=l109 lab=vss}
@@ -219,13 +227,13 @@ C {lab_pin.sym} 1080 200 0 0 {name=l116 lab=d2n}
 C {lab_pin.sym} 1120 230 0 0 {name=l117 lab=dacn}
 C {lab_pin.sym} 1120 200 0 0 {name=l118 lab=vss}
 T {matches Q5A} 1140 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 360 0 0 {name=M5A l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 360 0 0 {name=M5A l=1.5u w=70u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 0 {name=l119 lab=dacp}
 C {lab_pin.sym} 880 360 0 0 {name=l120 lab=ib}
 C {lab_pin.sym} 920 390 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 920 360 0 0 {name=l122 lab=vss}
-T {0.4 mA, settles the DAC tail node fast} 940 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 360 0 0 {name=M5B l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.7 mA, stays on while settling the DAC tail node} 940 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 360 0 0 {name=M5B l=1.5u w=70u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 330 0 0 {name=l123 lab=dacn}
 C {lab_pin.sym} 1080 360 0 0 {name=l124 lab=ib}
 C {lab_pin.sym} 1120 390 0 0 {name=l125 lab=vss}
