@@ -9,7 +9,7 @@ level_shift.sch
 Logic to analog supply level shifter
 ------------------------------------------------------------} -400 -620 0 0 0.3 0.3 {}
 T {-- Ports ----------------} -400 -440 0 0 0.25 0.25 {}
-T {-- Input inverter on vddl ----------------} -40 -320 0 0 0.25 0.25 {}
+T {-- Input inverter on a local rail ----------------} -40 -320 0 0 0.25 0.25 {}
 T {-- Cross-coupled stage ----------------} 360 -320 0 0 0.25 0.25 {}
 T {-- Output inverter ----------------} 1160 -320 0 0 0.25 0.25 {}
 T {C1 and C2 preset x high and xb low while vdda ramps with vddl absent,
@@ -21,11 +21,24 @@ C {iopin.sym} -400 -310 0 0 {name=p4 lab=vdda}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MLP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vddl}
+C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vloc}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=inb}
-C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vddl}
+C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vloc}
 T {small, drives one gate} 40 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 -300 0 0 {name=RLS w=0.5e-6 l=7.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -330 0 0 {name=l40 lab=vddl}
+C {lab_pin.sym} -200 -270 0 0 {name=l41 lab=vloc}
+T {4 kohm. The inverter runs 40 mV below vddl, so its
+edge kicks stay inside 1.32 V at the top of the vddl range.} -180 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 -100 0 0 {name=RBL w=0.5e-6 l=233e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -130 0 0 {name=l42 lab=vloc}
+C {lab_pin.sym} -200 -70 0 0 {name=l43 lab=vss}
+T {128 kohm bleed, 10 uA sets the drop} -180 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=CLS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -200 70 0 0 {name=l44 lab=vloc}
+C {lab_pin.sym} -200 130 0 0 {name=l45 lab=vss}
+T {0.6 pF holds vloc through the edges} -180 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MLN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=inb}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=in}
