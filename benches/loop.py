@@ -1,6 +1,7 @@
 # =============================================================================
-# loop.py      whole modulator from enable, with the sequencer, at one corner
+# loop.py      whole modulator from power-up, with the sequencer
 # =============================================================================
+import resource
 import sys
 from pathlib import Path
 
@@ -8,116 +9,81 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bpdsm import bench, fullscale, measure, model, spice, tank  # noqa: E402
+from bpdsm import bench, fullscale, loop, measure, model, spice, stress, tank  # noqa: E402
 
 TONE = 251e6
-ENABLE = 40e-9
 CLOCKS = 300
-STOP = 495e-9
-# The supply ramp leaves slow nodes behind for a few tens of ns, which no real
-# power-down sees, so the stress probes start just before enable.
-STRESS_FROM = ENABLE - 5e-9
-# reltol 1e-3 ran a 60 ns test of the core about a quarter faster than 1e-4
-FAST = ".option method=gear reltol=1e-3 klu"
-NPN = ("npn13g2",)
-LV = ("sg13_lv_nmos", "sg13_lv_pmos")
-WAVES = bench.LOOP_WAVES
-
-
-# -----------------------------------------------------------------------------
-# Device stress probes
-# -----------------------------------------------------------------------------
-def _node(name):
-    return "0" if name == "0" else f"v({name})"
-
-
-def stress_probes(netlist_text):
-    """ngspice lines measuring VCE of every npn13G2 and every pair of sg13_lv terminals."""
-    lines, labels, index = [], {}, 0
-    port_nodes = bench.CORE_PINS
-    for path, model, nodes in spice.devices(netlist_text, "bpdsm_core", NPN + LV, "xcore", port_nodes):
-        if model in NPN:
-            pairs = [(nodes[0], nodes[2], "vce")]
-            extremes = ["max"]
-        else:
-            terminals = nodes[:4]
-            pairs = [(a, b, "pair") for i, a in enumerate(terminals) for b in terminals[i + 1:]]
-            extremes = ["max", "min"]
-        for a, b, kind in pairs:
-            if a == b:
-                continue
-            label = f"s{index}"
-            index += 1
-            labels[label] = (path, kind)
-            lines.append(f"let {label} = {_node(a)} - {_node(b)}")
-            for extreme in extremes:
-                lines.append(f"meas tran {label}_{extreme} {extreme} {label} from={STRESS_FROM:g}")
-    if not labels:
-        raise spice.SimulationError("no npn13G2 or sg13_lv device found in the core")
-    return lines, labels
-
-
-def stress_figures(values, labels):
-    vce, lv = {}, {}
-    for label, (path, kind) in labels.items():
-        top = values.get(f"{label}_max")
-        if top is None:
-            raise spice.SimulationError(f"stress measure {label} of {path} missing")
-        if kind == "vce":
-            vce[f"{path} {label}"] = top
-        else:
-            bottom = values.get(f"{label}_min")
-            if bottom is None:
-                raise spice.SimulationError(f"stress measure {label} of {path} missing")
-            lv[f"{path} {label}"] = max(abs(top), abs(bottom))
-    return measure.worst(vce), measure.worst(lv) if lv else ("none", 0.0)
+PIN_TOLERANCE_DB = 0.1
+RAMP, ENABLE, SETTLE_WINDOW, STOP = loop.RAMP, loop.ENABLE, loop.SETTLE_WINDOW, loop.STOP
+BANK, WAVES = loop.BANK, loop.WAVES
 
 
 # -----------------------------------------------------------------------------
 # Whole-circuit run
 # -----------------------------------------------------------------------------
-def whole_circuit(corner, ctrim, gtrim, vin_amp):
+def netlist_text(corner):
+    cells = [Path(line.split()[1]).read_text() for line in corner.header if line.startswith(".include")]
+    return Path(bench.CORE).read_text() + "\n" + "\n".join(cells)
+
+
+def whole_circuit(corner, ctrim, gtrim, source_amplitude):
     params = bench.trim_parameters(ctrim, gtrim)
-    params.update({"vin_amp": vin_amp, "fin": TONE, "t_en": ENABLE})
-    netlist = Path(bench.CORE).read_text() + "\n" + "\n".join(
-        Path(line.split()[1]).read_text() for line in corner.header if line.startswith(".include"))
-    probes, labels = stress_probes(netlist)
+    params.update({"vin_amp": source_amplitude, "fin": TONE, "t_en": ENABLE, "t_ramp": RAMP})
+    text = netlist_text(corner)
+    counts = stress.census(text, "bpdsm_core")
+    probes, labels, found = stress.probes(text, "bpdsm_core", "xcore", bench.CORE_PINS)
+    stress.check_counts(found, stress.totals(counts, text, "bpdsm_core"))
+    for cell, models in sorted(counts.items()):
+        if models:
+            print(f"devices {cell}: " + ", ".join(f"{m} {n}" for m, n in sorted(models.items())))
+
+    # only the probed nodes and the analysed waves are kept
+    nodes = sorted({word[2:-1] for line in probes for word in line.split() if word.startswith("v(")})
+    saved = ["valid", "dout_p", "dout_n", "clkp", "clkn", "tankp", "tankn", "inp", "inn",
+             "vdda#branch", "vddl#branch", *BANK, *nodes]
     body = [bench.include(bench.PARTS), bench.include(bench.SEQUENCER), bench.CORE_LINE]
-    control = [f"tran 5p {STOP:g} 0 10p",
+    control = ["save " + " ".join(dict.fromkeys(saved)),
+               f"tran 5p {STOP:g} 0 10p",
                "let clk = v(clkp) - v(clkn)",
                "let tank = v(tankp) - v(tankn)",
+               "let pins = v(inp) - v(inn)",
                "let idda = -i(vdda)", "let iddl = -i(vddl)",
                "set wr_singlescale",
                "wrdata loop.txt " + " ".join(
-                   "v(" + w + ")" if w in ("valid", "dout_p", "dout_n") else w for w in WAVES),
+                   w if w in ("clk", "tank", "pins", "idda", "iddl") else f"v({w})" for w in WAVES),
                *probes]
-    text = bench.deck(corner, "whole modulator from enable", body, control, params, FAST)
+    text = bench.deck(corner, "whole modulator from power-up", body, control, params)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = spice.run(text, corner.folder, "loop")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     data = spice.read_wrdata(corner.folder / "loop.txt", WAVES)
-    return data, stress_figures(spice.measures(log), labels)
+    return data, stress.figures(spice.measures(log), labels), cpu
 
 
-def analyse(data, corner):
+def analyse(data, corner, full_scale):
     t = data["scale"]
-    valid_edges = measure.crossings(t, data["valid"], rising=True, level=corner.vddl / 2)
-    if valid_edges.size == 0:
-        raise measure.MeasureError("valid never rose")
-    t_valid = valid_edges[0]
-    # the master samples at the rising clock edge; the slave output is read 0.75 T later
-    edges = measure.crossings(t, data["clk"], rising=True)
-    edges = edges[edges > t_valid][:CLOCKS]
-    if edges.size < CLOCKS or edges[-1] + 0.75 * bench.PERIOD > t[-1]:
-        raise measure.MeasureError(f"only {edges.size} clocks after valid in the run")
-    bits = measure.bits_from_cml(t, data["dout_p"], data["dout_n"], edges + 0.75 * bench.PERIOD)
-    tone = measure.tone_dbfs(edges, bits, TONE)
-    window = (t >= edges[0]) & (t <= edges[-1] + bench.PERIOD)
-    span = t[window][-1] - t[window][0]
-    power = (np.trapezoid(data["idda"][window], t[window]) * corner.vdd
-             + np.trapezoid(data["iddl"][window], t[window]) * corner.vddl) / span
-    swing = np.abs(data["tank"][window]).max()
-    return {"valid_ns": (t_valid - ENABLE) * 1e9, "tone_dbfs": tone,
-            "power_mw": power * 1e3, "tank_swing_mv": swing * 1e3,
-            "ones_fraction": float((bits > 0).mean())}
+    figures = {}
+
+    # power-down must have settled before enable
+    figures["pd_idda_ua"] = 1e6 * loop.settled(t, data["idda"], ENABLE, SETTLE_WINDOW, 1e-6, "vdda current")
+    loop.settled(t, data["pins"], ENABLE, SETTLE_WINDOW, 2e-3, "input pins")
+    for node in BANK:
+        loop.settled(t, data[node], ENABLE, SETTLE_WINDOW, 2e-3, node)
+
+    t_valid = loop.valid_time(t, data["valid"], corner.vddl)
+    print(f"valid_ns = {(t_valid - ENABLE) * 1e9:.4f}")
+    edges, reads = loop.sample_instants(t, data["clk"], t_valid, CLOCKS)
+    bits = measure.bits_from_cml(t, data["dout_p"], data["dout_n"], reads)
+    stop = edges[-1] + bench.PERIOD
+    figures["tone_dbfs"] = measure.tone_dbfs(edges, bits, TONE)
+    window = (t >= edges[0]) & (t <= stop)
+    figures["pin_dbfs"] = loop.pin_level_dbfs(t[window], data["pins"][window], TONE, full_scale)
+    figures["power_mw"] = 1e3 * loop.power(t, data["idda"], data["iddl"], corner.vdd, corner.vddl, edges[0], stop)
+    figures["tank_swing_mv"] = 1e3 * np.abs(data["tank"][window]).max()
+    figures["ones_fraction"] = float((bits > 0).mean())
+    for node in BANK:
+        figures[f"bank_{node.split('.')[-1]}_at_valid_v"] = float(np.interp(t_valid, t, data[node]))
+    return figures, bits
 
 
 def model_tone(f_peak_mhz, q_eff, idac, reff):
@@ -135,20 +101,25 @@ def model_tone(f_peak_mhz, q_eff, idac, reff):
 def main():
     corner = bench.Corner()
     ctrim, gtrim, f_peak, q_eff = tank.trim_search(corner, log=lambda line: None)
-    reff = fullscale.input_reff(corner)
+    reff, divider = fullscale.input_reff(corner)
     idac = fullscale.dac_current(corner)
     full_scale = measure.full_scale(idac, reff)
-    print(f"ctrim = {ctrim}")
-    print(f"gtrim = {gtrim}")
-    print(f"f_peak_mhz = {f_peak:.3f}")
-    print(f"q_eff = {q_eff:.1f}")
-    print(f"reff_ohm = {reff:.1f}")
-    print(f"idac_ma = {idac * 1e3:.4f}")
-    print(f"full_scale_v = {full_scale:.4f}")
-    data, ((npn_path, vce), (lv_path, lv)) = whole_circuit(corner, ctrim, gtrim, full_scale / 2)
-    figures = analyse(data, corner)
+    # -6 dBFS at the pins: half of full scale there, scaled back through the divider
+    source = full_scale / 2 / divider
+    for name, value in [("ctrim", ctrim), ("gtrim", gtrim), ("f_peak_mhz", f_peak), ("q_eff", q_eff),
+                        ("reff_ohm", reff), ("input_divider", divider), ("idac_ma", idac * 1e3),
+                        ("full_scale_v", full_scale), ("source_amplitude_v", source)]:
+        print(f"{name} = {value:.4f}")
+    print(f"whole circuit: power-up ramp {RAMP * 1e9:g} ns, enable at {ENABLE * 1e9:g} ns, "
+          f"stop at {STOP * 1e9:g} ns, reltol 1e-4")
+
+    data, ((npn_path, vce), (lv_path, lv)), cpu = whole_circuit(corner, ctrim, gtrim, source)
+    figures, _ = analyse(data, corner, full_scale)
+    if abs(figures["pin_dbfs"] + 6.02) > PIN_TOLERANCE_DB:
+        raise measure.MeasureError(f"pin level {figures['pin_dbfs']:.3f} dBFS, not -6 dBFS")
     figures["model_tone_dbfs"] = model_tone(f_peak, q_eff, idac, reff)
     figures["model_gap_db"] = abs(figures["tone_dbfs"] - figures["model_tone_dbfs"])
+    figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"npn_vce_max_v = {vce:.4f}")

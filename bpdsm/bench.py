@@ -19,7 +19,6 @@ CORE_PINS = ("vdda vss vddl inp inn clkp clkn ibias tankp tankn dout_p dout_n "
 CORE_LINE = "xcore " + " ".join(CORE_PINS) + " bpdsm_core"
 
 PERIOD = 1e-9
-LOOP_WAVES = ["valid", "dout_p", "dout_n", "clk", "tank", "idda", "iddl"]
 OPTIONS = ".option method=gear reltol=1e-4 klu"
 
 

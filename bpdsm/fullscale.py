@@ -10,7 +10,11 @@ BIAS_BLOCK = [include(ROOT / "benches" / "bias_static.inc")]
 
 
 def input_reff(corner, frequency=251e6):
-    """Reff = d(vinp - vinn) / d(ip - in) of input_gm at the tone frequency."""
+    """Reff = d(vinp - vinn) / d(ip - in) of input_gm at the tone frequency, and the
+    divider |vinp - vinn| / |vsource| from the 50 ohm sources and 20 pF couplings.
+
+    Both are read at the pins, where full scale and the test tone are defined.
+    """
     body = BIAS_BLOCK + [
         "xgm inp inn outp outn ib_gm vdda vdda 0 input_gm",
         "vsense_p vdda outp_s 0", "vsense_n vdda outn_s 0",
@@ -22,12 +26,16 @@ def input_reff(corner, frequency=251e6):
                "let vin = v(inp) - v(inn)",
                "let iout = i(vsense_p) - i(vsense_n)",
                "let reff = mag(vin / iout)",
-               "print reff"]
+               "let divider = mag(vin)",
+               "print reff divider"]
     log = spice.run(deck(corner, "input_gm Reff", body, control), corner.folder, "reff")
     values = spice.measures(log)
-    if "reff" not in values:
-        raise spice.SimulationError("reff not printed")
-    return values["reff"]
+    for name in ("reff", "divider"):
+        if name not in values:
+            raise spice.SimulationError(f"{name} not printed")
+    if not 0 < values["divider"] <= 1:
+        raise spice.SimulationError(f"input divider {values['divider']:g} out of range")
+    return values["reff"], values["divider"]
 
 
 def dac_current(corner):

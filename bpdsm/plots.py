@@ -12,13 +12,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import bench, measure, spice  # noqa: E402
+from . import loop, measure, spice  # noqa: E402
 
 
 def main(run_folder, out_folder):
     run_folder, out_folder = Path(run_folder), Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
-    data = spice.read_wrdata(run_folder / "loop.txt", bench.LOOP_WAVES)
+    data = spice.read_wrdata(run_folder / "loop.txt", loop.WAVES)
     t = data["scale"]
 
     # wake-up
@@ -30,12 +30,12 @@ def main(run_folder, out_folder):
     axes[2].plot(t * 1e9, data["idda"] * 1e3, linewidth=0.5)
     axes[2].set_ylabel("vdda current (mA)")
     axes[2].set_xlabel("time (ns)")
-    figure.suptitle("Wake-up from enable at 10 ns, typical corner (schematic)")
+    figure.suptitle(f"Power-up, enable at {loop.ENABLE * 1e9:.0f} ns, typical corner (schematic)")
     figure.tight_layout()
     figure.savefig(out_folder / "wakeup_tt.png", dpi=90)
 
     # output spectrum of the bits after valid
-    t_valid = measure.crossings(t, data["valid"], rising=True, level=0.6)[0]
+    t_valid = loop.valid_time(t, data["valid"], 1.2)
     edges = measure.crossings(t, data["clk"], rising=True)
     edges = edges[(edges > t_valid) & (edges + 0.75e-9 < t[-1])]
     bits = measure.bits_from_cml(t, data["dout_p"], data["dout_n"], edges + 0.75e-9)

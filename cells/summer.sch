@@ -57,15 +57,17 @@ C {lab_pin.sym} 1100 -330 0 0 {name=l11 lab=vdda}
 C {lab_pin.sym} 1100 -270 0 0 {name=l12 lab=vb}
 T {0.5 pF, vb follows vdda} 1120 -340 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QAP[31:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QAP[15:0] model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 -30 0 1 {name=l13 lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=ap}
 C {lab_pin.sym} 20 30 0 1 {name=l15 lab=eap}
 C {lab_pin.sym} 20 0 0 1 {name=l16 lab=vss}
-T {32 separate emitters per side.
-The kit draws 10 % area per instance,
-so offset falls as 1/sqrt(N).} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QAN[31:0] model=npn13G2 spiceprefix=X Nx=1}
+T {16 instances of two emitters per side.
+The kit draws 10 % area per instance whatever its Nx,
+so offset falls as 1/sqrt(N) and not with area.
+16 holds pair A near 0.9 mV sigma. Fewer, larger
+instances would run faster but cost offset.} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QAN[15:0] model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 -30 0 1 {name=l17 lab=outn}
 C {lab_pin.sym} 180 0 0 0 {name=l18 lab=an}
 C {lab_pin.sym} 220 30 0 1 {name=l19 lab=ean}
