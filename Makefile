@@ -36,9 +36,17 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 # -----------------------------------------------------------------------------
 # Whole circuit at typical, with plots
 # -----------------------------------------------------------------------------
+# signoff sim exits 1 when a row is missed, so its status is not taken: the plots
+# are drawn whatever the rows say, and only a run that measured nothing fails.
+SIM_RUN = build/signoff/bpdsm.sim.loop/spec/loop/tt
+SIM_LOG = build/sim_loop_tt.txt
+
 sim: all
-	signoff sim signoff/bpdsm.toml loop --corner tt
-	$(PYTHON) -m bpdsm.plots build/signoff/bpdsm.sim.loop/spec/loop/tt doc/plots
+	@echo "make sim: trim search, full scale and the whole circuit from power-up at tt"
+	@echo "          (loop bench, one ngspice process, 30 to 40 minutes), then doc/plots"
+	-signoff sim signoff/bpdsm.toml loop --corner tt 2>&1 | tee $(SIM_LOG)
+	$(PYTHON) -m bpdsm.plots $(SIM_RUN) doc/plots
+	@! grep -q "not measured" $(SIM_LOG) || (echo "make sim: the loop bench measured nothing"; exit 1)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -3,8 +3,8 @@
 * =============================================================================
 * The including deck sets: vin_amp (differential peak, V), fin (Hz),
 * t_en (enable time, s), ck_amp (clock amplitude per side, V), t_ramp (supply
-* ramp, s), on_start (1 to start a transient at full supply) and c0..c3,
-* g0..g2 (trim bits, 0 or 1).
+* ramp, s), on_start (1 to start a transient at full supply), logic (0 to hold
+* the logic supply and trims at 0 V) and c0..c3, g0..g2 (trim bits, 0 or 1).
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -13,7 +13,7 @@
 * A transient starts with the supplies off and ramps them: the operating point of
 * the whole core at full supply does not converge from a cold start.
 vdda  vdda  0 pwl(0 {on_start * vdd}  {t_ramp} {vdd})
-vddl  vddl  0 pwl(0 {on_start * vddl} {t_ramp} {vddl})
+vddl  vddl  0 pwl(0 {on_start * logic * vddl} {t_ramp} {logic * vddl})
 vss   vss   0 0
 
 * -----------------------------------------------------------------------------
@@ -61,13 +61,13 @@ cck_n  ck_ac_n  clkn 2p
 * -----------------------------------------------------------------------------
 * Static trims at the logic supply
 * -----------------------------------------------------------------------------
-vct0 ctrim0 0 {c0 * vddl}
-vct1 ctrim1 0 {c1 * vddl}
-vct2 ctrim2 0 {c2 * vddl}
-vct3 ctrim3 0 {c3 * vddl}
-vgt0 gtrim0 0 {g0 * vddl}
-vgt1 gtrim1 0 {g1 * vddl}
-vgt2 gtrim2 0 {g2 * vddl}
+vct0 ctrim0 0 {c0 * logic * vddl}
+vct1 ctrim1 0 {c1 * logic * vddl}
+vct2 ctrim2 0 {c2 * logic * vddl}
+vct3 ctrim3 0 {c3 * logic * vddl}
+vgt0 gtrim0 0 {g0 * logic * vddl}
+vgt1 gtrim1 0 {g1 * logic * vddl}
+vgt2 gtrim2 0 {g2 * logic * vddl}
 
 * -----------------------------------------------------------------------------
 * Output pins: bond pad and package trace

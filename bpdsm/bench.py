@@ -63,7 +63,7 @@ def include(path):
 
 def deck(corner, title, body, control, parameters=None, options=OPTIONS):
     """A whole deck: header, core, bench parts, the bench's own lines and control."""
-    params = {"vin_amp": 0.0, "fin": 251e6, "t_en": 10e-9, "ck_amp": 0.1, "t_ramp": 20e-9, "on_start": 0,
+    params = {"vin_amp": 0.0, "fin": 251e6, "t_en": 10e-9, "ck_amp": 0.1, "t_ramp": 20e-9, "on_start": 0, "logic": 1,
               "c0": 0, "c1": 0, "c2": 0, "c3": 0, "g0": 0, "g1": 0, "g2": 0}
     params.update(parameters or {})
     lines = [f"* {title}", *corner.header, options, include(CORE),

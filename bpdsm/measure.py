@@ -183,6 +183,29 @@ def settle_time(times, signal, edge, window, tolerance=0.02, final_span=0.1, ref
 
 
 # -----------------------------------------------------------------------------
+# Offset
+# -----------------------------------------------------------------------------
+def flip_point(levels, bits, end_fraction=0.1):
+    """Input level at which the decisions of a rising input ramp turn from -1 to +1.
+
+    The first and last tenth of the ramp must decide -1 and +1, so that a ramp that
+    never crosses the offset, or a decision of the wrong sign, fails.
+    """
+    levels = _vector(levels, "levels")
+    bits = _vector(bits, "bits", levels.size)
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels must rise")
+    if not np.all(np.isin(bits, (-1.0, 1.0))):
+        raise MeasureError("bits must be -1 or +1")
+    ends = max(1, int(end_fraction * bits.size))
+    if bits[:ends].mean() > -0.5 or bits[-ends:].mean() < 0.5:
+        raise MeasureError("the decisions do not turn from -1 to +1 inside the ramp")
+    last_low = np.nonzero(bits < 0)[0][-1]
+    first_high = np.nonzero(bits > 0)[0][0]
+    return float((levels[last_low] + levels[first_high]) / 2)
+
+
+# -----------------------------------------------------------------------------
 # Full scale and stress
 # -----------------------------------------------------------------------------
 def dac_average(times, current_p, current_n, period):
