@@ -46,108 +46,184 @@ T {as Q1} 440 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 -50 0 0 {name=R1 w=1e-6 l=114.1e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -80 0 0 {name=l17 lab=ep}
 C {lab_pin.sym} 200 -20 0 0 {name=l18 lab=en}
-T {800 ohm sets Reff near 440 ohm} 220 -40 0 0 0.2 0.2 {}
+T {800 ohm sets Reff near 440 ohm} 220 -50 0 0 0.2 0.2 {}
 
 T {split tails} -60 30 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M1 l=1u w=4u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l19 lab=ep}
-C {lab_pin.sym} -20 100 0 0 {name=l20 lab=tail}
-C {lab_pin.sym} 20 130 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=l22 lab=vss}
-T {30 units, 0.6 mA, low Vdsat for 0.45 V headroom} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M2 l=1u w=4u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 70 0 0 {name=l23 lab=en}
-C {lab_pin.sym} 380 100 0 0 {name=l24 lab=tail}
-C {lab_pin.sym} 420 130 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} 420 100 0 0 {name=l26 lab=vss}
-T {as M1} 440 140 0 0 0.2 0.2 {}
+T {l = 1.5u holds the tails within 4% of PTAT. Their drains follow vdda (0.53 V at
+slow_cold, 1.16 V at fast_hot) while the M3 diode sits near 0.9 V.} -60 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=M1 l=1.5u w=6u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 130 0 0 {name=l19 lab=ep}
+C {lab_pin.sym} -20 160 0 0 {name=l20 lab=tail}
+C {lab_pin.sym} 20 190 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 20 160 0 0 {name=l22 lab=vss}
+T {30 units, 0.6 mA} 40 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 160 0 0 {name=M2 l=1.5u w=6u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 130 0 0 {name=l23 lab=en}
+C {lab_pin.sym} 380 160 0 0 {name=l24 lab=tail}
+C {lab_pin.sym} 420 190 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 420 160 0 0 {name=l26 lab=vss}
+T {as M1} 440 200 0 0 0.2 0.2 {}
 
 T {bias line and enable} 640 30 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=M3 l=1u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 70 0 0 {name=l27 lab=ib}
-C {lab_pin.sym} 680 100 0 0 {name=l28 lab=ib}
-C {lab_pin.sym} 720 130 0 0 {name=l29 lab=vss}
-C {lab_pin.sym} 720 100 0 0 {name=l30 lab=vss}
-T {10 units take the 200 uA line} 740 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 70 0 0 {name=l31 lab=ib}
-C {lab_pin.sym} 880 100 0 0 {name=l32 lab=on}
-C {lab_pin.sym} 920 130 0 0 {name=l33 lab=tail}
-C {lab_pin.sym} 920 100 0 0 {name=l34 lab=vss}
-T {gate pass, carries no DC} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 70 0 0 {name=l35 lab=tail}
-C {lab_pin.sym} 1080 100 0 0 {name=l36 lab=onb}
-C {lab_pin.sym} 1120 130 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 1120 100 0 0 {name=l38 lab=vss}
-T {tail gates to vss when off} 1140 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 0 {name=l39 lab=vdda}
-C {lab_pin.sym} 1280 -100 0 0 {name=l40 lab=on}
-C {lab_pin.sym} 1320 -70 0 0 {name=l41 lab=onb}
-C {lab_pin.sym} 1320 -100 0 0 {name=l42 lab=vdda}
-T {minimum inverter} 1340 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 0 {name=l43 lab=onb}
-C {lab_pin.sym} 1280 100 0 0 {name=l44 lab=on}
-C {lab_pin.sym} 1320 130 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1320 100 0 0 {name=l46 lab=vss}
-T {minimum inverter} 1340 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 160 0 0 {name=M3 l=1.5u w=6u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 130 0 0 {name=l27 lab=ib}
+C {lab_pin.sym} 680 160 0 0 {name=l28 lab=ib}
+C {lab_pin.sym} 720 190 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 720 160 0 0 {name=l30 lab=vss}
+T {10 units take the 200 uA line} 740 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 160 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 130 0 0 {name=l31 lab=ib}
+C {lab_pin.sym} 880 160 0 0 {name=l32 lab=on}
+C {lab_pin.sym} 920 190 0 0 {name=l33 lab=tail}
+C {lab_pin.sym} 920 160 0 0 {name=l34 lab=vss}
+T {gate pass, carries no DC} 940 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 160 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 130 0 0 {name=l35 lab=tail}
+C {lab_pin.sym} 1080 160 0 0 {name=l36 lab=onb}
+C {lab_pin.sym} 1120 190 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 1120 160 0 0 {name=l38 lab=vss}
+T {tail gates to vss when off} 1140 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -40 0 0 {name=M6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -70 0 0 {name=l39 lab=vdda}
+C {lab_pin.sym} 1280 -40 0 0 {name=l40 lab=on}
+C {lab_pin.sym} 1320 -10 0 0 {name=l41 lab=onb}
+C {lab_pin.sym} 1320 -40 0 0 {name=l42 lab=vdda}
+T {minimum inverter} 1340 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 160 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 130 0 0 {name=l43 lab=onb}
+C {lab_pin.sym} 1280 160 0 0 {name=l44 lab=on}
+C {lab_pin.sym} 1320 190 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1320 160 0 0 {name=l46 lab=vss}
+T {minimum inverter} 1340 200 0 0 0.2 0.2 {}
 
-T {input bias, vdda - 0.85 V} 640 -640 0 0 0.3 0.3 {}
-T {M10 and M12 form a flipped follower. M12 sinks hard while the 20 pF input couplers
-discharge from vdda after power-down, so the input common mode settles in 60 to 80 ns.} 640 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -500 0 0 {name=R2 w=1e-6 l=32.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -530 0 0 {name=l47 lab=vdda}
-C {lab_pin.sym} 700 -470 0 0 {name=l48 lab=y}
-T {8.5 kohm, 0.85 V at 100 uA} 720 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -350 0 0 {name=M9 l=0.4u w=12.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -380 0 0 {name=l49 lab=y}
-C {lab_pin.sym} 680 -350 0 0 {name=l50 lab=g}
-C {lab_pin.sym} 720 -320 0 0 {name=l51 lab=g}
-C {lab_pin.sym} 720 -350 0 0 {name=l52 lab=vdda}
-T {replica of M10 at 1/4} 740 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -150 0 0 {name=M8 l=1u w=4u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -180 0 0 {name=l53 lab=g}
-C {lab_pin.sym} 680 -150 0 0 {name=l54 lab=tail}
-C {lab_pin.sym} 720 -120 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 720 -150 0 0 {name=l56 lab=vss}
-T {5 units, 100 uA, fast slew of g at turn-on} 740 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -500 0 0 {name=R3 w=1e-6 l=32.62e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {lab_pin.sym} 900 -530 0 0 {name=l57 lab=vdda}
-C {lab_pin.sym} 900 -470 0 0 {name=l58 lab=vb}
-T {R2/4, pulls vb to vdda when off} 920 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -350 0 0 {name=M10 l=0.4u w=12.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -380 0 0 {name=l59 lab=vb}
-C {lab_pin.sym} 880 -350 0 0 {name=l60 lab=g}
-C {lab_pin.sym} 920 -320 0 0 {name=l61 lab=d}
-C {lab_pin.sym} 920 -350 0 0 {name=l62 lab=vdda}
-T {4x M9, 400 uA} 940 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -350 0 0 {name=M11 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -380 0 0 {name=l63 lab=vdda}
-C {lab_pin.sym} 1080 -350 0 0 {name=l64 lab=on}
-C {lab_pin.sym} 1120 -320 0 0 {name=l65 lab=g}
-C {lab_pin.sym} 1120 -350 0 0 {name=l66 lab=vdda}
-T {holds M10 off when off} 1140 -340 0 0 0.2 0.2 {}
+T {input bias reference, vdda - 0.85 V} 640 -1000 0 0 0.3 0.3 {}
+T {R7 carries the PTAT current and R8/R9 take 0.73 of the Vbe of Q5, so the two slopes
+cancel and vref sits within 10 mV of vdda - 0.85 V at every corner. R7 is the only
+absolute resistor, worth 0.27 V.} 640 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -840 0 0 {name=R7 w=1e-6 l=10.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -870 0 0 {name=l47 lab=vdda}
+C {lab_pin.sym} 700 -810 0 0 {name=l48 lab=n1}
+T {2.7 kohm, the PTAT part} 720 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 700 -720 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 720 -750 0 0 {name=l49 lab=n1}
+C {lab_pin.sym} 680 -720 0 0 {name=l50 lab=n1}
+C {lab_pin.sym} 720 -690 0 0 {name=l51 lab=n2}
+C {lab_pin.sym} 720 -720 0 0 {name=l52 lab=vss}
+T {one emitter, about 80 uA} 740 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -760 0 0 {name=R8 w=1e-6 l=110e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -790 0 0 {name=l53 lab=n1}
+C {lab_pin.sym} 900 -730 0 0 {name=l54 lab=vref}
+T {28.6 kohm, 0.73 of Vbe above vref} 920 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -640 0 0 {name=R9 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -670 0 0 {name=l55 lab=vref}
+C {lab_pin.sym} 900 -610 0 0 {name=l56 lab=n2}
+T {10.4 kohm, 20 uA across Q5} 920 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -560 0 0 {name=M8 l=1.5u w=6u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -590 0 0 {name=l57 lab=n2}
+C {lab_pin.sym} 680 -560 0 0 {name=l58 lab=tail}
+C {lab_pin.sym} 720 -530 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 720 -560 0 0 {name=l60 lab=vss}
+T {5 units, 100 uA PTAT} 740 -520 0 0 0.2 0.2 {}
+
+T {error amplifier} 1300 -1000 0 0 0.3 0.3 {}
+T {vb enters on an nmos gate. An npn input would saturate with vb at vdda after
+power-down and could hold the loop off.} 1300 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -560 0 0 {name=M13 l=1.5u w=6u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -590 0 0 {name=l61 lab=cs}
+C {lab_pin.sym} 1380 -560 0 0 {name=l62 lab=tail}
+C {lab_pin.sym} 1420 -530 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1420 -560 0 0 {name=l64 lab=vss}
+T {2 units, 40 uA, slews C2 at about 100 V/us} 1440 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -680 0 0 {name=M14 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -710 0 0 {name=l65 lab=da}
+C {lab_pin.sym} 1280 -680 0 0 {name=l66 lab=vb}
+C {lab_pin.sym} 1320 -650 0 0 {name=l67 lab=cs}
+C {lab_pin.sym} 1320 -680 0 0 {name=l68 lab=vss}
+T {wide, near weak inversion for headroom at slow_cold} 1340 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -680 0 0 {name=M15 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -710 0 0 {name=l69 lab=db}
+C {lab_pin.sym} 1480 -680 0 0 {name=l70 lab=vref}
+C {lab_pin.sym} 1520 -650 0 0 {name=l71 lab=cs}
+C {lab_pin.sym} 1520 -680 0 0 {name=l72 lab=vss}
+T {as M14} 1540 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -840 0 0 {name=M16 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -870 0 0 {name=l73 lab=vdda}
+C {lab_pin.sym} 1280 -840 0 0 {name=l74 lab=da}
+C {lab_pin.sym} 1320 -810 0 0 {name=l75 lab=da}
+C {lab_pin.sym} 1320 -840 0 0 {name=l76 lab=vdda}
+T {short, keeps the mirror pole high} 1340 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -840 0 0 {name=M18 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -870 0 0 {name=l77 lab=vdda}
+C {lab_pin.sym} 1480 -840 0 0 {name=l78 lab=db}
+C {lab_pin.sym} 1520 -810 0 0 {name=l79 lab=db}
+C {lab_pin.sym} 1520 -840 0 0 {name=l80 lab=vdda}
+T {as M16} 1540 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -840 0 0 {name=M17 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -870 0 0 {name=l81 lab=vdda}
+C {lab_pin.sym} 1680 -840 0 0 {name=l82 lab=da}
+C {lab_pin.sym} 1720 -810 0 0 {name=l83 lab=g}
+C {lab_pin.sym} 1720 -840 0 0 {name=l84 lab=vdda}
+T {1:1 with M16} 1740 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -840 0 0 {name=M19 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -870 0 0 {name=l85 lab=vdda}
+C {lab_pin.sym} 1880 -840 0 0 {name=l86 lab=db}
+C {lab_pin.sym} 1920 -810 0 0 {name=l87 lab=dm}
+C {lab_pin.sym} 1920 -840 0 0 {name=l88 lab=vdda}
+T {1:1 with M18} 1940 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -680 0 0 {name=M20 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -710 0 0 {name=l89 lab=dm}
+C {lab_pin.sym} 1880 -680 0 0 {name=l90 lab=dm}
+C {lab_pin.sym} 1920 -650 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 1920 -680 0 0 {name=l92 lab=vss}
+T {short, as M16} 1940 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -680 0 0 {name=M21 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -710 0 0 {name=l93 lab=g}
+C {lab_pin.sym} 1680 -680 0 0 {name=l94 lab=dm}
+C {lab_pin.sym} 1720 -650 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 1720 -680 0 0 {name=l96 lab=vss}
+T {1:1 with M20} 1740 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -760 0 0 {name=R10 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -790 0 0 {name=l97 lab=g}
+C {lab_pin.sym} 2100 -730 0 0 {name=l98 lab=gc}
+T {5.3 kohm, zero near 90 MHz} 2120 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -640 0 0 {name=C2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -670 0 0 {name=l99 lab=gc}
+C {lab_pin.sym} 2100 -610 0 0 {name=l100 lab=vss}
+T {0.34 pF, crossing near 40 MHz} 2120 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -680 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -710 0 0 {name=l101 lab=g}
+C {lab_pin.sym} 2280 -680 0 0 {name=l102 lab=onb}
+C {lab_pin.sym} 2320 -650 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 2320 -680 0 0 {name=l104 lab=vss}
+T {holds M12 off when off} 2340 -640 0 0 0.2 0.2 {}
+
+T {shunt regulator} 640 -420 0 0 0.3 0.3 {}
+T {M12 sinks what R3 supplies. After power-down it also discharges the 20 pF input
+couplers from vdda, so the input common mode settles in 40 to 61 ns. R11 and C3 stand
+in for the couplers when they are small or absent (0.5 to 20 pF keep over 55 degrees).} 640 -395 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=R3 w=1e-6 l=32.62e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {lab_pin.sym} 900 -330 0 0 {name=l105 lab=vdda}
+C {lab_pin.sym} 900 -270 0 0 {name=l106 lab=vb}
+T {2.1 kohm, 400 uA, pulls vb to vdda when off} 920 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=M12 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -330 0 0 {name=l107 lab=vb}
+C {lab_pin.sym} 1080 -300 0 0 {name=l108 lab=g}
+C {lab_pin.sym} 1120 -270 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 1120 -300 0 0 {name=l110 lab=vss}
+T {wide, sinks mA at wake-up} 1140 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=R11 w=4e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -330 0 0 {name=l111 lab=vb}
+C {lab_pin.sym} 1300 -270 0 0 {name=l112 lab=vd}
+T {600 ohm damps C3} 1320 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -180 0 0 {name=C3 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -210 0 0 {name=l113 lab=vd}
+C {lab_pin.sym} 1300 -150 0 0 {name=l114 lab=vss}
+T {9.6 pF, vb keeps its pole and zero whatever the couplers} 1320 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=R4 w=4e-6 l=4.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -130 0 0 {name=l67 lab=vb}
-C {lab_pin.sym} -300 -70 0 0 {name=l68 lab=inp}
+C {lab_pin.sym} -300 -130 0 0 {name=l115 lab=vb}
+C {lab_pin.sym} -300 -70 0 0 {name=l116 lab=inp}
 T {300 ohm, sets the settling with 20 pF} -280 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 100 0 0 {name=R5 w=4e-6 l=4.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 70 0 0 {name=l69 lab=vb}
-C {lab_pin.sym} -300 130 0 0 {name=l70 lab=inn}
+C {lab_pin.sym} -300 70 0 0 {name=l117 lab=vb}
+C {lab_pin.sym} -300 130 0 0 {name=l118 lab=inn}
 T {300 ohm, sets the settling with 20 pF} -280 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -150 0 0 {name=M12 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -180 0 0 {name=l71 lab=vb}
-C {lab_pin.sym} 1080 -150 0 0 {name=l72 lab=d}
-C {lab_pin.sym} 1120 -120 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 1120 -150 0 0 {name=l74 lab=vss}
-T {shunt sink, wide for low vb impedance} 1140 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -350 0 0 {name=R6 w=1e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -380 0 0 {name=l75 lab=d}
-C {lab_pin.sym} 1300 -320 0 0 {name=l76 lab=vss}
-T {2 kohm, M10 near 400 uA} 1320 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 -350 0 0 {name=C1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1450 -380 0 0 {name=l77 lab=d}
-C {lab_pin.sym} 1450 -320 0 0 {name=l78 lab=vss}
-T {0.5 pF, dominant pole of the follower loop} 1470 -350 0 0 0.2 0.2 {}
