@@ -138,3 +138,98 @@ capacitance on fast input edges at vddl = 1.32 V, with 150 fF already added on i
 The gtrim step is 2.0 to 2.1% of the pair's conductance, against at most 2%, to keep the span at
 +-7%. Q at tt lands at 202 (code 3), and code 4 gives about 1850, so Q = 250 cannot be hit
 exactly with this step.
+
+3 Input bias regulator
+======================
+
+The inputs of input_gm are biased at vdda - 0.85 V by a shunt regulator. A reference string
+fed with 100 uA PTAT from M8 sets vref: R7 carries the PTAT current and R8 with R9 take 0.73 of
+the Vbe of Q5, so the two temperature slopes cancel, and R7 is the only absolute resistor in it.
+An nmos error amplifier (M13 to M21) compares vb with vref and drives the sink M12 against the
+pull-up R3. R10 and C2 set the dominant pole with a lead zero near 90 MHz. R11 and C3 give vb a
+damped pole and zero of its own, so that the loop does not depend on the size of the input
+couplers. In power-down M22 holds M12 off and R3 takes vb to vdda.
+
+The design value of vdda - 0.85 V leaves the pair's tail 0.53 V at slow_cold. With the tank at
+vdda the pair's collectors sit one cascode Vbe (0.77 to 0.88 V) below vdda, so Q1 and Q2 are at
+most 0.08 V forward across the base-collector junction with a 50 mV swing.
+
+The figures below come from ``signoff sim signoff/bpdsm.toml stability --corner C`` on the
+schematic. The loop is broken at the gate of M14 by double injection (Middlebrook), with the
+50 ohm sources, the coil on the outputs and 20, 5 and 0.5 pF of coupling per side.
+
+============================================  =======  =========  ========
+Figure                                        tt       slow_cold  fast_hot
+============================================  =======  =========  ========
+Phase margin with 20 pF couplers (deg)        75.3     78.9       70.3
+Unity-gain crossing with 20 pF (MHz)          40.57    38.74      40.91
+Phase margin with 5 pF couplers (deg)         65.3     69.8       59.3
+Phase margin with 0.5 pF couplers (deg)       70.8     68.9       71.2
+Gain margin, smallest (dB)                    14.6     13.9       15.3
+Low-frequency loop gain (dB)                  49.3     49.9       47.9
+Input common mode less design (mV)            -5.8     -2.4       7.5
+Pair tail less PTAT design value (%)          0.00     -3.60      2.48
+Q1 base-collector with 50 mV swing (V)        0.019    0.079      -0.022
+Reff at 251 MHz (ohm)                         445.0    410.1      449.8
+Wake-up from power-down to 10 mV (ns)         48.5     60.8       40.8
+Start-up after the 20 ns supply ramp (ns)     32.3     43.6       25.0
+============================================  =======  =========  ========
+
+Reff of the first cut, from the same AC deck as the bench, was 443.5, 409.6 and 447.9 ohm, so it
+moved by 0.1% to 0.4%. The resonator bench at tt (``signoff sim signoff/bpdsm.toml resonator
+--corner tt``, schematic) still picks ctrim 7 and gtrim 3 and reads 249.32 MHz, Q 202 and a ring
+ratio of 0.0004, as with the first cut. It was not run at slow_cold and fast_hot.
+
+The other cells were read for local loops. The bias block mirrors the ibias pin, clock_rx and
+the summer take their bias from resistors, the resonator's cross-coupled pair is positive
+feedback by design (covered by the resonator rows), and the comparator and level shifter are
+latches. None is self-biased or regulates a node, so the bench breaks only the input bias loop.
+
+3.1 First-cut follower idle at slow_cold
+----------------------------------------
+
+The stability bench run on the first-cut schematic, with the loop broken at the gate of M12,
+gave 153.1 deg but only 1.9 dB of loop gain at tt, 141.4 deg and 5.9 dB at fast_hot, and no
+unity-gain crossing at slow_cold (-32.4 dB), where the bench printed no phase margin. The input
+common mode was 36.3 mV, 204.0 mV and -100.5 mV off vdda - 0.85 V. The reference was R2 times the
+PTAT current, which follows the rppd spread and the temperature, and at slow_cold the drop
+across R6 stayed under the threshold of M12. The follower was replaced by the reference and
+error amplifier above.
+
+3.2 Pair tail 5.2% low at slow_cold
+-----------------------------------
+
+With vb held at vdda - 0.85 V, an operating-point run of input_gm and the bias block gave the
+tail 5.2% under its PTAT value at slow_cold (schematic) with the first-cut l = 1u mirror. The
+tail drain follows vdda (0.53 V at slow_cold, 1.16 V at fast_hot) while the M3 diode sits near
+0.9 V. The tail mirror (M1, M2, M3, M8, M13) now uses l = 1.5u at the same W/L, which gives
+-3.6% and +2.5%. A cascode on the M3 diode gated from vb was tried first. Its operating point at
+tt converged with vb at 0.37 V and every current at zero, so it was dropped.
+
+3.3 Phase margin 38 deg against the couplers
+--------------------------------------------
+
+The first error amplifier (l = 1u mirrors, 1.35 pF on its output) crossed unity at 18 to 20 MHz
+with 37.9 to 39.4 deg in loop-gain runs of the schematic at the three corners. vb has a pole
+near 2 MHz (R3 into 40 pF of couplers) and a zero at 23 MHz (the 350 ohm of source and R4 in
+series with 20 pF), so a crossing between them meets two poles. The mirrors now have l = 0.5u,
+C2 is 0.34 pF and R10 adds a lead zero, which moves the crossing above the coupler zero.
+
+3.4 Small couplers leave little margin
+--------------------------------------
+
+Without R11 and C3 the loop depended on the coupler. Loop-gain runs of the schematic gave 71.8
+to 78.5 deg with 20 pF, 40.1 to 48.2 deg with 2 pF and 26.0 to 27.2 deg with 0.5 pF, because vb
+then has no pole of its own below the mirror poles. R11 (600 ohm) and C3 (9.6 pF) now stand in
+for the couplers, and the bench breaks the loop with 20, 5 and 0.5 pF and judges the worst.
+
+3.5 Tank bench operating point lost with R10 at 6.6 kohm
+--------------------------------------------------------
+
+With R10 at 6.6 kohm the resonator bench at tt stopped in its gtrim sweep: the operating point
+at ctrim 7 and gtrim 1 failed after gmin stepping, source stepping and the transient operating
+point (schematic). R10 carries no DC current, but 24 operating points of the tank bench, repeated
+with six sizes of C3, failed 6 times in 144 with 6.6 kohm and never with 5.3 or 4 kohm, nor with
+R11 at 800 ohm. R10 is now 5.3 kohm, and the same 24 operating points passed at slow_cold and
+fast_hot. The failure looks numerical, so the tank bench's convergence should be watched when
+input_gm changes again.
