@@ -235,6 +235,7 @@ def main():
         if abs(error - operating_point["cm_error_mv"]) > SETTLE_BAND * 1e3:
             raise measure.MeasureError(f"{label} ends {error:.1f} mV from design, the operating "
                                        f"point is at {operating_point['cm_error_mv']:.1f} mV")
+        print(f"{label} reaches the operating point within {SETTLE_BAND * 1e3:g} mV")
 
 if __name__ == "__main__":
     bench.run_bench(main, "stability")

@@ -148,7 +148,8 @@ the Vbe of Q5, so the two temperature slopes cancel, and R7 is the only absolute
 An nmos error amplifier (M13 to M21) compares vb with vref and drives the sink M12 against the
 pull-up R3. R10 and C2 set the dominant pole with a lead zero near 90 MHz. R11 and C3 give vb a
 damped pole and zero of its own, so that the loop does not depend on the size of the input
-couplers. In power-down M22 holds M12 off and R3 takes vb to vdda.
+couplers. In power-down M22 holds M12 off and R3 takes vb to vdda. A 3 us transient of input_gm
+and the bias block, both disabled, read 0.9 nA from vdda with vb at vdda (fast_hot, schematic).
 
 The design value of vdda - 0.85 V leaves the pair's tail 0.53 V at slow_cold. With the tank at
 vdda the pair's collectors sit one cascode Vbe (0.77 to 0.88 V) below vdda, so Q1 and Q2 are at
