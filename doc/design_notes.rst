@@ -179,7 +179,9 @@ Start-up after the 20 ns supply ramp (ns)     32.3     43.6       25.0
 Reff of the first cut, from the same AC deck as the bench, was 443.5, 409.6 and 447.9 ohm, so it
 moved by 0.1% to 0.4%. The resonator bench at tt (``signoff sim signoff/bpdsm.toml resonator
 --corner tt``, schematic) still picks ctrim 7 and gtrim 3 and reads 249.32 MHz, Q 202 and a ring
-ratio of 0.0004, as with the first cut. It was not run at slow_cold and fast_hot.
+ratio of 0.0004, as with the first cut. At slow_cold it picks ctrim 2 and gtrim 5 (249.068 MHz,
+Q 169.1, ring ratio 0.0001) and at fast_hot ctrim 13 and gtrim 2 (249.768 MHz, Q 328.9, ring
+ratio 0.0072).
 
 The other cells were read for local loops. The bias block mirrors the ibias pin, clock_rx and
 the summer take their bias from resistors, the resonator's cross-coupled pair is positive
