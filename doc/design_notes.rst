@@ -183,6 +183,13 @@ ratio of 0.0004, as with the first cut. At slow_cold it picks ctrim 2 and gtrim 
 Q 169.1, ring ratio 0.0001) and at fast_hot ctrim 13 and gtrim 2 (249.768 MHz, Q 328.9, ring
 ratio 0.0072).
 
+The loop bench at tt (``signoff sim signoff/bpdsm.toml loop --corner tt``, schematic) read
+-7.18 dBFS, valid at 131.1 ns, 46.56 mW, 34.8 mV of tank swing and a model gap of 1.47 dB, against
+-7.02 dBFS, 131 ns, 46.3 mW, 35 mV and 1.31 dB for the first cut. The pins take 0.8515 of the
+source at 251 MHz with either input_gm in an AC deck of the cell, so the 0.16 dB lower tone does
+not come from the input network. Its cause was not looked for. The loop bench was not run at
+slow_cold and fast_hot.
+
 The other cells were read for local loops. The bias block mirrors the ibias pin, clock_rx and
 the summer take their bias from resistors, the resonator's cross-coupled pair is positive
 feedback by design (covered by the resonator rows), and the comparator and level shifter are
