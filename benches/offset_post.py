@@ -12,20 +12,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bpdsm import bench, loop, measure, spice  # noqa: E402
 
 RAMP_START = 50e-9
-DECISIONS = 195
+TURN = 175e-9
+DECISIONS = 124
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = spice.read_wrdata(folder / "offset_wave.txt", ["clk", "doutp", "doutn", "doutp2", "doutn2", "ramp"])
     t = data["scale"]
-    edges, reads = loop.sample_instants(t, data["clk"], RAMP_START, DECISIONS)
+    up_edges, up_reads = loop.sample_instants(t, data["clk"], RAMP_START, DECISIONS)
+    down_edges, down_reads = loop.sample_instants(t, data["clk"], TURN, DECISIONS)
     # the master samples at the rising edge, so that is where the input is read
-    levels = np.interp(edges, t, data["ramp"])
-    for name, (positive, negative) in [("offset_mv", ("doutp", "doutn")),
-                                       ("offset_cmp_mv", ("doutp2", "doutn2"))]:
-        bits = measure.bits_from_cml(t, data[positive], data[negative], reads)
-        print(f"{name} = {1e3 * measure.flip_point(levels, bits):.4f}")
+    up_levels = np.interp(up_edges, t, data["ramp"])
+    down_levels = np.interp(down_edges, t, data["ramp"])[::-1]
+    for name, (positive, negative) in [("offset", ("doutp", "doutn")),
+                                       ("offset_cmp", ("doutp2", "doutn2"))]:
+        up = measure.flip_point(up_levels, measure.bits_from_cml(t, data[positive], data[negative], up_reads))
+        down_bits = measure.bits_from_cml(t, data[positive], data[negative], down_reads)[::-1]
+        down = measure.flip_point(down_levels, down_bits)
+        print(f"{name}_mv = {1e3 * (up + down) / 2:.4f}")
+        print(f"{name}_hysteresis_mv = {1e3 * (up - down):.4f}")
 
 
 if __name__ == "__main__":
