@@ -47,10 +47,11 @@ def whole_circuit(corner, ctrim, gtrim, source_amplitude):
                "let clk = v(clkp) - v(clkn)",
                "let tank = v(tankp) - v(tankn)",
                "let pins = v(inp) - v(inn)",
+               "let pins_cm = (v(inp) + v(inn)) / 2",
                "let idda = -i(vdda)", "let iddl = -i(vddl)",
                "set wr_singlescale",
                "wrdata loop.txt " + " ".join(
-                   w if w in ("clk", "tank", "pins", "idda", "iddl") else f"v({w})" for w in WAVES),
+                   w if w in ("clk", "tank", "pins", "pins_cm", "idda", "iddl") else f"v({w})" for w in WAVES),
                *probes]
     text = bench.deck(corner, "whole modulator from power-up", body, control, params)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -66,7 +67,8 @@ def analyse(data, corner, full_scale):
 
     # power-down must have settled before enable
     figures["pd_idda_ua"] = 1e6 * loop.settled(t, data["idda"], ENABLE, SETTLE_WINDOW, 1e-6, "vdda current")
-    loop.settled(t, data["pins"], ENABLE, SETTLE_WINDOW, 2e-3, "input pins")
+    # the test tone runs from t = 0, so the pins are checked in common mode
+    loop.settled(t, data["pins_cm"], ENABLE, SETTLE_WINDOW, 2e-3, "input pin common mode")
     for node in BANK:
         loop.settled(t, data[node], ENABLE, SETTLE_WINDOW, 2e-3, node)
 

@@ -19,7 +19,7 @@ ENABLE = 60e-9
 SETTLE_WINDOW = 10e-9
 STOP = 525e-9
 BANK = [f"xcore.xres.{side}{bit}" for bit in range(4) for side in "ab"]
-WAVES = ["valid", "dout_p", "dout_n", "clk", "tank", "pins", "idda", "iddl", *BANK]
+WAVES = ["valid", "dout_p", "dout_n", "clk", "tank", "pins", "pins_cm", "idda", "iddl", *BANK]
 
 
 def valid_time(times, valid, vddl):
