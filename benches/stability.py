@@ -193,7 +193,7 @@ def main():
                 print(f"cm_error_mv = {values['cm_error_mv']:.1f}")
                 print(f"tail_error_pct = {(values['tail_ua'] / (600 * ptat) - 1) * 100:.2f}")
                 print(f"vbc_swing_v = {values['vbc_swing_v']:.3f}")
-                print(f"reff_ohm = {fullscale.input_reff(corner):.1f}")
+                print(f"reff_ohm = {fullscale.input_reff(corner)[0]:.1f}")
             try:
                 found = stability.margins(freqs, loop_gain)
             except stability.NoCrossing as error:
