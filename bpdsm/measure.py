@@ -147,14 +147,19 @@ def ring_ratio(times, signal, kick_window=20e-9, tail_window=100e-9, least_kick=
 
 
 # -----------------------------------------------------------------------------
-# Settling
+# Settling and DAC timing
 # -----------------------------------------------------------------------------
+def _final(t, y, end, window, final_span):
+    return y[t >= end - final_span * window].mean()
+
+
 def settle_time(times, signal, edge, window, tolerance=0.02, final_span=0.1, reference=None):
     """Time from an edge until a signal stays within tolerance of its final value.
 
     The final value is the mean over the last final_span of the window. The band is
     tolerance times the size of that final value, or of reference where the signal
-    returns to zero.
+    returns to zero. A signal that never leaves its band has no step in the window,
+    which fails.
     """
     times = _vector(times, "times")
     signal = _vector(signal, "signal", times.size)
@@ -165,14 +170,14 @@ def settle_time(times, signal, edge, window, tolerance=0.02, final_span=0.1, ref
     if inside.sum() < 10:
         raise MeasureError("too few points in the settling window")
     t, y = times[inside], signal[inside]
-    final = y[t >= end - final_span * window].mean()
+    final = _final(t, y, end, window, final_span)
     scale = abs(final) if reference is None else abs(reference)
     if scale == 0:
         raise MeasureError("no step size to settle against")
     band = tolerance * scale
     outside = np.nonzero(np.abs(y - final) > band)[0]
     if outside.size == 0:
-        return 0.0
+        raise MeasureError(f"no step after {edge * 1e9:.3f} ns: the signal never leaves its band")
     last = outside[-1]
     if last == t.size - 1:
         raise MeasureError("never settles inside the window")
@@ -180,6 +185,69 @@ def settle_time(times, signal, edge, window, tolerance=0.02, final_span=0.1, ref
     y0, y1 = abs(y[last] - final), abs(y[last + 1] - final)
     fraction = (y0 - band) / (y0 - y1) if y0 != y1 else 0.0
     return float(t[last] + fraction * (t[last + 1] - t[last]) - edge)
+
+
+def rz_pulse_settling(times, current, edges, half, idac, pulse_tolerance=0.1,
+                      zero_tolerance=0.02, final_span=0.1):
+    """Settling of return-to-zero pulses that start at the given edges.
+
+    Each pulse must settle within 2% of its level, and the level must lie within
+    pulse_tolerance of idac in magnitude. Each return-to-zero half must settle within
+    zero_tolerance of idac around zero, and end there. Returns {edge: (start, return)}.
+    """
+    times = _vector(times, "times")
+    current = _vector(current, "current", times.size)
+    edges = _vector(edges, "edges")
+    if idac <= 0:
+        raise MeasureError("idac must be positive")
+    result = {}
+    for edge in edges:
+        inside = (times >= edge) & (times <= edge + half)
+        level = _final(times[inside], current[inside], edge + half, half, final_span)
+        if abs(abs(level) - idac) > pulse_tolerance * idac:
+            raise MeasureError(f"pulse at {edge * 1e9:.3f} ns reaches {abs(level) * 1e3:.4f} mA "
+                               f"against {idac * 1e3:.4f} mA")
+        start = settle_time(times, current, edge, half, final_span=final_span)
+        finish = settle_time(times, current, edge + half, half, tolerance=zero_tolerance,
+                             final_span=final_span, reference=idac)
+        inside = (times >= edge + half) & (times <= edge + 2 * half)
+        rest = _final(times[inside], current[inside], edge + 2 * half, half, final_span)
+        if abs(rest) > zero_tolerance * idac:
+            raise MeasureError(f"return-to-zero half after {edge * 1e9:.3f} ns ends at "
+                               f"{rest * 1e3:.4f} mA, not zero")
+        result[float(edge)] = (start, finish)
+    if not result:
+        raise MeasureError("no pulse to measure")
+    return result
+
+
+def _one_near(candidates, lower, upper, what):
+    found = candidates[(candidates > lower) & (candidates < upper)]
+    if found.size != 1:
+        raise MeasureError(f"{found.size} {what} between {lower * 1e9:.3f} and {upper * 1e9:.3f} ns")
+    return found[0]
+
+
+def hold_margins(sampling_edges, pulse_ends, period):
+    """Time from each sampling edge to the end of the pulse that spans it.
+
+    Each pulse end is paired with the one sampling edge within a quarter period of it;
+    a pulse that ends before the edge gives a negative margin.
+    """
+    sampling_edges = _vector(sampling_edges, "sampling_edges")
+    pulse_ends = _vector(pulse_ends, "pulse_ends")
+    return np.array([end - _one_near(sampling_edges, end - period / 4, end + period / 4,
+                                     "sampling edges")
+                     for end in pulse_ends])
+
+
+def loop_delays(sampling_edges, pulse_starts, period):
+    """Time from each sampling edge to the start of the DAC pulse that follows it."""
+    sampling_edges = _vector(sampling_edges, "sampling_edges")
+    pulse_starts = _vector(pulse_starts, "pulse_starts")
+    return np.array([start - _one_near(sampling_edges, start - 0.75 * period,
+                                       start - 0.25 * period, "sampling edges")
+                     for start in pulse_starts])
 
 
 # -----------------------------------------------------------------------------

@@ -154,10 +154,100 @@ def test_settle_time_of_return_to_zero():
         measure.settle_time(t, y - y, edge, 0.5e-9)
 
 
+def test_settle_time_of_flat_window_fails():
+    t = np.linspace(0, 2e-9, 20001)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, np.full(t.size, 1e-3), 0.5e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, np.zeros(t.size), 0.5e-9, 0.5e-9, reference=1e-3)
+
+
 def test_settle_time_outside_waveform_fails():
     t = np.linspace(0, 1e-9, 101)
     with pytest.raises(MeasureError):
         measure.settle_time(t, np.ones(101), 0.8e-9, 0.5e-9)
+
+
+def _rz_dac(t, bits, idac, tau=30e-12, period=1e-9, rz=True, delay=0.5e-9):
+    """First-order RZ (or NRZ) DAC current: the pulse of bit k starts at k T + delay."""
+    target = np.zeros_like(t)
+    for k, bit in enumerate(bits):
+        start = k * period + delay
+        stop = start + (period if not rz else period / 2)
+        target[(t >= start) & (t < stop)] = bit * idac
+    # first-order response, one step per sample
+    step = t[1] - t[0]
+    out = np.zeros_like(t)
+    for i in range(1, t.size):
+        out[i] = out[i - 1] + (target[i - 1] - out[i - 1]) * step / tau
+    return out
+
+
+def test_rz_pulse_settling_known_answer():
+    t = np.arange(0, 8e-9, 0.5e-12)
+    idac, tau = 1e-3, 30e-12
+    i = _rz_dac(t, [1, 1, -1, 1, -1, -1, 1, 1], idac, tau)
+    edges = np.arange(1, 6) * 1e-9 + 0.5e-9
+    result = measure.rz_pulse_settling(t, i, edges, 0.5e-9, idac)
+    for start, finish in result.values():
+        assert start == pytest.approx(tau * np.log(50), rel=0.03)
+        assert finish == pytest.approx(tau * np.log(50), rel=0.03)
+    # twice the time constant reads twice the time
+    slow = _rz_dac(t, [1, 1, -1, 1, -1, -1, 1, 1], idac, 2 * tau)
+    start, _ = measure.rz_pulse_settling(t, slow, edges, 0.5e-9, idac)[edges[0]]
+    assert start == pytest.approx(2 * tau * np.log(50), rel=0.03)
+
+
+def test_rz_pulse_settling_rejects_a_flat_current():
+    t = np.arange(0, 8e-9, 0.5e-12)
+    edges = np.arange(1, 6) * 1e-9 + 0.5e-9
+    with pytest.raises(MeasureError):
+        measure.rz_pulse_settling(t, np.zeros_like(t), edges, 0.5e-9, 1e-3)
+    with pytest.raises(MeasureError):
+        measure.rz_pulse_settling(t, np.full(t.size, 1e-3), edges, 0.5e-9, 1e-3)
+
+
+def test_rz_pulse_settling_rejects_non_return_to_zero():
+    t = np.arange(0, 8e-9, 0.5e-12)
+    edges = np.arange(1, 6) * 1e-9 + 0.5e-9
+    # repeated ones never leave the band at the return edge
+    nrz = _rz_dac(t, [1] * 8, 1e-3, rz=False)
+    with pytest.raises(MeasureError):
+        measure.rz_pulse_settling(t, nrz, edges, 0.5e-9, 1e-3)
+    # alternating bits settle, but the second half does not end at zero
+    nrz = _rz_dac(t, [1, -1] * 4, 1e-3, rz=False)
+    with pytest.raises(MeasureError):
+        measure.rz_pulse_settling(t, nrz, edges, 0.5e-9, 1e-3)
+
+
+def test_rz_pulse_settling_rejects_swapped_clock_and_wrong_height():
+    t = np.arange(0, 8e-9, 0.5e-12)
+    edges = np.arange(1, 6) * 1e-9 + 0.5e-9
+    # pulses in the first half of the period: the measured half is the zero one
+    swapped = _rz_dac(t, [1, 1, -1, 1, -1, -1, 1, 1], 1e-3, delay=0.0)
+    with pytest.raises(MeasureError):
+        measure.rz_pulse_settling(t, swapped, edges, 0.5e-9, 1e-3)
+    # a pulse 15% short of Idac, and Idac set twice too large
+    good = _rz_dac(t, [1, 1, -1, 1, -1, -1, 1, 1], 1e-3)
+    with pytest.raises(MeasureError):
+        measure.rz_pulse_settling(t, 0.85 * good, edges, 0.5e-9, 1e-3)
+    with pytest.raises(MeasureError):
+        measure.rz_pulse_settling(t, good, edges, 0.5e-9, 2e-3)
+
+
+def test_hold_margins_and_loop_delays():
+    sampling = np.arange(10) * 1e-9
+    ends = sampling[1:] + 25e-12
+    starts = sampling[:-1] + 0.545e-9
+    assert measure.hold_margins(sampling, ends, 1e-9) == pytest.approx(np.full(9, 25e-12))
+    # a pulse that ends before the edge gives a negative margin
+    assert measure.hold_margins(sampling, ends - 40e-12, 1e-9) == pytest.approx(np.full(9, -15e-12))
+    assert measure.loop_delays(sampling, starts, 1e-9) == pytest.approx(np.full(9, 0.545e-9))
+    # an end far from every sampling edge fails
+    with pytest.raises(MeasureError):
+        measure.hold_margins(sampling, [4.5e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.loop_delays([], starts, 1e-9)
 
 
 # -----------------------------------------------------------------------------
