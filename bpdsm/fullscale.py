@@ -7,6 +7,9 @@ from . import measure, spice
 from .bench import PERIOD, ROOT, deck, include
 
 BIAS_BLOCK = [include(ROOT / "benches" / "bias_static.inc")]
+# the options and time step of the dac bench, which carry the clock receiver through
+# every corner
+DAC_OPTIONS = ".option method=gear reltol=1e-4"
 
 
 def input_reff(corner, frequency=251e6):
@@ -33,25 +36,13 @@ def input_reff(corner, frequency=251e6):
 def dac_current(corner):
     """Average of DAC1 (ip - in) over one period with the data held high.
 
-    The DAC's cold operating point does not converge, so the supplies ramp from zero.
+    The comparator holds its decision on a fixed input and drives the DAC, on the same
+    clock, loads and supply ramp as the dac bench.
     """
-    body = [
-        "vdda vdda 0 pwl(0 0 10n {vdd})", "vbsup vbsup 0 pwl(0 0 10n {vdd})",
-        "von on 0 pwl(0 0 15n 0 15.1n {vdd})",
-        "bbias vbsup ibias i = 50u * (temper + 273.15) / 300.15",
-        "xbias ibias on ib_gm ib_res ib_sum ib_cmp ib_dac ib_clk vdda 0 bias",
-        "vck_p ck_src_p 0 pulse(-0.1 0.1 0 50p 50p 450p 1n)",
-        "vck_n ck_src_n 0 pulse(0.1 -0.1 0 50p 50p 450p 1n)",
-        "rck_p ck_src_p ck_ac_p 50", "rck_n ck_src_n ck_ac_n 50",
-        "cck_p ck_ac_p clkp 2p", "cck_n ck_ac_n clkn 2p",
-        "xclk clkp clkn ckl_p ckl_n ckd_p ckd_n ib_clk on vdda 0 clock_rx",
-        "vdp dp 0 pwl(0 0 10n {vdd})", "vdn dn 0 pwl(0 0 10n {vdd - 0.3})",
-        "xdac dp dn ckd_p ckd_n on o1p o1n o2p o2n ib_dac on vdda 0 dac",
-        "vs1p vdda o1p 0", "vs1n vdda o1n 0",
-        "rt2p vdda o2p 600", "rt2n vdda o2n 600",
-        "cl_p ckl_p 0 30f", "cl_n ckl_n 0 30f"]
-    control = ["tran 1p 60n 0 5p", "set wr_singlescale",
+    held = {"cmp_dc": 0.02, "cmp_amp": 0.0, "c3": 1, "g0": 1, "g1": 1}
+    body = [include(ROOT / "benches" / "dac_parts.inc")]
+    control = ["save i(vs1p) i(vs1n)", "tran 1p 60n 0 2p", "set wr_singlescale",
                "wrdata idac.txt i(vs1p) i(vs1n)"]
-    spice.run(deck(corner, "DAC1 average", body, control), corner.folder, "idac")
+    spice.run(deck(corner, "DAC1 average", body, control, held, DAC_OPTIONS), corner.folder, "idac")
     data = spice.read_wrdata(corner.folder / "idac.txt", ["ip", "in"])
     return measure.dac_average(data["scale"], data["ip"], data["in"], PERIOD)
