@@ -22,12 +22,12 @@ C {iopin.sym} -400 -580 0 0 {name=p11 lab=vdda}
 C {iopin.sym} -400 -550 0 0 {name=p12 lab=vss}
 
 T {---- bias and power-down ----} 0 -960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -850 0 0 {name=MD l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -850 0 0 {name=MD l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -880 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 -850 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -820 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -850 0 0 {name=l4 lab=vss}
-T {200 uA line, 50 uA per 10 um unit} 40 -900 0 0 0.2 0.2 {}
+T {200 uA line diode, four 50 uA units of 10u/2u} 40 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -850 0 0 {name=MOFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -880 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 180 -850 0 0 {name=l6 lab=onb}
@@ -48,11 +48,11 @@ C {lab_pin.sym} 420 -780 0 0 {name=l16 lab=vss}
 T {minimum inverter, static} 440 -760 0 0 0.2 0.2 {}
 
 T {---- master latch, tracks while the clock is low ----} 0 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 -480 0 0 {name=RMP w=2e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -480 0 0 {name=RMP w=2e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -510 0 0 {name=l17 lab=vdda}
 C {lab_pin.sym} 100 -450 0 0 {name=l18 lab=mp}
-T {300 ohm, 0.3 V swing at 1 mA} 120 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -480 0 0 {name=RMN w=2e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {200 ohm, 0.2 V swing at 1 mA keeps the latch base-collector under 0.3 V} 120 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -480 0 0 {name=RMN w=2e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -510 0 0 {name=l19 lab=vdda}
 C {lab_pin.sym} 300 -450 0 0 {name=l20 lab=mn}
 T {matches RMP} 320 -500 0 0 0.2 0.2 {}
@@ -92,22 +92,30 @@ C {lab_pin.sym} 480 -220 0 0 {name=l42 lab=clkp}
 C {lab_pin.sym} 520 -190 0 0 {name=l43 lab=tm}
 C {lab_pin.sym} 520 -220 0 0 {name=l44 lab=vss}
 T {matches QMC1} 540 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MTM l=0.5u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MTM l=2u w=10u ng=2 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l45 lab=tm}
 C {lab_pin.sym} 280 -100 0 0 {name=l46 lab=ib}
 C {lab_pin.sym} 320 -70 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 320 -100 0 0 {name=l48 lab=vss}
-T {20 units, 1 mA, wide for 0.3 V headroom} 340 -120 0 0 0.2 0.2 {}
+T {20 units, 1 mA. L = 2 um holds the ratio within 3.5% at the 0.4 V left at slow_cold, and W = 10 um keeps the gate load small for the wake-up} 340 -120 0 0 0.2 0.2 {}
 
 T {---- slave latch, transparent while the clock is high ----} 900 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 -480 0 0 {name=RSP w=2e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -480 0 0 {name=RSP w=2e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -510 0 0 {name=l49 lab=vdda}
 C {lab_pin.sym} 1000 -450 0 0 {name=l50 lab=qp}
-T {600 ohm at 0.5 mA, slow enough that q moves after the DAC pulse ends} 1020 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -480 0 0 {name=RSN w=2e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {400 ohm, 0.2 V swing at 0.5 mA} 1020 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -480 0 0 {name=RSN w=2e-6 l=2.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -510 0 0 {name=l51 lab=vdda}
 C {lab_pin.sym} 1200 -450 0 0 {name=l52 lab=qn}
 T {matches RSP} 1220 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=CQP model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -630 0 0 {name=l109 lab=qp}
+C {lab_pin.sym} 1000 -570 0 0 {name=l110 lab=vss}
+T {81 fF. Slows q so that it changes after the delayed DAC pulse has ended, and damps the DAC clock kick on q.} 1020 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -600 0 0 {name=CQN model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -630 0 0 {name=l111 lab=qn}
+C {lab_pin.sym} 1200 -570 0 0 {name=l112 lab=vss}
+T {matches CQP} 1220 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 -350 0 0 {name=QSI1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 920 -380 0 0 {name=l53 lab=qn}
 C {lab_pin.sym} 880 -350 0 0 {name=l54 lab=mp}
@@ -145,11 +153,11 @@ C {lab_pin.sym} 1880 -350 0 0 {name=l74 lab=qn}
 C {lab_pin.sym} 1920 -320 0 0 {name=l75 lab=esl}
 C {lab_pin.sym} 1920 -350 0 0 {name=l76 lab=vss}
 T {matches QSL1} 1940 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -120 0 0 {name=RCSP w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -120 0 0 {name=RCSP w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -150 0 0 {name=l77 lab=clkp}
 C {lab_pin.sym} 1000 -90 0 0 {name=l78 lab=cksp}
-T {600 ohm, lets the master decide before the slave opens} 1020 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -120 0 0 {name=RCSN w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.5 kohm, lets the master decide before the slave opens} 1020 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -120 0 0 {name=RCSN w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -150 0 0 {name=l79 lab=clkn}
 C {lab_pin.sym} 1500 -90 0 0 {name=l80 lab=cksn}
 T {matches RCSP} 1520 -140 0 0 0.2 0.2 {}
@@ -165,7 +173,7 @@ C {lab_pin.sym} 1680 -220 0 0 {name=l86 lab=cksn}
 C {lab_pin.sym} 1720 -190 0 0 {name=l87 lab=ts}
 C {lab_pin.sym} 1720 -220 0 0 {name=l88 lab=vss}
 T {matches QSC1} 1740 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -30 0 0 {name=MTS l=0.5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -30 0 0 {name=MTS l=2u w=10u ng=2 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -60 0 0 {name=l89 lab=ts}
 C {lab_pin.sym} 1380 -30 0 0 {name=l90 lab=ib}
 C {lab_pin.sym} 1420 0 0 0 {name=l91 lab=vss}
@@ -173,25 +181,25 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l92 lab=vss}
 T {10 units, 0.5 mA} 1440 -50 0 0 0.2 0.2 {}
 
 T {---- output followers ----} 0 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 100 200 0 0 {name=QOP model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 100 200 0 0 {name=QOP model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 170 0 0 {name=l93 lab=vdda}
 C {lab_pin.sym} 80 200 0 0 {name=l94 lab=qp}
 C {lab_pin.sym} 120 230 0 0 {name=l95 lab=doutp}
 C {lab_pin.sym} 120 200 0 0 {name=l96 lab=vss}
-T {two emitters at 1 mA} 140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=QON model=npn13G2 spiceprefix=X Nx=2}
+T {one emitter at 0.5 mA, light load on q} 140 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=QON model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 170 0 0 {name=l97 lab=vdda}
 C {lab_pin.sym} 380 200 0 0 {name=l98 lab=qn}
 C {lab_pin.sym} 420 230 0 0 {name=l99 lab=doutn}
 C {lab_pin.sym} 420 200 0 0 {name=l100 lab=vss}
 T {matches QOP} 440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 330 0 0 {name=MOP l=0.5u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 330 0 0 {name=MOP l=2u w=10u ng=2 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 300 0 0 {name=l101 lab=doutp}
 C {lab_pin.sym} 80 330 0 0 {name=l102 lab=ib}
 C {lab_pin.sym} 120 360 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 120 330 0 0 {name=l104 lab=vss}
-T {1 mA, 0.3 V fall into 100 fF in 30 ps} 140 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 330 0 0 {name=MON l=0.5u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 units, 0.5 mA, 0.2 V fall into 100 fF in 40 ps} 140 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 330 0 0 {name=MON l=2u w=10u ng=2 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 300 0 0 {name=l105 lab=doutn}
 C {lab_pin.sym} 380 330 0 0 {name=l106 lab=ib}
 C {lab_pin.sym} 420 360 0 0 {name=l107 lab=vss}

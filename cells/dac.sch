@@ -23,16 +23,12 @@ C {iopin.sym} -400 -550 0 0 {name=p12 lab=vdda}
 C {iopin.sym} -400 -520 0 0 {name=p13 lab=vss}
 
 T {---- bias and power-down ----} 0 -960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -850 0 0 {name=MD l=1u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -850 0 0 {name=MD l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -880 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 -850 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -820 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -850 0 0 {name=l4 lab=vss}
-T {200 uA line, 1 um length holds the tail ratio at 0.4 V drain} 40 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CIB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -730 0 0 {name=l5 lab=ib}
-C {lab_pin.sym} 0 -670 0 0 {name=l6 lab=vss}
-T {0.6 pF. The tail drains kick the mirror gate at every clock edge, and its slow recovery spoiled the 2% settling.} 20 -720 0 0 0.2 0.2 {}
+T {200 uA line diode, four 50 uA units of 10u/2u} 40 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -850 0 0 {name=MOFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -880 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 180 -850 0 0 {name=l8 lab=onb}
@@ -58,24 +54,43 @@ C {sg13g2_pr/rppd.sym} 700 -880 0 0 {name=RR w=1e-6 l=46e-6 model=rppd body=vss 
 C {lab_pin.sym} 700 -910 0 0 {name=l19 lab=vdda}
 C {lab_pin.sym} 700 -850 0 0 {name=l20 lab=vrst}
 T {12 k, 0.3 V at 25 uA} 720 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -750 0 0 {name=MR0 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -750 0 0 {name=MR0 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -780 0 0 {name=l21 lab=vrst}
 C {lab_pin.sym} 680 -750 0 0 {name=l22 lab=ib}
 C {lab_pin.sym} 720 -720 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 720 -750 0 0 {name=l24 lab=vss}
 T {half unit, 25 uA} 740 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -750 0 0 {name=MR1 l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -750 0 0 {name=MRUN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -780 0 0 {name=l25 lab=vrst}
-C {lab_pin.sym} 980 -750 0 0 {name=l26 lab=ib}
+C {lab_pin.sym} 980 -750 0 0 {name=l26 lab=run}
 C {lab_pin.sym} 1020 -720 0 0 {name=l27 lab=nrun}
 C {lab_pin.sym} 1020 -750 0 0 {name=l28 lab=vss}
-T {two units, 100 uA more while running} 1040 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -620 0 0 {name=MRUN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Switch on the drain side. In the source it cut MR1 by 25%.} 1040 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -620 0 0 {name=MR1 l=2u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -650 0 0 {name=l29 lab=nrun}
-C {lab_pin.sym} 980 -620 0 0 {name=l30 lab=run}
+C {lab_pin.sym} 980 -620 0 0 {name=l30 lab=ib}
 C {lab_pin.sym} 1020 -590 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1020 -620 0 0 {name=l32 lab=vss}
-T {switch, far below MR1 in resistance} 1040 -640 0 0 0.2 0.2 {}
+T {two units, 100 uA more while running} 1040 -640 0 0 0.2 0.2 {}
+
+T {---- clock delay ----} 700 -560 0 0 0.25 0.25 {}
+T {The DAC clock reaches the clock pairs through RDP, CDP and RDN, CDN. Both pulses then end 28 to 36 ps after the latch clock edge, so DAC2 still drives the summer while the master samples.} 700 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -560 0 0 {name=RDP w=1e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -590 0 0 {name=l98 lab=clkp}
+C {lab_pin.sym} 1300 -530 0 0 {name=l99 lab=ckdp}
+T {600 ohm, 12 ps with CDP} 1320 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -500 0 0 {name=CDP model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -530 0 0 {name=l102 lab=ckdp}
+C {lab_pin.sym} 1400 -470 0 0 {name=l103 lab=vss}
+T {21 fF, swamps the nonlinear base load} 1420 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -560 0 0 {name=RDN w=1e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -590 0 0 {name=l100 lab=clkn}
+C {lab_pin.sym} 1500 -530 0 0 {name=l101 lab=ckdn}
+T {matches RDP} 1520 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -500 0 0 {name=CDN model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -530 0 0 {name=l104 lab=ckdn}
+C {lab_pin.sym} 1600 -470 0 0 {name=l105 lab=vss}
+T {matches CDP} 1620 -510 0 0 0.2 0.2 {}
 
 T {---- DAC1, 1 mA into the tank ----} 0 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 -350 0 0 {name=QD1P model=npn13G2 spiceprefix=X Nx=1}
@@ -104,13 +119,13 @@ C {lab_pin.sym} 620 -350 0 0 {name=l48 lab=vss}
 T {matches QS1P} 640 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 -220 0 0 {name=QC1D model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 -250 0 0 {name=l49 lab=e1d}
-C {lab_pin.sym} 80 -220 0 0 {name=l50 lab=clkn}
+C {lab_pin.sym} 80 -220 0 0 {name=l50 lab=ckdn}
 C {lab_pin.sym} 120 -190 0 0 {name=l51 lab=t1}
 C {lab_pin.sym} 120 -220 0 0 {name=l52 lab=vss}
 T {pulse side, on while the clock is low} 140 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 500 -220 0 0 {name=QC1S model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 520 -250 0 0 {name=l53 lab=e1s}
-C {lab_pin.sym} 480 -220 0 0 {name=l54 lab=clkp}
+C {lab_pin.sym} 480 -220 0 0 {name=l54 lab=ckdp}
 C {lab_pin.sym} 520 -190 0 0 {name=l55 lab=t1}
 C {lab_pin.sym} 520 -220 0 0 {name=l56 lab=vss}
 T {matches QC1D} 540 -240 0 0 0.2 0.2 {}
@@ -120,12 +135,12 @@ C {lab_pin.sym} 680 -220 0 0 {name=l58 lab=vrst}
 C {lab_pin.sym} 720 -190 0 0 {name=l59 lab=t1}
 C {lab_pin.sym} 720 -220 0 0 {name=l60 lab=vss}
 T {reset steal, speed not needed} 740 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MT1 l=1u w=400u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MT1 l=2u w=10u ng=2 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l61 lab=t1}
 C {lab_pin.sym} 280 -100 0 0 {name=l62 lab=ib}
 C {lab_pin.sym} 320 -70 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 320 -100 0 0 {name=l64 lab=vss}
-T {5x the diode, 1 mA} 340 -120 0 0 0.2 0.2 {}
+T {20 units, 1 mA. L = 2 um holds the ratio within 3.5% at the 0.4 V left at slow_cold, and W = 10 um keeps the gate load small for the wake-up} 340 -120 0 0 0.2 0.2 {}
 
 T {---- DAC2, 0.5 mA into the summer termination ----} 1000 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1000 -350 0 0 {name=QD2P model=npn13G2 spiceprefix=X Nx=1}
@@ -154,13 +169,13 @@ C {lab_pin.sym} 1620 -350 0 0 {name=l81 lab=vss}
 T {matches QS2P} 1640 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1100 -220 0 0 {name=QC2D model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1120 -250 0 0 {name=l82 lab=e2d}
-C {lab_pin.sym} 1080 -220 0 0 {name=l83 lab=clkn}
+C {lab_pin.sym} 1080 -220 0 0 {name=l83 lab=ckdn}
 C {lab_pin.sym} 1120 -190 0 0 {name=l84 lab=t2}
 C {lab_pin.sym} 1120 -220 0 0 {name=l85 lab=vss}
 T {pulse side} 1140 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 -220 0 0 {name=QC2S model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1520 -250 0 0 {name=l86 lab=e2s}
-C {lab_pin.sym} 1480 -220 0 0 {name=l87 lab=clkp}
+C {lab_pin.sym} 1480 -220 0 0 {name=l87 lab=ckdp}
 C {lab_pin.sym} 1520 -190 0 0 {name=l88 lab=t2}
 C {lab_pin.sym} 1520 -220 0 0 {name=l89 lab=vss}
 T {matches QC2D} 1540 -240 0 0 0.2 0.2 {}
@@ -170,9 +185,9 @@ C {lab_pin.sym} 1680 -220 0 0 {name=l91 lab=vrst}
 C {lab_pin.sym} 1720 -190 0 0 {name=l92 lab=t2}
 C {lab_pin.sym} 1720 -220 0 0 {name=l93 lab=vss}
 T {reset steal} 1740 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 0 {name=MT2 l=1u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 0 {name=MT2 l=2u w=10u ng=2 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 0 {name=l94 lab=t2}
 C {lab_pin.sym} 1280 -100 0 0 {name=l95 lab=ib}
 C {lab_pin.sym} 1320 -70 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 1320 -100 0 0 {name=l97 lab=vss}
-T {2.5x the diode, 0.5 mA} 1340 -120 0 0 0.2 0.2 {}
+T {10 units, 0.5 mA, as MT1} 1340 -120 0 0 0.2 0.2 {}
