@@ -138,3 +138,156 @@ capacitance on fast input edges at vddl = 1.32 V, with 150 fF already added on i
 The gtrim step is 2.0 to 2.1% of the pair's conductance, against at most 2%, to keep the span at
 +-7%. Q at tt lands at 202 (code 3), and code 4 gives about 1850, so Q = 250 cannot be hit
 exactly with this step.
+
+3 Tails, latch swing and DAC timing
+===================================
+
+Every tail of the comparator and the DAC is now a mirror of 50 uA units of sg13_hv_nmos,
+10 um wide and 2 um long, taken from the block's 200 uA line diode of four such units. The
+latches swing 0.2 V (200 ohm at 1 mA, 400 ohm at 0.5 mA), the output followers run at 0.5 mA,
+and the DAC clock reaches both DACs through 600 ohm and 21 fF. The figures below are from the
+schematics, with estimated wire loads.
+
+3.1 Short tails off their PTAT value
+------------------------------------
+
+The 0.5 um tails of the first cut sit at about 0.45 V drain in the latch stacks at slow_cold and
+up to 1.9 V in the output followers at fast_hot, against a diode at its own gate voltage. The
+tails bench at slow_cold read -10.6% on the master tail and -5.8% on DAC1 (1 um long), and at
+tt +13.6% on the output followers. The first-cut run at fast_hot stopped with "timestep too
+small" in clock_rx and gave no figure. Measured on a lone mirror, a 2 um length holds the ratio
+within 3.5% over the drain voltages each corner gives (0.4 V and up at slow_cold, 0.75 V to 1.9 V
+at tt and fast_hot).
+
+3.2 Long tails slowed the wake-up
+---------------------------------
+
+The first long-channel try used 20 um by 2 um units, about 6.5 pF of gate on the comparator
+line. At slow_cold the line, 155 uA, charged it so slowly that the dac bench read its first
+measured DAC1 pulse (40.5 ns, 25 ns after enable) at 0.49 mA against 0.78 mA, and the mirror
+gate was still about 4% short in current 43 ns after enable. Units of 10 um by 2 um halve the gate,
+and the comparator tails now reach 1% of their final current 35.4 ns after enable at slow_cold
+(tails bench, wake_comparator_ns).
+
+3.3 Reset level sink throttled by its switch
+--------------------------------------------
+
+MR1, which lowers vrst while the DAC runs, had its run switch in its source. The switch dropped
+31 mV and cut MR1 by 25% (tails bench, tt, the vrst sink at -20.9%). The switch now sits at the
+drain, and the sink reads -0.35% at tt.
+
+3.4 Latch base-collector forward bias
+-------------------------------------
+
+With 0.3 V latch swings the slave hold pair read 0.342 V forward across its base-collector
+junction at tt (tails bench, first cut), and the overshoot on the latch nodes adds about 40 mV
+to I·R. The swings are now 0.2 V, and the worst comparator junction is the master latch pair at
+0.253 V at fast_hot.
+
+3.5 DAC2 hold margin
+--------------------
+
+DAC2's pulse ended 12 ps after the latch clock edge at tt and 11 ps at fast_hot (dac bench, half
+height of the pulse), because clock_rx lets the latch clock lead the DAC clock by only 13.6 ps. A series
+1.2 kohm into the DAC clock bases moved the pulse start by 19 ps but its end by only 7 ps, since
+the base load is nonlinear, and the settling grew from about 100 to 176 ps at tt. A 600 ohm and 21 fF
+low-pass delays both edges alike by about 20 ps. The hold margin is now 28.2 to 35.6 ps, and the
+loop delay moved from 0.52 T to 0.535 to 0.549 T. The settling, 115.6 to 167.2 ps, now exceeds
+the 150 ps target of the timing budget at slow_cold but stays well inside the 300 ps row.
+
+3.6 Data change inside the delayed pulse
+----------------------------------------
+
+With the DAC clock delayed and the slave faster (0.2 V swing), the comparator output crossed
+zero only 12 ps after the DAC pulse end at tt (dac bench, data_margin_ps), when about 25% of the
+pulse current still flowed, which would spread each pulse into the next bit. 81 fF on each
+comparator output and 1.5 kohm into the slave clock bases move the crossing to 17 to 24 ps after
+the pulse end. A capacitor on the slave clock instead would also close the slave later, after
+the master has opened, so the delay is taken on the output.
+
+3.7 Settling measure passed a DAC that does not switch
+------------------------------------------------------
+
+The settling measure returned 0 ps for a current that never left its band. It now fails there,
+and the dac bench checks each pulse against its PTAT design height (1 mA and 0.5 mA at 27 C,
+within 10%) and each return-to-zero half against zero (within 2% of that height). Unit tests
+cover a flat current, a non-return-to-zero DAC, a swapped clock and a known settling time.
+
+3.8 Results
+-----------
+
+The tails bench (benches/tails.py) reads each tail against its line current times its mirror
+ratio over 15 clocks, 85 ns after enable, with the comparator and DACs clocked and the resonator
+at gtrim 3. The worst tail, the worst forward base-collector voltage and the time from enable to
+1% of the final tail current of each block are listed below. Every figure of this section is from
+the schematics, run with signoff sim on the benches tails and dac at the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - slow_cold
+     - fast_hot
+   * - comparator tail error
+     - 1.24%
+     - 2.96%
+     - 1.67%
+   * - comparator base-collector
+     - 0.229 V
+     - 0.193 V
+     - 0.253 V
+   * - dac tail error
+     - 0.96%
+     - 3.29%
+     - 0.30%
+   * - dac base-collector
+     - 0.050 V
+     - 0.044 V
+     - 0.171 V
+   * - comparator wake-up
+     - 31.4 ns
+     - 35.4 ns
+     - 29.8 ns
+   * - dac wake-up
+     - 23.7 ns
+     - 26.6 ns
+     - 22.2 ns
+   * - clock_rx tail error
+     - 16.6%
+     - 11.8%
+     - 20.0%
+   * - clock_rx base-collector
+     - 0.506 V
+     - 0.409 V
+     - 0.569 V
+
+The dac bench gives the DAC timing below. The loop delay is the half-height start of the DAC1
+pulse after the latch clock edge that samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - settle_ps
+     - 138.0
+     - 167.2
+     - 115.6
+   * - hold_margin_ps
+     - 32.7
+     - 35.6
+     - 28.2
+   * - loop_delay_ps
+     - 541.8
+     - 549.2
+     - 535.3
+   * - data_margin_ps
+     - 19.9
+     - 24.2
+     - 17.1
+
+clock_rx still runs its 0.5 um tails 12% to 20% high and forward-biases stage 3 by up to
+0.57 V, so the rows tail_ptat and npn_forward_bc fail at clock_rx until that block is mended.
