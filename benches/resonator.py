@@ -18,33 +18,61 @@ KICK_RANGE = (10e-3, 20e-3)
 KICK_WINDOW = 1e-9
 RING_TIME = 2e-6
 
+# large kick for the 50 mV figures, about 65 mV at the start
+SWING_KICK = 13e-3
+SWING_LEVEL = 50e-3
+SWING_TIME = 1e-6
+PAIR = [f"@q.xres.xq{n}.qnpn13g2[ic]" for n in (1, 2, 3, 4)]
 
-def ring_down(corner, ctrim, gtrim):
+
+def ring_down(corner, ctrim, gtrim, tag="ring"):
     """2 us of the tank bench from a differential kick of about 15 mV, no input."""
-    body = [*tank.TANK,
-            f".ic v(tankp)={{vdd + {KICK / 2:g}}} v(tankn)={{vdd - {KICK / 2:g}}}"]
-    control = [f"tran 50p {RING_TIME:g} 0 50p", "set wr_singlescale",
-               "let vt = v(tankp) - v(tankn)", "linearize vt",
-               "wrdata ring.txt vt"]
-    text = bench.deck(corner, "tank ring-down", body, control, bench.trim_parameters(ctrim, gtrim))
-    spice.run(text, corner.folder, "ring")
-    data = spice.read_wrdata(corner.folder / "ring.txt", ["vt"])
+    body = [f".ic v(tankp)={{vdd + {KICK / 2:g}}} v(tankn)={{vdd - {KICK / 2:g}}}"]
+    control = ["save v(tankp) v(tankn)", f"tran 50p {RING_TIME:g} 0 50p", "set wr_singlescale",
+               "let vt = v(tankp) - v(tankn)", "linearize vt", f"wrdata {tag}.txt vt"]
+    text = tank.tank_deck(corner, "tank ring-down", body, control, bench.trim_parameters(ctrim, gtrim))
+    spice.run(text, corner.folder, tag)
+    data = spice.read_wrdata(corner.folder / f"{tag}.txt", ["vt"])
     start = np.abs(data["vt"][data["scale"] <= KICK_WINDOW]).max()
     if not KICK_RANGE[0] <= start <= KICK_RANGE[1]:
         raise measure.MeasureError(f"kick of {start * 1e3:.1f} mV outside 10 to 20 mV")
     return start, measure.ring_ratio(data["scale"], data["vt"], kick_window=KICK_WINDOW)
 
 
+def swing(corner, ctrim, gtrim):
+    """Q and pair conductance compression at 50 mV, from a ring-down through that level."""
+    body = [f".ic v(tankp)={{vdd + {SWING_KICK / 2:g}}} v(tankn)={{vdd - {SWING_KICK / 2:g}}}"]
+    control = ["save v(tankp) v(tankn) " + " ".join(PAIR), f"tran 50p {SWING_TIME:g} 0 50p",
+               "set wr_singlescale", "let vt = v(tankp) - v(tankn)",
+               f"let ip = {PAIR[0]} + {PAIR[2]} - {PAIR[1]} - {PAIR[3]}",
+               "linearize vt ip", "wrdata swing.txt vt ip"]
+    text = tank.tank_deck(corner, "tank ring-down at 50 mV", body, control,
+                          bench.trim_parameters(ctrim, gtrim))
+    spice.run(text, corner.folder, "swing")
+    data = spice.read_wrdata(corner.folder / "swing.txt", ["vt", "ip"])
+    return tank.compression(data["scale"], data["vt"], data["ip"], level=SWING_LEVEL)
+
+
 def main():
     corner = bench.Corner()
-    ctrim, gtrim, f_peak, q_eff = tank.trim_search(corner)
-    print(f"ctrim = {ctrim}")
-    print(f"gtrim = {gtrim}")
-    print(f"f_peak_mhz = {f_peak:.3f}")
-    print(f"q_eff = {q_eff:.1f}")
-    kick, ratio = ring_down(corner, ctrim, gtrim)
+    result = tank.trim_search(corner)
+    print(f"ctrim_first = {result.first_ctrim}")
+    print(f"f_peak_first_mhz = {result.peak_before_mhz:.3f}")
+    print(f"ctrim = {result.ctrim}")
+    print(f"gtrim = {result.gtrim}")
+    print(f"f_peak_mhz = {result.f_peak_mhz:.3f}")
+    print(f"q_eff = {result.q_eff:.1f}")
+
+    kick, ratio = ring_down(corner, result.ctrim, result.gtrim)
     print(f"kick_mv = {kick * 1e3:.2f}")
     print(f"ring_ratio = {ratio:.4f}")
+
+    # an oscillating tank has no 50 mV figures, and their rows then fail as missing
+    if result.q_eff > 0 and ratio < 0.5:
+        _, q_level, q_small, drop = swing(corner, result.ctrim, result.gtrim)
+        print(f"q_small_ring = {q_small:.1f}")
+        print(f"q_50mv = {q_level:.1f}")
+        print(f"compression_50mv_pct = {drop * 100:.3f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,10 @@ import numpy as np
 from .measure import MeasureError
 
 TARGET_MHZ = 250.0
-TARGET_Q = 250.0
+# Middle of the 80 to 400 window in net conductance (1/Q), not in Q. The held drift
+# over temperature and supply must fit on both sides of it.
+Q_WINDOW = (80.0, 400.0)
+TARGET_Q = 2.0 / (1.0 / Q_WINDOW[0] + 1.0 / Q_WINDOW[1])
 
 
 def pick_ctrim(peaks_mhz, target=TARGET_MHZ):
@@ -19,16 +22,39 @@ def pick_ctrim(peaks_mhz, target=TARGET_MHZ):
 
 
 def pick_gtrim(q_by_code, target=TARGET_Q):
-    """The gtrim code whose signed Q lies nearest the target; unstable codes never win.
+    """The gtrim code whose net conductance (1/Q) lies nearest that of the target Q.
 
-    Where every code oscillates, the least unstable one (largest |Q|) is returned, so
-    that the bench reports its negative Q instead of stopping.
+    Unstable codes (negative Q) never win. Where every code oscillates, the least
+    unstable one (largest |Q|) is returned, so that the bench reports its negative Q
+    instead of stopping.
     """
     _check_codes(q_by_code, 8, "gtrim")
+    if target <= 0:
+        raise MeasureError("the Q target must be positive")
     stable = {code: q for code, q in q_by_code.items() if q > 0}
     if not stable:
         return max(q_by_code, key=lambda code: (abs(q_by_code[code]), -code))
-    return min(stable, key=lambda code: (abs(stable[code] - target), code))
+    return min(stable, key=lambda code: (abs(1.0 / stable[code] - 1.0 / target), code))
+
+
+def refined_peak(freqs, impedance):
+    """Frequency of the |Z| maximum, refined by a parabola through the top three points."""
+    freqs = np.asarray(freqs, dtype=float)
+    magnitude = np.abs(np.asarray(impedance, dtype=complex))
+    if freqs.ndim != 1 or freqs.size < 3 or magnitude.shape != freqs.shape:
+        raise MeasureError("peak: garbled sweep")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(magnitude))):
+        raise MeasureError("peak: sweep holds NaN or infinity")
+    steps = np.diff(freqs)
+    if np.any(steps <= 0) or not np.allclose(steps, steps[0], rtol=1e-6):
+        raise MeasureError("peak: the sweep must rise in equal steps")
+    top = int(np.argmax(magnitude))
+    if top in (0, freqs.size - 1):
+        raise MeasureError("peak: the maximum lies at the edge of the sweep")
+    low, middle, high = magnitude[top - 1:top + 2]
+    curvature = low - 2 * middle + high
+    shift = 0.5 * (low - high) / curvature if curvature != 0 else 0.0
+    return float(freqs[top] + shift * steps[0])
 
 
 def bits(code, width):

@@ -175,44 +175,44 @@ C {lab_pin.sym} 1020 30 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l76 lab=vss}
 T {3 units, 60 uA} 1040 10 0 0 0.2 0.2 {}
 
-T {tail with gtrim} -60 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M2 l=1u w=2u ng=1 m=180 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=l77 lab=tl}
+T {tail with gtrim, under a cascode} -60 150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M2 l=1u w=2u ng=1 m=193 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l77 lab=td}
 C {lab_pin.sym} 180 200 0 0 {name=l78 lab=gl}
 C {lab_pin.sym} 220 230 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 220 200 0 0 {name=l80 lab=vss}
-T {180 units, 3.6 mA at code 0} 240 210 0 0 0.2 0.2 {}
+T {193 units, 3.6 mA at code 0 less the supply correction} 240 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M4 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l81 lab=tl}
+C {lab_pin.sym} 20 270 0 0 {name=l81 lab=td}
 C {lab_pin.sym} -20 300 0 0 {name=l82 lab=gtrim0}
 C {lab_pin.sym} 20 330 0 0 {name=l83 lab=s0}
 C {lab_pin.sym} 20 300 0 0 {name=l84 lab=vss}
 T {bit switch} 40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M3 l=1u w=11u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M3 l=1u w=9.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l85 lab=s0}
 C {lab_pin.sym} -20 400 0 0 {name=l86 lab=gl}
 C {lab_pin.sym} 20 430 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l88 lab=vss}
-T {5.5 units, 2% of G per step} 40 410 0 0 0.2 0.2 {}
+T {4.7 units, under 2% of the loss per step at ff} 40 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=M6 l=0.45u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l89 lab=tl}
+C {lab_pin.sym} 320 270 0 0 {name=l89 lab=td}
 C {lab_pin.sym} 280 300 0 0 {name=l90 lab=gtrim1}
 C {lab_pin.sym} 320 330 0 0 {name=l91 lab=s1}
 C {lab_pin.sym} 320 300 0 0 {name=l92 lab=vss}
 T {2x M4} 340 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=M5 l=1u w=11u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=M5 l=1u w=9.4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l93 lab=s1}
 C {lab_pin.sym} 280 400 0 0 {name=l94 lab=gl}
 C {lab_pin.sym} 320 430 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l96 lab=vss}
 T {2x M3} 340 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=M8 l=0.45u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l97 lab=tl}
+C {lab_pin.sym} 620 270 0 0 {name=l97 lab=td}
 C {lab_pin.sym} 580 300 0 0 {name=l98 lab=gtrim2}
 C {lab_pin.sym} 620 330 0 0 {name=l99 lab=s2}
 C {lab_pin.sym} 620 300 0 0 {name=l100 lab=vss}
 T {4x M4} 640 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M7 l=1u w=11u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M7 l=1u w=9.4u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l101 lab=s2}
 C {lab_pin.sym} 580 400 0 0 {name=l102 lab=gl}
 C {lab_pin.sym} 620 430 0 0 {name=l103 lab=vss}
@@ -221,7 +221,7 @@ T {4x M3} 640 410 0 0 0.2 0.2 {}
 
 T {bias line and enable} 840 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=M9 l=1u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l105 lab=ib}
+C {lab_pin.sym} 920 270 0 0 {name=l105 lab=rd}
 C {lab_pin.sym} 880 300 0 0 {name=l106 lab=ib}
 C {lab_pin.sym} 920 330 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l108 lab=vss}
@@ -262,3 +262,111 @@ C {lab_pin.sym} 530 0 0 0 {name=l130 lab=bn}
 C {lab_pin.sym} 570 30 0 0 {name=l131 lab=tl}
 C {lab_pin.sym} 570 0 0 0 {name=l132 lab=vss}
 T {as Q1} 590 -40 0 0 0.2 0.2 {}
+
+T {cascodes} -60 520 0 0 0.3 0.3 {}
+T {Both mirrors sit under cascodes on one gate line, so the tail drain no longer
+follows vdda. The gate line is biased on its own from vdda through RC, because
+a stacked diode cascode leaves triode at ss, -40 C and 2.25 V.} -60 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=MC l=0.45u w=10u ng=2 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 670 0 0 {name=l133 lab=tl}
+C {lab_pin.sym} 180 700 0 0 {name=l134 lab=vcas}
+C {lab_pin.sym} 220 730 0 0 {name=l135 lab=td}
+C {lab_pin.sym} 220 700 0 0 {name=l136 lab=vss}
+T {20x MCR, same current density} 240 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 700 0 0 {name=MCR l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 670 0 0 {name=l137 lab=ib}
+C {lab_pin.sym} 480 700 0 0 {name=l138 lab=vcas}
+C {lab_pin.sym} 520 730 0 0 {name=l139 lab=rd}
+C {lab_pin.sym} 520 700 0 0 {name=l140 lab=vss}
+T {wide, about 0.15 V overdrive} 540 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 620 0 0 {name=MSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 590 0 0 {name=l141 lab=vdda}
+C {lab_pin.sym} 780 620 0 0 {name=l142 lab=onb}
+C {lab_pin.sym} 820 650 0 0 {name=l143 lab=rc}
+C {lab_pin.sym} 820 620 0 0 {name=l144 lab=vdda}
+T {opens RC when off} 840 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 820 760 0 0 {name=RC w=1e-6 l=430e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 730 0 0 {name=l145 lab=rc}
+C {lab_pin.sym} 820 790 0 0 {name=l146 lab=vcas}
+T {112 kohm, sets the supply slope of the correction} 840 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MCG l=24u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 0 {name=l147 lab=vcas}
+C {lab_pin.sym} 980 900 0 0 {name=l148 lab=vcas}
+C {lab_pin.sym} 1020 930 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} 1020 900 0 0 {name=l150 lab=vss}
+T {long diode, vcas near 1.6 V, td near 0.45 V} 1040 910 0 0 0.2 0.2 {}
+
+T {supply correction} 1200 520 0 0 0.3 0.3 {}
+T {The bias line itself rises about 2.2% from 2.25 to 2.75 V. MYC copies the RC
+current, which rises with vdda, and takes it from the reference, so the tail
+holds within about 0.3% over the supply range.} 1200 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 900 0 0 {name=MYC l=24u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 870 0 0 {name=l151 lab=ib}
+C {lab_pin.sym} 1280 900 0 0 {name=l152 lab=vcas}
+C {lab_pin.sym} 1320 930 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 1320 900 0 0 {name=l154 lab=vss}
+T {1.5x the RC current, about 12 uA} 1340 910 0 0 0.2 0.2 {}
+
+T {power-down clamps} -60 1000 0 0 0.3 0.3 {}
+T {In power-down the pair bases are pulled to vdda and every bank node to vss, so
+neither lags a supply ramp nor holds charge into the first conversion.} -60 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1150 0 0 {name=MBP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1120 0 0 {name=l155 lab=vdda}
+C {lab_pin.sym} -20 1150 0 0 {name=l156 lab=on}
+C {lab_pin.sym} 20 1180 0 0 {name=l157 lab=bp}
+C {lab_pin.sym} 20 1150 0 0 {name=l158 lab=vdda}
+T {about 2 ns into the base node} 40 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1150 0 0 {name=MBN l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1120 0 0 {name=l159 lab=vdda}
+C {lab_pin.sym} 280 1150 0 0 {name=l160 lab=on}
+C {lab_pin.sym} 320 1180 0 0 {name=l161 lab=bn}
+C {lab_pin.sym} 320 1150 0 0 {name=l162 lab=vdda}
+T {as MBP} 340 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1150 0 0 {name=MR0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1120 0 0 {name=l163 lab=a0}
+C {lab_pin.sym} 580 1150 0 0 {name=l164 lab=onb}
+C {lab_pin.sym} 620 1180 0 0 {name=l165 lab=vss}
+C {lab_pin.sym} 620 1150 0 0 {name=l166 lab=vss}
+T {small, bank junctions stay low} 640 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 1150 0 0 {name=MR1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 1120 0 0 {name=l167 lab=b0}
+C {lab_pin.sym} 830 1150 0 0 {name=l168 lab=onb}
+C {lab_pin.sym} 870 1180 0 0 {name=l169 lab=vss}
+C {lab_pin.sym} 870 1150 0 0 {name=l170 lab=vss}
+T {as MR0} 890 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1150 0 0 {name=MR2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1120 0 0 {name=l171 lab=a1}
+C {lab_pin.sym} 1080 1150 0 0 {name=l172 lab=onb}
+C {lab_pin.sym} 1120 1180 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 1120 1150 0 0 {name=l174 lab=vss}
+T {small, bank junctions stay low} 1140 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1350 1150 0 0 {name=MR3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 1120 0 0 {name=l175 lab=b1}
+C {lab_pin.sym} 1330 1150 0 0 {name=l176 lab=onb}
+C {lab_pin.sym} 1370 1180 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 1370 1150 0 0 {name=l178 lab=vss}
+T {as MR2} 1390 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1150 0 0 {name=MR4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1120 0 0 {name=l179 lab=a2}
+C {lab_pin.sym} 1580 1150 0 0 {name=l180 lab=onb}
+C {lab_pin.sym} 1620 1180 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} 1620 1150 0 0 {name=l182 lab=vss}
+T {scaled with the bit} 1640 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1850 1150 0 0 {name=MR5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1870 1120 0 0 {name=l183 lab=b2}
+C {lab_pin.sym} 1830 1150 0 0 {name=l184 lab=onb}
+C {lab_pin.sym} 1870 1180 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 1870 1150 0 0 {name=l186 lab=vss}
+T {as MR4} 1890 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1150 0 0 {name=MR6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1120 0 0 {name=l187 lab=a3}
+C {lab_pin.sym} 2080 1150 0 0 {name=l188 lab=onb}
+C {lab_pin.sym} 2120 1180 0 0 {name=l189 lab=vss}
+C {lab_pin.sym} 2120 1150 0 0 {name=l190 lab=vss}
+T {about 6 ns into the 6 pF MSB} 2140 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2350 1150 0 0 {name=MR7 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2370 1120 0 0 {name=l191 lab=b3}
+C {lab_pin.sym} 2330 1150 0 0 {name=l192 lab=onb}
+C {lab_pin.sym} 2370 1180 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 2370 1150 0 0 {name=l194 lab=vss}
+T {as MR6} 2390 1160 0 0 0.2 0.2 {}

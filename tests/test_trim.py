@@ -1,6 +1,7 @@
 # =============================================================================
 # test_trim.py      known answers for the trim search
 # =============================================================================
+import numpy as np
 import pytest
 
 from bpdsm import trim
@@ -24,12 +25,27 @@ def test_ctrim_error_is_absolute():
     assert trim.pick_ctrim(peaks) == 4
 
 
-def test_gtrim_nearest_q_and_never_unstable():
+def test_gtrim_target_is_the_window_middle_in_conductance():
+    assert trim.TARGET_Q == pytest.approx(133.33, abs=0.01)
+
+
+def test_gtrim_nearest_in_conductance_and_never_unstable():
+    # 1/Q: 110 -> 0.00909, 160 -> 0.00625, target 0.0075; 160 is nearer in conductance
     q = {0: 60, 1: 80, 2: 110, 3: 160, 4: 240, 5: 420, 6: -900, 7: -300}
-    assert trim.pick_gtrim(q) == 4
-    q[4] = -255.0
+    assert trim.pick_gtrim(q) == 3
+    # nearest in Q would have been 110
+    q[3] = 175.0
+    assert trim.pick_gtrim(q) == 2
+    q[2] = -140.0
     assert trim.pick_gtrim(q) == 3
     assert trim.pick_gtrim(dict(reversed(list(q.items())))) == 3
+
+
+def test_gtrim_other_target():
+    q = {0: 60, 1: 80, 2: 110, 3: 160, 4: 240, 5: 420, 6: -900, 7: -300}
+    assert trim.pick_gtrim(q, target=250) == 4
+    with pytest.raises(MeasureError):
+        trim.pick_gtrim(q, target=0)
 
 
 def test_gtrim_all_unstable_reports_the_least_unstable():
@@ -52,3 +68,22 @@ def test_bits_least_significant_first():
     assert trim.bits(4, 3) == [0, 0, 1]
     with pytest.raises(MeasureError):
         trim.bits(8, 3)
+
+
+def test_refined_peak_finds_an_off_grid_top():
+    freqs = np.linspace(240e6, 260e6, 2001)
+    for true in (250.00337e6, 249.99661e6):
+        response = 1 / (1 + 1j * 100 * (freqs / true - true / freqs))
+        assert trim.refined_peak(freqs, response) == pytest.approx(true, abs=200)
+
+
+def test_refined_peak_rejects_edge_and_garbled_sweeps():
+    freqs = np.linspace(240e6, 260e6, 201)
+    with pytest.raises(MeasureError):
+        trim.refined_peak(freqs, 1 / (1 + 1j * 100 * (freqs / 270e6 - 270e6 / freqs)))
+    with pytest.raises(MeasureError):
+        trim.refined_peak(freqs[::-1], np.ones(201))
+    with pytest.raises(MeasureError):
+        trim.refined_peak(freqs, np.full(201, np.nan))
+    with pytest.raises(MeasureError):
+        trim.refined_peak(freqs, np.ones(200))

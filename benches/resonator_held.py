@@ -1,0 +1,76 @@
+# =============================================================================
+# resonator_held.py      trims found at 27 C and 2.5 V, held at the limits
+# =============================================================================
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bpdsm import bench, measure, tank, trim  # noqa: E402
+
+import resonator  # noqa: E402
+
+TRIM_CONDITION = (27.0, 2.5)
+CROSSINGS = [(-40.0, 2.25), (-40.0, 2.75), (85.0, 2.25), (85.0, 2.75)]
+
+
+def q_margin(q):
+    """Distance of a signed Q from the 80 to 400 window, in net conductance (1/Q)."""
+    if q == 0:
+        raise measure.MeasureError("Q of zero")
+    low, high = trim.Q_WINDOW
+    conductance = 1.0 / q
+    return min(conductance - 1.0 / high, 1.0 / low - conductance)
+
+
+def worst_crossing(figures):
+    """The crossing whose held Q, peak error and ring ratio each come nearest their limits."""
+    q = {name: -q_margin(values["q"]) for name, values in figures.items()}
+    peak = {name: abs(values["peak_error_pct"]) for name, values in figures.items()}
+    ring = {name: values["ring_ratio"] for name, values in figures.items()}
+    return measure.worst(q)[0], measure.worst(peak)[0], measure.worst(ring)[0]
+
+
+def describe(name):
+    temp, vdd = next((t, v) for t, v in CROSSINGS if crossing_name(t, v) == name)
+    return f"{temp:g} C and {vdd:g} V"
+
+
+def crossing_name(temp, vdd):
+    return tank.HeldCorner.label(temp, vdd)
+
+
+def main():
+    corner = bench.Corner()
+    trimmed = tank.HeldCorner(corner, *TRIM_CONDITION)
+    trimmed.settle(tank.MID_CTRIM, tank.FIRST_GTRIM)
+    result = tank.trim_search(trimmed, log=lambda line: None)
+    print(f"ctrim = {result.ctrim}")
+    print(f"gtrim = {result.gtrim}")
+    print(f"f_peak_trim_mhz = {result.f_peak_mhz:.3f}")
+    print(f"q_trim = {result.q_eff:.1f}")
+
+    figures = {}
+    for temp, vdd in CROSSINGS:
+        held = tank.HeldCorner(corner, temp, vdd)
+        held.settle(result.ctrim, result.gtrim)
+        f_peak, q = tank.gtrim_table(held, result.ctrim, result.f_peak_mhz * 1e6, "held",
+                                     [result.gtrim])[result.gtrim]
+        _, ratio = resonator.ring_down(held, result.ctrim, result.gtrim)
+        name = crossing_name(temp, vdd)
+        figures[name] = {"q": q, "ring_ratio": ratio,
+                         "peak_error_pct": (f_peak / 1e6 / trim.TARGET_MHZ - 1) * 100}
+        print(f"q_{name} = {q:.1f}")
+        print(f"f_peak_{name}_mhz = {f_peak / 1e6:.3f}")
+        print(f"ring_ratio_{name} = {ratio:.4f}")
+
+    q_at, peak_at, ring_at = worst_crossing(figures)
+    print(f"held_q = {figures[q_at]['q']:.1f}")
+    print(f"held_peak_error_pct = {figures[peak_at]['peak_error_pct']:.3f}")
+    print(f"held_ring_ratio = {figures[ring_at]['ring_ratio']:.4f}")
+    print(f"worst held Q at {describe(q_at)}, peak at {describe(peak_at)}, "
+          f"ring at {describe(ring_at)}")
+
+
+if __name__ == "__main__":
+    bench.run_bench(main, "resonator_held")
