@@ -54,7 +54,7 @@ def swing(corner, ctrim, gtrim):
 
 
 def main():
-    corner = bench.Corner()
+    corner = tank.settled(bench.Corner())
     result = tank.trim_search(corner)
     print(f"ctrim_first = {result.first_ctrim}")
     print(f"f_peak_first_mhz = {result.peak_before_mhz:.3f}")

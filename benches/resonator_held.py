@@ -6,29 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bpdsm import bench, measure, tank, trim  # noqa: E402
+from bpdsm import bench, tank, trim  # noqa: E402
 
 import resonator  # noqa: E402
 
 TRIM_CONDITION = (27.0, 2.5)
 CROSSINGS = [(-40.0, 2.25), (-40.0, 2.75), (85.0, 2.25), (85.0, 2.75)]
-
-
-def q_margin(q):
-    """Distance of a signed Q from the 80 to 400 window, in net conductance (1/Q)."""
-    if q == 0:
-        raise measure.MeasureError("Q of zero")
-    low, high = trim.Q_WINDOW
-    conductance = 1.0 / q
-    return min(conductance - 1.0 / high, 1.0 / low - conductance)
-
-
-def worst_crossing(figures):
-    """The crossing whose held Q, peak error and ring ratio each come nearest their limits."""
-    q = {name: -q_margin(values["q"]) for name, values in figures.items()}
-    peak = {name: abs(values["peak_error_pct"]) for name, values in figures.items()}
-    ring = {name: values["ring_ratio"] for name, values in figures.items()}
-    return measure.worst(q)[0], measure.worst(peak)[0], measure.worst(ring)[0]
 
 
 def describe(name):
@@ -42,8 +25,7 @@ def crossing_name(temp, vdd):
 
 def main():
     corner = bench.Corner()
-    trimmed = tank.HeldCorner(corner, *TRIM_CONDITION)
-    trimmed.settle(tank.MID_CTRIM, tank.FIRST_GTRIM)
+    trimmed = tank.settled(corner, *TRIM_CONDITION)
     result = tank.trim_search(trimmed, log=lambda line: None)
     print(f"ctrim = {result.ctrim}")
     print(f"gtrim = {result.gtrim}")
@@ -64,7 +46,7 @@ def main():
         print(f"f_peak_{name}_mhz = {f_peak / 1e6:.3f}")
         print(f"ring_ratio_{name} = {ratio:.4f}")
 
-    q_at, peak_at, ring_at = worst_crossing(figures)
+    q_at, peak_at, ring_at = trim.worst_held(figures)
     print(f"held_q = {figures[q_at]['q']:.1f}")
     print(f"held_peak_error_pct = {figures[peak_at]['peak_error_pct']:.3f}")
     print(f"held_ring_ratio = {figures[ring_at]['ring_ratio']:.4f}")

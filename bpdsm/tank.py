@@ -68,8 +68,9 @@ class HeldCorner:
     The corner header is copied with its .temp and vdd lines replaced. The tank's
     operating point is found by a DC sweep of temperature from 27 C and handed to
     the real run as .nodeset lines, because a cold operating point from scratch
-    fails in the npn13G2 self-heating network. KLU is left out of those runs: with
-    .nodeset it stops with "out of memory".
+    fails in the npn13G2 self-heating network. KLU is left out of those runs (with
+    .nodeset it stops with "out of memory"), and the operating point may take 1000
+    iterations before it falls back to gmin stepping, which fails at -40 C.
     """
 
     def __init__(self, corner, temp, vdd):
@@ -79,7 +80,7 @@ class HeldCorner:
         self.folder.mkdir(parents=True, exist_ok=True)
         header_path = Path(corner.header[0].split(None, 1)[1])
         self.header = [f".include {self._header(header_path, self.temp)}", *corner.header[1:]]
-        self.options = OPTIONS.replace(" klu", "")
+        self.options = OPTIONS.replace(" klu", "") + " itl1=1000"
         self.nodesets = []
 
     @staticmethod
@@ -99,7 +100,11 @@ class HeldCorner:
         return target
 
     def settle(self, ctrim, gtrim):
-        """Start point at the held condition for the given codes, as .nodeset lines."""
+        """Start point at the held condition for the given codes, as .nodeset lines.
+
+        The sweep itself runs with KLU, which finds the 27 C point where the sparse
+        solver does not.
+        """
         start = self._header(Path(self.header[0].split(None, 1)[1]), 27.0, "_start")
         step = (self.temp - 27.0) / SETTLE_STEPS
         control = [*_alter_trims(self, ctrim, gtrim)]
@@ -108,15 +113,28 @@ class HeldCorner:
         else:
             control += [f"dc temp 27 {self.temp:g} {step:g}"]
         control += ["set filetype=ascii", "write settle.raw"]
-        held_header = self.header
+        held_header, held_options = self.header, self.options
         self.header = [f".include {start}", *held_header[1:]]
+        self.options = OPTIONS
         self.nodesets = []
         try:
             spice.run(tank_deck(self, "tank start point", [], control), self.folder, "settle")
         finally:
-            self.header = held_header
+            self.header, self.options = held_header, held_options
         self.nodesets = nodesets(self.folder / "settle.raw")
         return self.nodesets
+
+
+def settled(corner, temp=None, vdd=None):
+    """The corner (or its process at another temperature and supply) with a start point.
+
+    Every tank deck then starts from .nodeset lines, which also keeps the operating
+    point of each new trim code from falling into gmin stepping.
+    """
+    held = HeldCorner(corner, corner.temp if temp is None else temp,
+                      corner.vdd if vdd is None else vdd)
+    held.settle(MID_CTRIM, FIRST_GTRIM)
+    return held
 
 
 def _label(value, unit):

@@ -5,13 +5,16 @@
 
 import numpy as np
 
+from . import measure
 from .measure import MeasureError
 
 TARGET_MHZ = 250.0
-# Middle of the 80 to 400 window in net conductance (1/Q), not in Q. The held drift
-# over temperature and supply must fit on both sides of it.
+# The middle of the 80 to 400 window in net conductance (1/Q) is Q = 133. The target
+# sits above it because every held crossing measured lowers Q (by up to 1.75% of the
+# loss at -40 C and 2.75 V) and none raises it, so Q = 170 leaves equal room on both
+# sides once half a gtrim step is added.
 Q_WINDOW = (80.0, 400.0)
-TARGET_Q = 2.0 / (1.0 / Q_WINDOW[0] + 1.0 / Q_WINDOW[1])
+TARGET_Q = 170.0
 
 
 def pick_ctrim(peaks_mhz, target=TARGET_MHZ):
@@ -55,6 +58,31 @@ def refined_peak(freqs, impedance):
     curvature = low - 2 * middle + high
     shift = 0.5 * (low - high) / curvature if curvature != 0 else 0.0
     return float(freqs[top] + shift * steps[0])
+
+
+def q_margin(q, window=Q_WINDOW):
+    """Distance of a signed Q inside the window, in net conductance (1/Q); negative outside."""
+    if not np.isfinite(q) or q == 0:
+        raise MeasureError(f"Q of {q}")
+    low, high = window
+    conductance = 1.0 / q
+    return min(conductance - 1.0 / high, 1.0 / low - conductance)
+
+
+def worst_held(figures):
+    """Names of the conditions whose Q, peak error and ring ratio come nearest their limits.
+
+    figures maps a condition to its q, peak_error_pct and ring_ratio.
+    """
+    if not figures:
+        raise MeasureError("no held conditions")
+    try:
+        q = {name: -q_margin(values["q"]) for name, values in figures.items()}
+        peak = {name: abs(values["peak_error_pct"]) for name, values in figures.items()}
+        ring = {name: values["ring_ratio"] for name, values in figures.items()}
+    except KeyError as error:
+        raise MeasureError(f"held figures lack {error}") from None
+    return measure.worst(q)[0], measure.worst(peak)[0], measure.worst(ring)[0]
 
 
 def bits(code, width):

@@ -168,7 +168,7 @@ C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=R3 w=1e-6 l=19.08e-6 model=rppd body=
 C {lab_pin.sym} 1000 -230 0 0 {name=l71 lab=vdda}
 C {lab_pin.sym} 1000 -170 0 0 {name=l72 lab=vbias}
 T {5 kohm, goes to vdda when off} 1020 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M1 l=1u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M1 l=1u w=4u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l73 lab=vbias}
 C {lab_pin.sym} 980 0 0 0 {name=l74 lab=gl}
 C {lab_pin.sym} 1020 30 0 0 {name=l75 lab=vss}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 1020 0 0 0 {name=l76 lab=vss}
 T {3 units, 60 uA} 1040 10 0 0 0.2 0.2 {}
 
 T {tail with gtrim, under a cascode} -60 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M2 l=1u w=2u ng=1 m=193 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M2 l=1u w=4u ng=1 m=193 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l77 lab=td}
 C {lab_pin.sym} 180 200 0 0 {name=l78 lab=gl}
 C {lab_pin.sym} 220 230 0 0 {name=l79 lab=vss}
@@ -188,7 +188,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l82 lab=gtrim0}
 C {lab_pin.sym} 20 330 0 0 {name=l83 lab=s0}
 C {lab_pin.sym} 20 300 0 0 {name=l84 lab=vss}
 T {bit switch} 40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M3 l=1u w=9.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M3 l=1u w=18.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l85 lab=s0}
 C {lab_pin.sym} -20 400 0 0 {name=l86 lab=gl}
 C {lab_pin.sym} 20 430 0 0 {name=l87 lab=vss}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 280 300 0 0 {name=l90 lab=gtrim1}
 C {lab_pin.sym} 320 330 0 0 {name=l91 lab=s1}
 C {lab_pin.sym} 320 300 0 0 {name=l92 lab=vss}
 T {2x M4} 340 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=M5 l=1u w=9.4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=M5 l=1u w=18.8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l93 lab=s1}
 C {lab_pin.sym} 280 400 0 0 {name=l94 lab=gl}
 C {lab_pin.sym} 320 430 0 0 {name=l95 lab=vss}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 580 300 0 0 {name=l98 lab=gtrim2}
 C {lab_pin.sym} 620 330 0 0 {name=l99 lab=s2}
 C {lab_pin.sym} 620 300 0 0 {name=l100 lab=vss}
 T {4x M4} 640 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M7 l=1u w=9.4u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M7 l=1u w=18.8u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l101 lab=s2}
 C {lab_pin.sym} 580 400 0 0 {name=l102 lab=gl}
 C {lab_pin.sym} 620 430 0 0 {name=l103 lab=vss}
@@ -220,12 +220,12 @@ C {lab_pin.sym} 620 400 0 0 {name=l104 lab=vss}
 T {4x M3} 640 410 0 0 0.2 0.2 {}
 
 T {bias line and enable} 840 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=M9 l=1u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=M9 l=1u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l105 lab=rd}
 C {lab_pin.sym} 880 300 0 0 {name=l106 lab=ib}
 C {lab_pin.sym} 920 330 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l108 lab=vss}
-T {10 units take the 200 uA line} 940 310 0 0 0.2 0.2 {}
+T {10 units of 4u/1u, 0.35 V overdrive at 85 C} 940 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 300 0 0 {name=M10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 0 {name=l109 lab=ib}
 C {lab_pin.sym} 1080 300 0 0 {name=l110 lab=on}
@@ -289,12 +289,12 @@ C {sg13g2_pr/rppd.sym} 820 760 0 0 {name=RC w=1e-6 l=430e-6 model=rppd body=vss 
 C {lab_pin.sym} 820 730 0 0 {name=l145 lab=rc}
 C {lab_pin.sym} 820 790 0 0 {name=l146 lab=vcas}
 T {112 kohm, sets the supply slope of the correction} 840 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MCG l=24u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MCG l=32u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 0 {name=l147 lab=vcas}
 C {lab_pin.sym} 980 900 0 0 {name=l148 lab=vcas}
 C {lab_pin.sym} 1020 930 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 1020 900 0 0 {name=l150 lab=vss}
-T {long diode, vcas near 1.6 V, td near 0.45 V} 1040 910 0 0 0.2 0.2 {}
+T {long diode, vcas near 1.7 V, td above the mirror overdrive at 85 C} 1040 910 0 0 0.2 0.2 {}
 
 T {supply correction} 1200 520 0 0 0.3 0.3 {}
 T {The bias line itself rises about 2.2% from 2.25 to 2.75 V. MYC copies the RC

@@ -25,20 +25,23 @@ def test_ctrim_error_is_absolute():
     assert trim.pick_ctrim(peaks) == 4
 
 
-def test_gtrim_target_is_the_window_middle_in_conductance():
-    assert trim.TARGET_Q == pytest.approx(133.33, abs=0.01)
+def test_gtrim_target_lies_inside_the_window():
+    low, high = trim.Q_WINDOW
+    assert low < trim.TARGET_Q < high
 
 
 def test_gtrim_nearest_in_conductance_and_never_unstable():
-    # 1/Q: 110 -> 0.00909, 160 -> 0.00625, target 0.0075; 160 is nearer in conductance
+    # 1/Q: 110 -> 0.00909, 160 -> 0.00625, target 1/133.3 = 0.0075; 160 is nearer
     q = {0: 60, 1: 80, 2: 110, 3: 160, 4: 240, 5: 420, 6: -900, 7: -300}
-    assert trim.pick_gtrim(q) == 3
+    assert trim.pick_gtrim(q, target=133.3) == 3
     # nearest in Q would have been 110
     q[3] = 175.0
-    assert trim.pick_gtrim(q) == 2
+    assert trim.pick_gtrim(q, target=133.3) == 2
     q[2] = -140.0
+    assert trim.pick_gtrim(q, target=133.3) == 3
+    assert trim.pick_gtrim(dict(reversed(list(q.items()))), target=133.3) == 3
+    # the default target: 1/170 = 0.00588, 1/240 = 0.00417, 1/175 = 0.00571
     assert trim.pick_gtrim(q) == 3
-    assert trim.pick_gtrim(dict(reversed(list(q.items())))) == 3
 
 
 def test_gtrim_other_target():
@@ -87,3 +90,33 @@ def test_refined_peak_rejects_edge_and_garbled_sweeps():
         trim.refined_peak(freqs, np.full(201, np.nan))
     with pytest.raises(MeasureError):
         trim.refined_peak(freqs, np.ones(200))
+
+
+def test_q_margin_in_conductance():
+    assert trim.q_margin(133.333) == pytest.approx(0.005, abs=1e-6)
+    assert trim.q_margin(400) == pytest.approx(0.0, abs=1e-12)
+    assert trim.q_margin(80) == pytest.approx(0.0, abs=1e-12)
+    # an oscillating tank sits beyond the high-Q edge
+    assert trim.q_margin(-500) == pytest.approx(-0.002 - 0.0025)
+    assert trim.q_margin(60) < 0
+    with pytest.raises(MeasureError):
+        trim.q_margin(0)
+    with pytest.raises(MeasureError):
+        trim.q_margin(float("nan"))
+
+
+def test_worst_held_in_both_orders():
+    figures = {"cold": {"q": 95.0, "peak_error_pct": -0.31, "ring_ratio": 0.001},
+               "hot": {"q": 350.0, "peak_error_pct": 0.12, "ring_ratio": 0.02}}
+    # 1/95 lies 0.00053 inside 1/80, 1/350 lies 0.00036 inside 1/400
+    assert trim.worst_held(figures) == ("hot", "cold", "hot")
+    assert trim.worst_held(dict(reversed(list(figures.items())))) == ("hot", "cold", "hot")
+    figures["cold"]["q"] = -900.0
+    assert trim.worst_held(figures)[0] == "cold"
+
+
+def test_worst_held_fails_on_missing_figures():
+    with pytest.raises(MeasureError):
+        trim.worst_held({})
+    with pytest.raises(MeasureError):
+        trim.worst_held({"cold": {"q": 95.0, "ring_ratio": 0.001}})
