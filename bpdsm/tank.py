@@ -204,8 +204,10 @@ def trim_search(corner, log=print):
     """ctrim, then gtrim aimed at the conductance target, then ctrim again at that gtrim.
 
     The |Z| peak moves with the net conductance, so the second ctrim pass uses the
-    peaks measured at the final gtrim code.
+    peaks measured at the final gtrim code. A corner without a start point gets one.
     """
+    if not getattr(corner, "nodesets", None):
+        corner = settled(corner)
     first_peaks = ctrim_peaks(corner, FIRST_GTRIM, "ctrim")
     for code, peak in first_peaks.items():
         log(f"peak_ctrim{code}_mhz = {peak:.3f}")

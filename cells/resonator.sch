@@ -315,7 +315,7 @@ C {lab_pin.sym} 20 1120 0 0 {name=l155 lab=vdda}
 C {lab_pin.sym} -20 1150 0 0 {name=l156 lab=on}
 C {lab_pin.sym} 20 1180 0 0 {name=l157 lab=bp}
 C {lab_pin.sym} 20 1150 0 0 {name=l158 lab=vdda}
-T {about 2 ns into the base node} 40 1160 0 0 0.2 0.2 {}
+T {about 4 ns into the base node at ss, -40 C} 40 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1150 0 0 {name=MBN l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1120 0 0 {name=l159 lab=vdda}
 C {lab_pin.sym} 280 1150 0 0 {name=l160 lab=on}
@@ -363,7 +363,7 @@ C {lab_pin.sym} 2120 1120 0 0 {name=l187 lab=a3}
 C {lab_pin.sym} 2080 1150 0 0 {name=l188 lab=onb}
 C {lab_pin.sym} 2120 1180 0 0 {name=l189 lab=vss}
 C {lab_pin.sym} 2120 1150 0 0 {name=l190 lab=vss}
-T {about 6 ns into the 6 pF MSB} 2140 1160 0 0 0.2 0.2 {}
+T {about 2.5 ns into the 6 pF MSB at ss, -40 C} 2140 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2350 1150 0 0 {name=MR7 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2370 1120 0 0 {name=l191 lab=b3}
 C {lab_pin.sym} 2330 1150 0 0 {name=l192 lab=onb}

@@ -138,3 +138,257 @@ capacitance on fast input edges at vddl = 1.32 V, with 150 fF already added on i
 The gtrim step is 2.0 to 2.1% of the pair's conductance, against at most 2%, to keep the span at
 +-7%. Q at tt lands at 202 (code 3), and code 4 gives about 1850, so Q = 250 cannot be hit
 exactly with this step.
+
+3 Resonator trims held over temperature and supply
+===================================================
+
+The trims are set once per part at 27 C and 2.5 V and then held. This section records the
+design of the pair's tail for that use, the failures met on the way and the held figures. Every
+figure is from the schematic. The tank bench runs named below are AC sweeps and ring-downs of
+benches/tank.inc, at tt unless a corner is named, with ctrim 7 and the gtrim code stated. Net
+conductance is given in percent of the 6.46 mS tank loss of the first cut (positive is stable).
+
+3.1 Tail and bias line drifted with supply and temperature
+-----------------------------------------------------------
+
+With codes held, the first cut oscillated at -40 C and 2.75 V. In the tank bench at gtrim 3 its
+net conductance was +4.56%, +2.37% and +0.50% at 2.25, 2.5 and 2.75 V (27 C), and +0.49% and
++4.20% at -40 C and 85 C (2.5 V). Two causes added up over the supply range. The tail drain
+followed vdda against the 1.03 V reference diode, which raised the mirror ratio by 2.6% (tail
+3.585 mA to 3.756 mA). The bias line itself rose 2.2% (198.3 uA to 202.7 uA).
+
+The tail and the reference diode now sit under matched cascodes (MC, MCR) on one gate line,
+vcas. The gate line is biased on its own, from vdda through RC (112 kohm) into the long diode
+MCG, so that it needs no second stacked diode. The rise of the bias line is taken out in the
+cell. MYC copies 1.5 times the RC current, which grows with vdda, and sinks it from the
+reference. The constant part of that current is not PTAT, so it also tilts the tail above PTAT
+(-1.5% at -40 C, +0.75% at 85 C at tt), which cancels most of the temperature slope of the loss.
+
+Three other fixes were tried in the tank bench and dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Trial
+     - Result (tank bench, tt, schematic)
+     - Reason dropped
+   * - PMOS cascode of the bias line at the cell input, gate held a fixed drop below vdda
+     - The line still rose 1.1% from 2.25 to 2.5 V with its drain held within 43 mV, and the
+       cell had a second, zero-current state at 2.75 V
+     - The slope of the line comes from the line reference in the bias block, not from its
+       output device
+   * - 57 kohm and 104 kohm from the reference node to vss for the temperature slope
+     - Tail 4.2% and 3.1% below PTAT at -40 C, net conductance 1.4% of the loss above its 27 C
+       value with 104 kohm
+     - Over-corrected at cold, and the supply correction already supplies the tilt
+   * - Reference cascode gate taken a resistor drop below vdda, so that the reference
+       drain-source voltage rises with vdda
+     - A second operating point with 8.0 mA of tail at 2.5 V
+     - Positive feedback through the gate bias
+
+The first version of the cascoded mirror used units of 2u/1u. At 85 C their overdrive reached
+0.5 V while the mirror drains sat at 0.41 V (2.25 V), so the mirror left saturation and the tail
+fell 1.1% against 2.5 V. The units are now 4u/1u and MCG is 32u long, which raises vcas by about
+0.1 V. The tail then moves -0.75% and +0.35% at 85 C, -0.32% and +0.08% at 27 C and +0.08% and
+-0.30% at -40 C, for 2.25 and 2.75 V against 2.5 V (operating point of the tank bench, tt).
+
+The bias block's line reference (its mirror input device, whose drain follows vdda) is the
+source of the 2.2% supply slope. Cascoding it there would let MYC go, and with it most of the
+supply drift that remains at -40 C (section 3.4).
+
+3.2 Operating point at -40 C failed
+-----------------------------------
+
+An operating point of the tank bench at -40 C, or at 27 C after a trim code is altered, stops in
+gmin and source stepping with the npn13G2 self-heating node at NaN. The tank benches now find a
+start point with a DC sweep of temperature from 27 C (with KLU) and hand every node voltage to
+the real run as .nodeset lines. Those runs use the sparse solver, because KLU with .nodeset
+stops with "out of memory", and itl1=1000, so that the first Newton iterations converge before
+gmin stepping starts. The resonator bench uses the same start point at its own corner, after
+the tt run once failed on a gtrim code.
+
+3.3 Trim search and power-down
+------------------------------
+
+The gtrim search aims at Q = 170 in net conductance (1/Q). The middle of the 80 to 400 window
+in conductance is Q = 133, but every held crossing measured lowers Q, by up to 2% of the loss,
+and none raises it by more than 0.12%, so the target is moved up by half that range. ctrim is
+picked at gtrim 3, gtrim is picked, and ctrim is picked again from peaks refined at the final
+gtrim. Taking the loss as that of a Q = 5 tank, the gtrim step is 1.6% (slow_cold), 1.8% (tt)
+and 2.0% (fast_hot) of the loss. The codes chosen at 27 C and 2.5 V are 4 (tt), 5 (ss) and 3
+(ff), which leaves codes 0 to 2, 6 and 7 spare.
+
+In power-down MBP and MBN pull the pair's bases to vdda (about 4 ns at ss and -40 C), so the
+base network no longer lags a supply ramp. MR0 to MR7 hold every ctrim bank node at vss (about
+2.5 ns for the MSB node at ss and -40 C), so no node carries charge into the first conversion.
+MSW opens the vcas branch, so the cell draws no current from vdda in power-down. The
+powerdown bench at fast_hot now reads 0.46 uA from vdda (schematic), where the bank still
+charging through 100 kohm had given 93.7 uA.
+
+3.4 Held figures
+----------------
+
+The codes found at 27 C and 2.5 V, held at the four crossings, give the figures below
+(resonator_held bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Process (corner run)
+     - Codes (ctrim, gtrim)
+     - 27 C, 2.5 V
+     - -40 C, 2.25 V
+     - -40 C, 2.75 V
+     - 85 C, 2.25 V
+     - 85 C, 2.75 V
+   * - tt (tt)
+     - 7, 4
+     - Q 148.1, 249.340 MHz
+     - Q 126.2, 249.150 MHz
+     - Q 97.5, 249.188 MHz
+     - Q 124.4, 249.568 MHz
+     - Q 151.8, 249.550 MHz
+   * - ss (slow_cold)
+     - 2, 5
+     - Q 134.2, 249.438 MHz
+     - Q 110.8, 249.102 MHz
+     - Q 94.0, 249.126 MHz
+     - Q 103.5, 249.828 MHz
+     - Q 138.8, 249.810 MHz
+   * - ff (fast_hot)
+     - 13, 3
+     - Q 166.1, 249.692 MHz
+     - Q 144.2, 249.595 MHz
+     - Q 100.2, 249.645 MHz
+     - Q 146.2, 249.820 MHz
+     - Q 172.8, 249.800 MHz
+
+Every held ring ratio is 0.0001 or less. The worst figures per process are held Q 97.5, 94.0
+and 100.2 (all at -40 C and 2.75 V) against 80 to 400, and held peak error -0.340%, -0.359%
+and -0.162% (all at -40 C and 2.25 V) against 0.5%. They were made by
+``signoff sim signoff/bpdsm.toml resonator_held --corner CORNER``. With the first target,
+Q = 133, the tt and slow_cold runs chose the same codes and gave the same figures.
+
+The largest held drift is at -40 C and 2.75 V (up to 2.0% of the loss). The supply correction
+has a slope of 1/RC, which is nearly constant over temperature, while the bias line's slope
+follows its PTAT current, so the correction is too strong at -40 C and too weak at 85 C.
+
+3.5 Held peak budget
+--------------------
+
+The held peak must stay within 0.5% of 250 MHz. Half a ctrim step takes most of it, so little
+is left for drift. The budget below uses the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Term
+     - Budget
+     - Measured (resonator and resonator_held benches, schematic)
+   * - Half a ctrim step
+     - 0.42%
+     - 0.40% at ff (code 13), 0.44% at tt (code 7), 0.50% at ss (code 2)
+   * - cap_cmim temperature coefficient
+     - 0.012%
+     - 0.012% from 27 C to -40 C (TC1 of 3.6 ppm/K in the kit model)
+   * - Search grid
+     - 0.005%
+     - 50 kHz and 10 kHz sweep steps, each refined by a parabola through the top three points
+   * - Q term
+     - 0.03%
+     - about 0.022% per 1% of the loss, and the held conductance moves by up to 2.0%, so up
+       to 0.044%
+   * - Other capacitance drift
+     - 0.035%
+     - held peak from -40 C to 85 C against 27 C: -0.076% to +0.091% at tt, -0.135% to
+       +0.156% at ss, -0.039% to +0.051% at ff
+   * - Trimmed peak at 27 C and 2.5 V
+     - (quantization)
+     - -0.264% at tt, -0.225% at ss, -0.123% at ff
+
+The measured temperature drift of the peak grows with the capacitance in bits that are off
+(13 LSB off at ss, 8 at tt, 2 at ff), so the drift sits in the off bits' floating nodes and not
+in the cap_cmim. It is 3 to 8 times the 0.035% left for it. The row is met at all three
+corners because the trimmed peaks landed 0.12% to 0.26% below 250 MHz, on the side that the
+cold drift does not push past the limit. A part whose trimmed peak lands near -0.45% would miss
+by up to 0.1% at -40 C. The drift of the off bits has not been attacked yet.
+
+3.6 Swing at 50 mV
+------------------
+
+The pair's in-phase conductance at 50 mV of differential tank swing is taken from a ring-down
+kicked to about 65 mV, fitted over two-cycle windows against its small-signal value at the end
+of the run. The figures are listed below (resonator bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 10 12 12 14
+
+   * - Corner
+     - Codes (ctrim, gtrim)
+     - Peak (MHz)
+     - Q (AC)
+     - Q (ring, small)
+     - Q (ring, 50 mV)
+     - Compression
+   * - tt
+     - 7, 4
+     - 249.340
+     - 148.1
+     - 140.2
+     - 124.7
+     - 0.394%
+   * - slow_cold
+     - 2, 6
+     - 249.049
+     - 174.7
+     - 162.9
+     - 131.3
+     - 0.654%
+   * - fast_hot
+     - 13, 3
+     - 249.800
+     - 172.8
+     - 162.4
+     - 147.0
+     - 0.297%
+   * - slow_cold at 2.75 V
+     - 2, 6
+     - 249.073
+     - 136.1
+     - 129.1
+     - 108.3
+     - 0.604%
+   * - fast_hot at 2.25 V
+     - 13, 3
+     - 249.820
+     - 146.2
+     - 138.9
+     - 127.3
+     - 0.279%
+   * - ss MOS, bcs resistors, capacitors and HBTs, -40 C, 2.25 V
+     - 13, 3
+     - 249.600
+     - 130.6
+     - 123.9
+     - 100.4
+     - 0.750%
+   * - ff MOS, wcs resistors, capacitors and HBTs, 85 C, 2.75 V
+     - 2, 5
+     - 249.885
+     - 175.2
+     - 171.8
+     - 154.5
+     - 0.316%
+
+Every run in the table meets resonator_peak, resonator_q and resonator_quiet (ring ratio
+0.0002 or less). The first three rows come from
+``signoff sim signoff/bpdsm.toml resonator --corner CORNER``, the next two from the same command
+with ``--at vdd=2.75`` and ``--at vdd=2.25``. The last two ran benches/resonator.py by hand with
+a corner header that takes the resistor, capacitor and HBT libraries from the other extreme,
+because the locked corners hold no such case. The ring-down Q (pi f over the envelope decay
+rate) is 2% to 7% below the -3 dB Q of the AC sweep. The two are defined differently, so the
+compression compares ring windows only.
