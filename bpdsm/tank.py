@@ -19,6 +19,8 @@ MID_CTRIM = 7
 GTRIM_SPAN = 25e6
 GTRIM_POINTS = 5001
 SETTLE_STEPS = 12
+SETTLE_OPTIONS = (OPTIONS, OPTIONS + " itl1=1000", OPTIONS.replace(" klu", ""),
+                  OPTIONS.replace(" klu", "") + " itl1=1000")
 
 
 # -----------------------------------------------------------------------------
@@ -33,11 +35,28 @@ def _alter_trims(corner, ctrim, gtrim):
     return lines
 
 
-def tank_deck(corner, title, body, control, parameters=None):
+def tank_deck(corner, title, body, control, parameters=None, options=None):
     """A tank deck at a corner, with the held-condition start point where there is one."""
     extra = getattr(corner, "nodesets", [])
-    options = getattr(corner, "options", OPTIONS)
+    options = options or getattr(corner, "options", OPTIONS)
     return deck(corner, title, [*TANK, *extra, *body], control, parameters, options)
+
+
+def run_tank(corner, title, body, control, tag, parameters=None):
+    """Run a tank deck, trying the corner's other solver settings where one fails.
+
+    Operating points of this bench converge with one setting and not another, and
+    which one changes with the trim codes, temperature and supply.
+    """
+    choices = getattr(corner, "run_options", None) or [getattr(corner, "options", OPTIONS)]
+    failures = []
+    for options in choices:
+        try:
+            return spice.run(tank_deck(corner, title, body, control, parameters, options),
+                             corner.folder, tag)
+        except spice.SimulationError as error:
+            failures.append(f"{options}: {error}")
+    raise spice.SimulationError(" | ".join(failures))
 
 
 def tank_sweeps(corner, codes, tag, sweep):
@@ -49,9 +68,8 @@ def tank_sweeps(corner, codes, tag, sweep):
         control += [f"ac lin {points} {start:g} {stop:g}",
                     "let zt = v(tankp) - v(tankn)",
                     f"wrdata {tag}_{index}.txt real(zt) imag(zt)", "destroy all"]
-    text = tank_deck(corner, f"tank sweep {tag}", ["itank tankn tankp dc 0 ac 1"],
-                     ["set wr_singlescale"] + control)
-    spice.run(text, corner.folder, tag)
+    run_tank(corner, f"tank sweep {tag}", ["itank tankn tankp dc 0 ac 1"],
+             ["set wr_singlescale"] + control, tag)
     result = {}
     for index, code in enumerate(codes):
         data = spice.read_wrdata(corner.folder / f"{tag}_{index}.txt", ["re", "im"])
@@ -81,6 +99,7 @@ class HeldCorner:
         header_path = Path(corner.header[0].split(None, 1)[1])
         self.header = [f".include {self._header(header_path, self.temp)}", *corner.header[1:]]
         self.options = OPTIONS.replace(" klu", "") + " itl1=1000"
+        self.run_options = list(dict.fromkeys([self.options, *SETTLE_OPTIONS]))
         self.nodesets = []
 
     @staticmethod
@@ -102,8 +121,8 @@ class HeldCorner:
     def settle(self, ctrim, gtrim):
         """Start point at the held condition for the given codes, as .nodeset lines.
 
-        The sweep itself runs with KLU, which finds the 27 C point where the sparse
-        solver does not.
+        The 27 C point of the sweep converges with one solver setting and not another,
+        and which one changes with the codes, so the settings are tried in turn.
         """
         start = self._header(Path(self.header[0].split(None, 1)[1]), 27.0, "_start")
         step = (self.temp - 27.0) / SETTLE_STEPS
@@ -113,14 +132,22 @@ class HeldCorner:
         else:
             control += [f"dc temp 27 {self.temp:g} {step:g}"]
         control += ["set filetype=ascii", "write settle.raw"]
-        held_header, held_options = self.header, self.options
+        held_header = self.header
         self.header = [f".include {start}", *held_header[1:]]
-        self.options = OPTIONS
         self.nodesets = []
+        failures = []
         try:
-            spice.run(tank_deck(self, "tank start point", [], control), self.folder, "settle")
+            for options in SETTLE_OPTIONS:
+                try:
+                    spice.run(tank_deck(self, "tank start point", [], control, options=options),
+                              self.folder, "settle")
+                    break
+                except spice.SimulationError as error:
+                    failures.append(f"{options}: {error}")
+            else:
+                raise spice.SimulationError("no start point; " + " | ".join(failures))
         finally:
-            self.header, self.options = held_header, held_options
+            self.header = held_header
         self.nodesets = nodesets(self.folder / "settle.raw")
         return self.nodesets
 

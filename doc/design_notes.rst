@@ -206,7 +206,9 @@ start point with a DC sweep of temperature from 27 C (with KLU) and hand every n
 the real run as .nodeset lines. Those runs use the sparse solver, because KLU with .nodeset
 stops with "out of memory", and itl1=1000, so that the first Newton iterations converge before
 gmin stepping starts. The resonator bench uses the same start point at its own corner, after
-the tt run once failed on a gtrim code.
+the tt run once failed on a gtrim code. Which solver setting converges still changes with the
+codes, temperature and supply, so every tank run tries KLU and the sparse solver, each with and
+without itl1=1000, in turn and fails only when all four fail.
 
 3.3 Trim search and power-down
 ------------------------------
@@ -309,12 +311,14 @@ is left for drift. The budget below uses the measured figures.
      - (quantization)
      - -0.264% at tt, -0.225% at ss, -0.123% at ff
 
-The measured temperature drift of the peak grows with the capacitance in bits that are off
-(13 LSB off at ss, 8 at tt, 2 at ff), so the drift sits in the off bits' floating nodes and not
-in the cap_cmim. It is 3 to 8 times the 0.035% left for it. The row is met at all three
-corners because the trimmed peaks landed 0.12% to 0.26% below 250 MHz, on the side that the
-cold drift does not push past the limit. A part whose trimmed peak lands near -0.45% would miss
-by up to 0.1% at -40 C. The drift of the off bits has not been attacked yet.
+The measured temperature drift of the peak is 1.1 to 4.5 times the 0.035% left for it. It is
+not in the bank's floating nodes. With gtrim 4 at tt and 2.5 V, the tank bench gave -0.060% and
++0.073% (-40 C and 85 C against 27 C) with every bit off, and -0.078% and +0.094% with every
+bit on. Its source has not been found. Runs of the tank bench without the input transconductor,
+or with the summer replaced by its input capacitance, did not reach an operating point. The row
+is met at all three corners because the trimmed peaks landed 0.12% to 0.26% below 250 MHz,
+where the cold drift (down to -0.135%) does not reach the limit. A part whose trimmed peak
+lands near -0.45% would miss by up to 0.1% at -40 C.
 
 3.6 Swing at 50 mV
 ------------------

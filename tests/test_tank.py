@@ -120,6 +120,7 @@ def test_held_corner_rewrites_temperature_and_supply(tmp_path):
     assert ".temp 27" not in text and "vdd=2.5" not in text
     assert held.header[1] == ".include cells.spice"
     assert "klu" not in held.options
+    assert held.run_options[0] == held.options and len(set(held.run_options)) == 4
     assert tank.HeldCorner(corner, 85, 2.25).name == "tt_85c_2v25"
 
 
