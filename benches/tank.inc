@@ -27,11 +27,8 @@ vgt0 gt0 0 {g0 * vdd}
 vgt1 gt1 0 {g1 * vdd}
 vgt2 gt2 0 {g2 * vdd}
 
-* pair enable at the vdda level, altered to 0 for the loss alone
-von  res_on 0 {vdd}
-
 xgm  inp inn tankp tankn ib_gm vdda vdda 0 input_gm
-xres tankp tankn ib_res res_on ct0 ct1 ct2 ct3 gt0 gt1 gt2 vdda 0 resonator
+xres tankp tankn ib_res vdda ct0 ct1 ct2 ct3 gt0 gt1 gt2 vdda 0 resonator
 xhpf tankp tankn hp hn vb_sum 0 coupling_hpf
 xsum hp hn d2p d2n sp sn vb_sum ib_sum vdda vdda 0 summer
 
