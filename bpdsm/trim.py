@@ -5,10 +5,16 @@
 
 import numpy as np
 
+from . import measure
 from .measure import MeasureError
 
 TARGET_MHZ = 250.0
-TARGET_Q = 250.0
+# The middle of the 80 to 400 window in net conductance (1/Q) is Q = 133. The target
+# sits above it because every held crossing measured lowers Q (by up to 1.75% of the
+# loss at -40 C and 2.75 V) and none raises it, so Q = 170 leaves equal room on both
+# sides once half a gtrim step is added.
+Q_WINDOW = (80.0, 400.0)
+TARGET_Q = 170.0
 
 
 def pick_ctrim(peaks_mhz, target=TARGET_MHZ):
@@ -19,16 +25,64 @@ def pick_ctrim(peaks_mhz, target=TARGET_MHZ):
 
 
 def pick_gtrim(q_by_code, target=TARGET_Q):
-    """The gtrim code whose signed Q lies nearest the target; unstable codes never win.
+    """The gtrim code whose net conductance (1/Q) lies nearest that of the target Q.
 
-    Where every code oscillates, the least unstable one (largest |Q|) is returned, so
-    that the bench reports its negative Q instead of stopping.
+    Unstable codes (negative Q) never win. Where every code oscillates, the least
+    unstable one (largest |Q|) is returned, so that the bench reports its negative Q
+    instead of stopping.
     """
     _check_codes(q_by_code, 8, "gtrim")
+    if target <= 0:
+        raise MeasureError("the Q target must be positive")
     stable = {code: q for code, q in q_by_code.items() if q > 0}
     if not stable:
         return max(q_by_code, key=lambda code: (abs(q_by_code[code]), -code))
-    return min(stable, key=lambda code: (abs(stable[code] - target), code))
+    return min(stable, key=lambda code: (abs(1.0 / stable[code] - 1.0 / target), code))
+
+
+def refined_peak(freqs, impedance):
+    """Frequency of the |Z| maximum, refined by a parabola through the top three points."""
+    freqs = np.asarray(freqs, dtype=float)
+    magnitude = np.abs(np.asarray(impedance, dtype=complex))
+    if freqs.ndim != 1 or freqs.size < 3 or magnitude.shape != freqs.shape:
+        raise MeasureError("peak: garbled sweep")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(magnitude))):
+        raise MeasureError("peak: sweep holds NaN or infinity")
+    steps = np.diff(freqs)
+    if np.any(steps <= 0) or not np.allclose(steps, steps[0], rtol=1e-6):
+        raise MeasureError("peak: the sweep must rise in equal steps")
+    top = int(np.argmax(magnitude))
+    if top in (0, freqs.size - 1):
+        raise MeasureError("peak: the maximum lies at the edge of the sweep")
+    low, middle, high = magnitude[top - 1:top + 2]
+    curvature = low - 2 * middle + high
+    shift = 0.5 * (low - high) / curvature if curvature != 0 else 0.0
+    return float(freqs[top] + shift * steps[0])
+
+
+def q_margin(q, window=Q_WINDOW):
+    """Distance of a signed Q inside the window, in net conductance (1/Q); negative outside."""
+    if not np.isfinite(q) or q == 0:
+        raise MeasureError(f"Q of {q}")
+    low, high = window
+    conductance = 1.0 / q
+    return min(conductance - 1.0 / high, 1.0 / low - conductance)
+
+
+def worst_held(figures):
+    """Names of the conditions whose Q, peak error and ring ratio come nearest their limits.
+
+    figures maps a condition to its q, peak_error_pct and ring_ratio.
+    """
+    if not figures:
+        raise MeasureError("no held conditions")
+    try:
+        q = {name: -q_margin(values["q"]) for name, values in figures.items()}
+        peak = {name: abs(values["peak_error_pct"]) for name, values in figures.items()}
+        ring = {name: values["ring_ratio"] for name, values in figures.items()}
+    except KeyError as error:
+        raise MeasureError(f"held figures lack {error}") from None
+    return measure.worst(q)[0], measure.worst(peak)[0], measure.worst(ring)[0]
 
 
 def bits(code, width):
