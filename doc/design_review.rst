@@ -139,3 +139,136 @@ The second review raised four more cases, each checked against the first cut.
      - serious
      - At most 20 pF per side; the testbench uses 20 pF and starts from power-down.
      - loop bench (20 pF, from power-down). Exists.
+
+4 Review of the first transistor cut
+====================================
+
+The first cut was reviewed by reading its netlists, benches and measurement code and by running
+its decks and block benches at the three corners and at the crossings of temperature and
+supply. The findings below name the test or run that covers each and whether it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - Codes found at 27 C and 2.5 V, held, let the tank oscillate at -40 C and 2.75 V at every
+       process corner: the pair's tail rose 4.8% over supply and temperature moved the net
+       conductance by 3.7% of the loss.
+     - blocking
+     - Pair tail and reference cascoded with a separately biased cascode line, supply slope of
+       the bias line corrected, temperature slope left to cancel the loss's.
+     - resonator_held bench with rows resonator_held_q, resonator_held_quiet and
+       resonator_held_peak at every corner. Exists.
+   * - R2
+     - The held peak drifted -0.20% to +0.15% over temperature on top of up to 0.49% of
+       quantization.
+     - serious
+     - Bank kept at 4 bits, second ctrim pass at the final gtrim; the drift left is recorded.
+     - resonator_held prints the worst held peak error (row resonator_held_peak). Exists; the
+       drift is still larger than the budget leaves (design notes, section 5.5).
+   * - R3
+     - The whole loop stopped at slow_cold and fast_hot with NaN in the self-heating node of a
+       clock follower that cut off on every falling edge.
+     - blocking
+     - Followers at 0.7 mA that stay on; loop at reltol 1e-4.
+     - loop bench at all three corners (rows function, wakeup_valid, npn_vce, lv_stress).
+       Exists.
+   * - R4
+     - The 0.5 um tails of clock_rx and the comparator ran 25% to 32% high at fast_hot, and
+       clock_rx stage 3 and the slave hold pair saturated.
+     - serious
+     - Long-channel mirrors of one unit in every block; smaller swings where a stage's base
+       sits at vdda.
+     - tails bench with rows tail_ptat and npn_forward_bc at every corner. Exists.
+   * - R5
+     - The test tone was set at the source, so the pins received -7.42 dBFS.
+     - serious
+     - Source scaled by the divider measured at the corner.
+     - loop bench fits the pin level and fails beyond 0.1 dB of -6 dBFS; tests/test_loop.py.
+       Exists.
+   * - R6
+     - Stress was read while the resonator pair's base network lagged the supply ramp.
+     - serious
+     - Stress from t = 0 of the power-up; the pair's bases pulled to vdda in power-down.
+     - rows npn_vce and lv_stress from t = 0 at every corner. Exist.
+   * - R7
+     - The lv inverter of a level shifter was kicked to 1.3228 V at fast_hot.
+     - serious
+     - lv input stages on a local rail 40 mV below vddl.
+     - row lv_stress at fast_hot. Exists.
+   * - R8
+     - Power-down current was read while the ctrim bank still charged.
+     - blocking for its row
+     - Bank nodes reset to vss in power-down; the reading is shown static.
+     - powerdown bench at fast_hot with row powerdown_static (two windows within 0.1 uA).
+       Exists.
+   * - R9
+     - The settling measure passed a flat current and a non-return-to-zero DAC.
+     - serious
+     - A flat window fails; each pulse is checked against its height and its zero half.
+     - tests/test_measure.py (flat, non-return-to-zero, swapped clock, known answer); dac bench.
+       Exist.
+   * - R10
+     - The stress probes could return 0 with no sg13_lv device and skipped unknown models.
+     - serious
+     - Probes raise on both; device census per cell checked against the probe walk.
+     - tests/test_stress.py and tests/test_loop.py. Exist.
+   * - R11
+     - Behavioural model errors (jitter cache, tank scale, loop delay, pole, SNDR bins, noise
+       entry).
+     - blocking for the model rows
+     - As stated in the finding.
+     - model bench and model tests: pending, listed in signoff/pending.
+   * - R12
+     - SNDR below 46 dB inside the resonator rows.
+     - serious
+     - Peak centred, Q high in its window, loop delay and direct path chosen together.
+     - model bench at each corner's trimmed and held values: pending.
+   * - R13
+     - The whole-loop run took 24 minutes a corner.
+     - serious for CI
+     - Save only what the figures need, fewer pair-A instances, reltol 1e-4.
+     - CPU time recorded in the design notes (section 6.5). Exists.
+   * - R14
+     - input_gm's bias regulator was idle at slow_cold and its common mode moved 0.3 V.
+     - serious
+     - A regulator with a PTAT and Vbe reference and an error amplifier.
+     - stability bench (rows bias_loop_stability, bias_loop_gain, input_common_mode). Exists.
+   * - R15
+     - DAC2 returned to zero 12 to 15 ps after the latch clock.
+     - minor
+     - DAC clock delayed by an RC, and the latch clock lead raised in clock_rx.
+     - dac bench row hold_margin at every corner. Exists.
+   * - R16
+     - Aiming gtrim at Q = 250 with 2% steps could leave the window under held drift.
+     - blocking
+     - Trim aimed by net conductance at Q = 170 from the measured drift; span and steps as
+       measured.
+     - resonator_held bench; the model at each corner's worst held f0 and Q is pending.
+   * - R17
+     - The peak moved with the final gtrim code after ctrim was chosen.
+     - serious
+     - ctrim chosen again at the final gtrim.
+     - resonator bench prints the peak before and after the second pass. Exists.
+   * - R18
+     - The converting tank was not the trimmed tank, because the bank nodes were still charged
+       at valid.
+     - serious
+     - Bank nodes reset to vss in power-down; enable after a settle check.
+     - loop bench prints every bank node at valid and fails on an unsettled power-down. Exists.
+   * - R19
+     - An sg13_lv stage on vddl cannot avoid edge kicks at vddl = 1.32 V.
+     - serious
+     - Local rail below vddl.
+     - row lv_stress at every corner. Exists.
+   * - R20
+     - The stability row passed a regulator whose loop gain never reached 0 dB.
+     - serious
+     - No figure for such a loop; own rows for loop gain and common mode.
+     - stability bench at every corner. Exists.
