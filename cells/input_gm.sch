@@ -205,13 +205,13 @@ C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=R3 w=1e-6 l=32.62e-6 model=rppd body=v
 C {lab_pin.sym} 900 -330 0 0 {name=l105 lab=vdda}
 C {lab_pin.sym} 900 -270 0 0 {name=l106 lab=vb}
 T {2.1 kohm, 400 uA, pulls vb to vdda when off} 920 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -440 0 0 {name=M23 l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -440 0 0 {name=M23 l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -470 0 0 {name=l120 lab=vdda}
 C {lab_pin.sym} 880 -440 0 0 {name=l121 lab=on}
 C {lab_pin.sym} 920 -410 0 0 {name=l122 lab=vb}
 C {lab_pin.sym} 920 -440 0 0 {name=l123 lab=vdda}
-T {about 200 ohm when off. R3 alone left the pins 0.3 V
-under vdda 40 ns after the supply ramp, through C3.} 940 -480 0 0 0.2 0.2 {}
+T {about 60 ohm when off. With R3 alone the pins sat 0.3 V under
+vdda 40 ns after a 20 ns supply ramp, recharging C3 and the couplings.} 940 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=M12 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 0 {name=l107 lab=vb}
 C {lab_pin.sym} 1080 -300 0 0 {name=l108 lab=g}
