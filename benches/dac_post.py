@@ -60,6 +60,14 @@ def main():
     print(f"settle_ps = {value * 1e12:.1f}")
     print(f"worst edge: {name}")
 
+    # DAC1 current left in the return-to-zero half, read over its last 40%, for the model
+    residue = {}
+    for edge in falling:
+        quiet = (t > edge + HALF + 0.6 * HALF) & (t < edge + 2 * HALF)
+        residue[f"{edge * 1e9:.2f} ns"] = abs(data["i1"][quiet].mean()) / idac["i1"]
+    name, value = measure.worst(residue)
+    print(f"rz_residue_dac1_pct = {value * 100:.3f}")
+
     # timing against the latch clock edge that samples
     window = (falling[0], falling[-1] + 2 * HALF)
     sampling = measure.crossings(t, data["lat"], rising=True)
