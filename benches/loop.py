@@ -66,7 +66,8 @@ def analyse(data, corner, full_scale):
     figures = {}
 
     # power-down must have settled before enable
-    figures["pd_idda_ua"] = 1e6 * loop.settled(t, data["idda"], ENABLE, SETTLE_WINDOW, 1e-6, "vdda current")
+    # a change below the 2 uA of the power-down row counts as settled
+    figures["pd_idda_ua"] = 1e6 * loop.settled(t, data["idda"], ENABLE, SETTLE_WINDOW, 2e-6, "vdda current")
     # the test tone runs from t = 0, so the pins are checked in common mode
     loop.settled(t, data["pins_cm"], ENABLE, SETTLE_WINDOW, 2e-3, "input pin common mode")
     for node in BANK:

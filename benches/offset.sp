@@ -2,8 +2,8 @@ bpdsm offset from the summer input to the decision, and the comparator's own
 * =============================================================================
 * offset.sp      slow input ramps into the summer and a bare comparator
 * =============================================================================
-* Each input ramps from -5 mV to +5 mV and back over 125 clocks each way, 80 uV a
-* decision. The mean of the two flip points is the offset, their difference the
+* Each input ramps from -12 mV to +12 mV and back over 125 clocks each way, 0.19 mV
+* a decision. The mean of the two flip points is the offset, their difference the
 * hysteresis. The DACs stay in reset, so DAC2 steers equal halves into the summer
 * termination.
 
@@ -30,9 +30,9 @@ cck_n ck_ac_n  ckn 2p
 xclk  ckp ckn latp latn dacp dacn ib_clk on vdda 0 clock_rx
 
 * -----------------------------------------------------------------------------
-* Ramps, held at -5 mV until 50 ns
+* Ramps, held at -12 mV until 50 ns
 * -----------------------------------------------------------------------------
-.param t0 = 50n t1 = 175n t2 = 300n step = 5m
+.param t0 = 50n t1 = 175n t2 = 300n step = 12m
 vramp ramp 0 pwl(0 {-step} {t0} {-step} {t1} {step} {t2} {-step})
 * summer input around its own bias
 esum_p ap vb_sum ramp 0 0.5

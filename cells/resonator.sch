@@ -370,3 +370,11 @@ C {lab_pin.sym} 2330 1150 0 0 {name=l192 lab=onb}
 C {lab_pin.sym} 2370 1180 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 2370 1150 0 0 {name=l194 lab=vss}
 T {as MR6} 2390 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 760 0 0 {name=CK model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 730 0 0 {name=l195 lab=on}
+C {lab_pin.sym} 600 790 0 0 {name=l196 lab=vcas}
+T {3 pF start-up kick. Through RC alone vcas took about 200 ns
+to rise, the starved reference let gl rise, and M1 pulled the
+pair's bases down to 1.3 V (2.2 V collector-emitter at fast_hot).
+The kick lifts vcas near its level when on rises, and MCG
+takes back the little excess.} 620 700 0 0 0.2 0.2 {}
