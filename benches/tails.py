@@ -96,14 +96,19 @@ class Branch:
 def mirror_branches(devices, line, ground="0"):
     """The line diode of a block and every branch mirrored from it.
 
-    A branch is an nmos whose gate is the diode's node, or a node fed from it through
-    a pass device, with at most one series switch at its drain or source. The output
-    of a branch is the node it sinks from, past its switch. A branch is a tail when
-    its output is an npn emitter, directly or through one degeneration resistor, and
-    a bias sink otherwise.
+    The diode may close through a cascode. A branch is an nmos whose gate is the
+    diode's node, or a node fed from it through a pass device, with at most one series
+    switch at its drain or source. The output of a branch is the node it sinks from,
+    past its switch. A branch is a tail when its output is an npn emitter, directly or
+    through one degeneration resistor or cascode, and a bias sink otherwise.
     """
     nmos = [d for d in devices if d.model == NMOS]
     diodes = [d for d in nmos if d.nodes[0] == d.nodes[1] == line and d.nodes[2] == ground]
+    if not diodes:
+        # a diode closed through a cascode: gate on the line, drain under a device
+        # whose drain is the line
+        diodes = [d for d in nmos if d.nodes[1] == line and d.nodes[2] == ground
+                  and any(c.nodes[0] == line and c.nodes[2] == d.nodes[0] for c in nmos)]
     if len(diodes) != 1:
         raise measure.MeasureError(f"{len(diodes)} line diodes on {line}, expected one")
     diode = diodes[0]
@@ -120,6 +125,10 @@ def mirror_branches(devices, line, ground="0"):
         ends = resistor.nodes[:2]
         if any(end in emitters for end in ends):
             emitters.update(ends)
+    # a cascode under the emitters passes them down to the mirror drains
+    for device in nmos:
+        if device.nodes[0] in emitters and device.nodes[1] not in gates:
+            emitters.add(device.nodes[2])
 
     def channel_partners(node, own):
         return [d for d in devices if d is not own and node in d.nodes[:4]]
