@@ -63,3 +63,20 @@ check: all test
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Layout of dac
+# -----------------------------------------------------------------------------
+# The models configuration simulates the extracted cell, so all builds it too.
+# Magic exits 0 after a failed script, so the GDS is checked.
+all: build/gds/dac.gds
+
+build/gds/dac.gds: layout/dac.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    $< </dev/null >build/gds/dac.log 2>&1
+	@test -s $@ || (echo "magic wrote no $@; see build/gds/dac.log"; exit 1)
+
+layout/dac.png: build/gds/dac.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
