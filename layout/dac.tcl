@@ -1,9 +1,8 @@
 # =============================================================================
 # dac.tcl      layout of the DAC1 and DAC2 current switches
 # =============================================================================
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dac.tcl
 
+# Paths are taken from the working folder, so Magic must start in the project root.
 set root  [pwd]
 set build $root/build/gds
 set kit   $::env(PDK_ROOT)/ihp-sg13g2
@@ -23,8 +22,8 @@ proc via {layer x y {w 0.4} {h 0.4}} {
     rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
 }
 
-proc place {cell name x y {orient ""}} {
-    getcell $cell {*}$orient child 0 0 parent ${x}um ${y}um
+proc place {cell name x y} {
+    getcell $cell child 0 0 parent ${x}um ${y}um
     identify $name
 }
 
@@ -34,8 +33,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# One KLayout PCell of the kit, written as a plain cell of its own name. Each is
-# made in its own process because the PCell library keeps state between calls.
+# one kit PCell, written to its own GDS as a plain cell
 set pcell_code {
 import json, os, sys
 import klayout.db as db
@@ -81,7 +79,7 @@ snap internal
 # -----------------------------------------------------------------------------
 # Columns are 7.2 um apart. In the upper row each DAC has its split pair
 # outside and its data pair inside, mirrored about the DAC's own centre, so the
-# two halves of each pair see the same surroundings and wiring. The clock pair
+# two halves of each pair see alike surroundings and wiring. The clock pair
 # of each DAC sits side by side beneath its data pair.
 set pitch 7.2
 set low   -7.6
@@ -109,7 +107,9 @@ foreach first {1 5} {
     rect metal2 [column $first] -0.5 [column [expr {$first + 1}]] 0.5
 }
 
-# bases of the upper row to the vdda, dp and dn lines
+# bases of the upper row to the vdda, dp and dn lines. The lines lie with dp and
+# dn either side of vdda, and ckdp and ckdn either side of vrst, so that each
+# pair couples alike to its neighbours.
 set lines {dp -1.75 vdda -2.65 dn -3.55 ckdp -9.35 vrst -10.25 ckdn -11.15}
 proc line {name} { return [dict get $::lines $name] }
 foreach {i net} {0 vdda 1 dp 2 dn 3 vdda 4 vdda 5 dp 6 dn 7 vdda} {
@@ -196,12 +196,18 @@ set r 0
 foreach row $plan {
     set y0 [expr {$row_y0 - $r * $row_pitch}]
 
-    # drain lines used in this row
-    set used {}
-    foreach kind $row { if {[lsearch $used [dict get $drains $kind]] < 0} { lappend used [dict get $drains $kind] } }
-    foreach net $used {
+    # Drain lines run only from their spine to the farthest unit they serve and
+    # are kept narrow, since their capacitance loads the tail nodes.
+    foreach net {t1 t2 ib nrun} {
+        set ends [list [dict get $spine $net]]
+        set c 0
+        foreach kind $row {
+            if {[dict get $drains $kind] eq $net} { lappend ends [expr {$unit_x0 + $c * $unit_pitch + 2.53}] }
+            incr c
+        }
+        if {[llength $ends] == 1} continue
         set y [expr {$y0 + [dict get $slots $net]}]
-        rect metal2 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+        rect metal2 [expr {[tcl::mathfunc::min {*}$ends] - 0.3}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$ends] + 0.3}] [expr {$y + 0.15}]
         via  via2 [dict get $spine $net] $y
     }
 
@@ -246,7 +252,7 @@ rect metal3 [expr {[dict get $spine nrun] - 0.3}] [expr {$row_y0 - 3 * $row_pitc
 pin ib metal3 [expr {[dict get $spine ib] - 0.3}] [expr {$row_y0 - 5 * $row_pitch + 5.2}] [expr {[dict get $spine ib] + 0.3}] [expr {$row_y0 + 5.7}]
 
 # MR1 drains out to the reset switch
-rect metal2 $right [expr {$row_y0 - 2 * $row_pitch - 3.2}] 59.18 [expr {$row_y0 - 2 * $row_pitch - 2.7}]
+rect metal2 [dict get $spine nrun] [expr {$row_y0 - 2 * $row_pitch - 3.2}] 59.18 [expr {$row_y0 - 2 * $row_pitch - 2.7}]
 
 # mirror gate line out to the bias parts
 rect metal2 $right [expr {$row_y0 + 5.2}] 64.9 [expr {$row_y0 + 5.7}]
@@ -372,7 +378,8 @@ pin on metal3 58.315 -55.2 58.815 -49.7
 # -----------------------------------------------------------------------------
 # Clock delay
 # -----------------------------------------------------------------------------
-# RDP and CDP mirror RDN and CDN, so both clock phases see the same delay.
+# RDN and CDN are copies of RDP and CDP placed beside them, so both clock
+# phases see the same delay.
 place dac_rdelay RDP 60.0 -6.0
 place dac_rdelay RDN 63.0 -6.0
 pin clkp metal1 60.02 -3.82 60.98 -3.0
