@@ -654,3 +654,136 @@ a corner header that takes the resistor, capacitor and HBT libraries from the ot
 because the locked corners hold no such case. The ring-down Q (pi f over the envelope decay
 rate) is 2% to 7% below the -3 dB Q of the AC sweep. The two are defined differently, so the
 compression compares ring windows only.
+
+6 DAC layout
+============
+
+The DAC is drawn by one Magic Tcl script (layout/dac.tcl), which writes build/gds/dac.gds
+(``make build/gds/dac.gds``). The fourteen npn13G2 are the kit's fixed cells from sg13g2_pr.gds.
+The MOS, rppd and cap_cmim devices are the kit's KLayout PCells, each generated on its own and
+read into Magic as a fixed cell, so every device keeps the kit's layers. The wiring is plain
+Magic paint. The cell measures 84.2 um by 81.9 um (6894 um2).
+
+The switches sit in two rows of npn13G2 on a 7.2 um pitch. In the upper row each DAC has its
+split pair outside and its data pair inside, so each half of a pair has mirrored neighbours and
+the same wiring. The clock pair of each DAC lies side by side beneath its data pair, with the
+reset transistor beside it. The bias lines between and below the rows are ordered dp, vdda, dn
+and ckdp, vrst, ckdn, so each differential pair flanks its static line and couples to it alike.
+The tail array below holds the 36 mirror units of MT1, MT2, MD and MR1 (10u/2u each) in a
+6 by 6 grid that is symmetric about its centre point, which puts every device's centroid at the
+array centre. RR, MR0, MRUN, the power-down inverter and MOFF stand in a column to the right,
+and the clock delay parts (RDP, CDP and their copies RDN, CDN) beside the clock lines.
+
+Every port is labelled on metal in the top cell, as the following table lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - o1p, o1n, o2p, o2n
+     - Metal2
+     - output buses above the upper row
+   * - dp, dn, vdda
+     - Metal2
+     - lines below the upper row
+   * - clkp, clkn
+     - Metal1
+     - upper ends of RDP and RDN
+   * - ib
+     - Metal3
+     - spine left of the tail array
+   * - run
+     - Metal1
+     - gate of MRUN
+   * - on
+     - Metal3
+     - gates of the power-down inverter
+   * - vss
+     - Metal1
+     - bus below the tail array
+
+6.1 Failures met while drawing
+------------------------------
+
+The TopMetal1 straps from the MIM top plates were drawn 1.6 um wide and failed TM1.a, whose
+minimum is 1.64 um. They are now 1.8 um wide.
+
+In the first extraction vrst ran beside ckdp only and vdda beside dp only. ckdp then carried
+5.5 fF to vrst against 0.26 fF on ckdn, and dp 3.4 fF to vdda against 0.42 fF on dn. The lines
+were reordered so that each pair flanks its static line, which gives 5.4 and 4.7 fF on the clock
+lines and 3.5 and 3.4 fF on the data lines.
+
+Every tail drain line first ran across the whole array. The extracted tail nodes carried 76 fF
+(t1) and 90 fF (t2) of wiring, and the dac bench at tt read settle_ps = 172.8 ps against 131.9 ps
+on the schematic, DAC2 being the slower because its tail has half the current. Each line now runs
+only from its spine to the farthest unit it serves, 0.3 um wide, which leaves 46 fF and 40 fF and
+gives 161.5 ps.
+
+The block bench first started its clock and data sources at their full levels while vdda rose
+from zero, and ngspice stopped at the initial point ("Timestep too small" in QD1P). The sources
+now ramp with vdda. At 1 GHz its settling windows then ended at the next clock crossing, where
+the current has already moved because the switches follow the clock slope, and the measure
+found no settled end. The bench now clocks at 500 MHz, and each window opens 100 ps ahead of its
+crossing, which is taken off the result.
+
+6.2 Results
+-----------
+
+``signoff run signoff/dac.toml`` gives zero DRC errors in the kit's deck, an LVS match, a
+capacitance-only netlist, the row below met at the three corners and the planted fault caught.
+The lock check passes with the note that this configuration includes no locked limits file, so
+its limits are its own. The planted fault (tests/faults/dac_tail_unit.patch) draws one MT2 unit
+of the fifth array row as an MT1 unit, and LVS reports MT1 at 210 um against 200 um and MT2 at
+90 um against 100 um.
+
+The block bench (benches/dac_block.sp) drives the extracted cell from 40 ohm clock sources with
+50 ps edges at the clock receiver's levels at tt and loads every output with 50 ohm to vdda. Its row
+block_settling (at most 200 ps) reads the worst time from a clock crossing at the cell's pins to
+DAC1 and DAC2 current within 2% of final, as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - dac_block.settle_ps
+     - 117.1
+     - 139.0
+     - 98.7
+
+With the layout key of dac in the modulator's configuration, the dac bench simulates the
+extracted cell with the other blocks as schematics. The table below compares it with the
+schematic DAC (``signoff sim signoff/bpdsm.toml dac --corner CORNER``, with ``--schematic`` for
+the second figure of each cell).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted / schematic)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - settle_ps (dac_settling, at most 300)
+     - 161.5 / 131.9
+     - 189.2 / 160.0
+     - 138.3 / 110.8
+   * - hold_margin_ps (hold_margin, at least 20)
+     - 35.4 / 34.5
+     - 40.0 / 39.1
+     - 30.3 / 29.3
+   * - loop_delay_ps
+     - 550.4 / 543.9
+     - 560.2 / 552.7
+     - 542.6 / 536.6
+
+The extracted cell settles 27 to 30 ps later than the schematic at every corner, and both meet
+dac_settling and hold_margin with margin. Its netlist adds 46 fF and 40 fF of wiring to the tail
+nodes t1 and t2 and about 13 fF to each delayed clock line (ckdp, ckdn), which the schematic
+lacks.
+
+The core's estimated wire loads all lie on nets between blocks. Those on the DAC's pins (cw_tp,
+cw_tn, cw_qp, cw_qn, cw_kdp, cw_kdn, cw_d2p, cw_d2n) stay, since none lies inside the DAC.
