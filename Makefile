@@ -5,6 +5,7 @@
 CELLS   := input_gm resonator coupling_hpf summer comparator dac clock_rx bias level_shift
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 
