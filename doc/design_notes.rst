@@ -787,3 +787,123 @@ lacks.
 
 The core's estimated wire loads all lie on nets between blocks. Those on the DAC's pins (cw_tp,
 cw_tn, cw_qp, cw_qn, cw_kdp, cw_kdn, cw_d2p, cw_d2n) stay, since none lies inside the DAC.
+
+7 Clock receiver, level shifters and the whole loop at every corner
+===================================================================
+
+The figures of this section are from the schematics with estimated wire loads. Block figures of
+clock_rx before its change come from a block run of clock_rx inside the dac bench's set-up at each
+corner (a scratch deck that printed each tail's current, each base-collector voltage and each
+follower's collector current, not kept in the repository). Figures after the change are from the
+tails and dac benches.
+
+7.1 clock_rx tails off PTAT and stages 3 and 4 saturated
+--------------------------------------------------------
+
+The 0.5 um tails of clock_rx ran +6% to +21% above their PTAT value at tt and +12% to +24% at
+fast_hot, and the input bias sink MB, whose drain sits near vdda - 0.5 V, ran +21% at tt. Stages 3
+and 4 take their bases from stages at the vdda level, so their base-collector junctions were
+forward by their whole swing: 0.51 V (stage 3) and 0.47 V (stage 4) at tt, 0.57 V at fast_hot.
+Every clock_rx mirror is now built from 50 uA units of 5 um by 1.5 um, and stages 3 and 4 swing
+0.17 V (570 ohm at 0.3 mA, 340 ohm at 0.5 mA). The tails bench reads clock_rx within 1.4%, 0.8%
+and 1.9% of PTAT and its worst junction at 0.19, 0.16 and 0.21 V forward (tt, slow_cold,
+fast_hot). Units of 2 um length held the ratio too, but their gate (about 5 pF on the line)
+left the line diode at 144 uA of 200 uA 25 ns after enable at tt. At 1.5 um the line settles
+within 40 ns of enable.
+
+7.2 DAC-clock follower cut off on every falling edge
+----------------------------------------------------
+
+The 0.4 mA emitter followers that drive the latch and DAC clock pairs fell to 1 to 3 uA of
+collector current on each falling edge at every corner, because their bases fall 0.3 V in about
+20 ps into some 60 fF. This is where the first cut's whole-loop runs stopped with NaN in the
+self-heating node at slow_cold and fast_hot. The followers now run at 0.7 mA and keep at least
+30 uA (latch clock) and 130 uA (DAC clock) through the edge. With the first long-channel sizing
+(1 um units, 0.8 mA followers) the dac bench at fast_hot stopped with "timestep too small" in the
+stage-1 input transistor at 24 ns, and small changes to unrelated sizes moved or removed the stop.
+It did not recur at 0.7 mA, and the whole loop now runs through at all three corners at reltol
+1e-4.
+
+7.3 Clock lead after the swing change
+-------------------------------------
+
+The smaller swing of stage 3 made it faster and cut the lead of the latch clock over the DAC
+clock from 13.9 ps to 7.8 ps. 40 fF of cap_cmim on each stage-3 output (CDP, CDN) sets it at
+20.8 ps at tt. Together with the DAC's own 20 ps clock delay (section 4.5) the dac bench reads a
+hold margin of 34.5, 39.2 and 29.4 ps and a loop delay of 543.9, 552.7 and 536.6 ps (tt,
+slow_cold, fast_hot), inside 0.52 to 0.58 T and within 16 ps of each other.
+
+7.4 sg13_lv input inverter at the top of the logic supply
+---------------------------------------------------------
+
+At vddl = 1.32 V the level shifter's lv inverter sat at the limit in DC and was kicked past it
+on edges (1.3228 V at fast_hot in the first cut). The inverter now runs from a local rail made by
+4 kohm from vddl and a 128 kohm bleed, decoupled by 0.6 pF of cap_cmim. A block run of one
+shifter with an operating point at each corner read the rail 37.7 mV (tt), 33.9 mV (slow_cold)
+and 41.6 mV (fast_hot) below vddl, for 8 to 12 uA per shifter from vddl. The input transistors
+still see the input pin at vddl across gate and source, so the lv figure of the loop bench at
+fast_hot is 1.32 V exactly, set by the pin and not by a kick.
+
+7.5 Summer pair A and the run time
+----------------------------------
+
+The kit's npn13G2 mismatch draws one area factor per instance (10% sigma) whatever its Nx, so
+the offset of pair A falls as one over the square root of the number of instances, not with
+emitter area. 8 instances of four emitters per side, which would have cut the device count most,
+give about 1.3 mV sigma from pair A alone against the 1 mV budget from the summer input to the
+decision. Pair A is now 16 instances of two emitters per side (about 0.9 mV), which cut the
+core's npn13G2 count from 130 to 98. The tank bench converged with it at all three corners.
+The whole loop bench at tt (trim search, full-scale benches and the whole-circuit run) took
+14.4 CPU minutes with reltol 1e-4, 32 single-emitter instances per side and every node saved,
+and 13.1 CPU minutes with 16 instances per side and only the probed nodes saved. The first cut
+took 24 minutes at reltol 1e-3 with every node saved. Both new figures were measured on a
+loaded machine (load average up to 14 on 8 cores), so they are upper bounds.
+
+7.6 Test tone set at the pins
+-----------------------------
+
+The loop bench now scales its source by the divider of the 50 ohm sources and 20 pF couplings
+into input_gm, measured at 251 MHz at that corner (0.8515 at tt, 0.8620 at slow_cold, 0.8393 at
+fast_hot), fits the tone at the pins over the 300 clocks and fails where it is more than 0.1 dB
+from -6 dBFS. With the first-cut resonator the pins read -6.020 to -6.023 dBFS and the bitstream
+-5.66 dBFS at tt, against -5.71 dBFS from the model with the same drive.
+
+7.7 Stress from the start of the power-up
+-----------------------------------------
+
+The stress probes now read from t = 0 of a run whose supplies ramp together in 20 ns with enable
+low and the clock running. Enable comes at 100 ns, and the bench fails unless the vdda current (within 2 uA), the input
+pins' common mode and every ctrim bank node (within 2 mV) agree over the two 10 ns windows
+before it. The pins carry the test tone from t = 0, so their common mode is checked. With the first-cut resonator the check failed at every corner (the bank still charging, the
+vdda current falling from 236 to 212 uA at tt), and the resonator pair read 2.04 V (tt), 1.78 V
+(slow_cold) and 2.21 V (fast_hot) collector-emitter at the end of the ramp. The input pins sat
+0.3 V below vdda 40 ns after the ramp, because input_gm's power-down pull-up (2.1 kohm) recharged
+its 9.6 pF damping capacitor and the couplings slowly. A 20 um pmos switch (M23) left the vdda
+current still falling from 277 to 164 uA over the windows at tt with enable at 60 ns. M23 is now
+100 um wide (about 60 ohm), and a block run of input_gm with the 50 ohm sources and 20 pF
+couplings read the pins 0.26 mV under vdda at 90 to 100 ns at slow_cold, so enable moved to
+100 ns.
+
+7.8 Resonator reference starved after res_on
+--------------------------------------------
+
+With the cascoded tail and reference of section 5, the loop bench read 2.03 V (tt), 1.58 V
+(slow_cold) and 2.16 V (fast_hot) across the resonator pair 40 to 60 ns after res_on, during
+conversion. The cascode gate line vcas charges through 112 kohm into about 1.8 pF and needed
+about 200 ns to rise. Until then the reference cascode starves the line diode, the line node
+and gl rise, and the base bias sink M1 pulls the pair's bases from vdda - 0.3 V down to 1.3 V
+while the tail node follows. A block run of the resonator with the bias block and the coil,
+res_on stepped at 100 ns, read the bases down to 1.33 V and the tail node to 0.59 V at
+fast_hot. A 3 pF cap_cmim from the enable to vcas (CK) lifts the line near its level when the
+enable rises, and the diode MCG takes back the excess. The same block run then read the bases
+no lower than their final 2.39 V (fast_hot), 2.16 V (tt) and 1.97 V (slow_cold), with vcas
+0.1 V above its final level 50 ns after the enable.
+
+7.9 Tails bench and the cascoded reference
+------------------------------------------
+
+The tails bench looked for a diode-connected line device in each block, and the cascoded
+resonator reference closes its diode through the cascode, so the bench failed at every corner
+with "0 line diodes on ib_res". It now accepts a diode closed through a cascode and passes the
+npn emitters down through a cascode, so the resonator's tail counts as a tail. At tt the
+resonator tail reads 0.41% from its design ratio.
