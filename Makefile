@@ -63,3 +63,19 @@ check: all test
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Layout of comparator
+# -----------------------------------------------------------------------------
+MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+# Magic can stop on a script error without a non-zero exit, so the GDS is checked
+build/gds/comparator.gds: layout/comparator.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl > build/gds/comparator.log 2>&1 </dev/null
+	@test -s $@ || (echo "no GDS from layout/comparator.tcl, see build/gds/comparator.log"; exit 1)
+
+layout/comparator.png: build/gds/comparator.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@

@@ -91,8 +91,9 @@ proc stack {x y {from 1} {shape h}} {
 
 # Metal4 drop from a pin's stack to its net's metal3 track
 proc drop {x y net} {
-    global track
+    global track reach
     set yt [lindex $track($net) 0]
+    lappend reach($net) $x
     rect metal4 [expr {$x - 0.1}] [expr {min($y, $yt) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $yt) + 0.15}]
     rect via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
 }
@@ -105,20 +106,25 @@ proc pin {x y net {from 1} {shape h}} {
 # -----------------------------------------------------------------------------
 # Channel of metal3 tracks between the two bipolar rows
 # -----------------------------------------------------------------------------
-# Every net runs the full length of the channel, so the p and n tracks of each
-# differential net lie side by side and have the same length and neighbours.
+# The p and n tracks of each differential net lie side by side between two
+# vss shields, so both see the same neighbours. Without the shields mp ran
+# 170 um beside cksn, and the slave clock's edge pushed the master the wrong
+# way with 10 mV at its input. The tracks are painted last, each only as long
+# as its drops need.
 set nets {
-    vss 1.0  ib 0.3  tm 0.3  ts 0.3  emi 0.3  eml 0.3  esi 0.3  esl 0.3
-    inp 0.3  inn 0.3  clkp 0.3  clkn 0.3  cksp 0.3  cksn 0.3  mp 0.3  mn 0.3
-    qp 0.3  qn 0.3  doutp 0.3  doutn 0.3  on 0.3  onb 0.3  vdda 1.0
+    vss 1.0  ib 0.3  tm 0.3  ts 0.3  shield 0.3  emi 0.3  eml 0.3  shield 0.3
+    esi 0.3  esl 0.3  shield 0.3  inp 0.3  inn 0.3  shield 0.3  clkp 0.3  clkn 0.3
+    shield 0.3  cksp 0.3  cksn 0.3  shield 0.3  mp 0.3  mn 0.3  shield 0.3
+    qp 0.3  qn 0.3  shield 0.3  doutp 0.3  doutn 0.3  shield 0.3  on 0.3  onb 0.3
+    vdda 1.0
 }
 set left  -8.0
-set right 190.0
+set right 170.0
 set y 0.0
+set shields {}
 foreach {net width} $nets {
     set center [expr {$y + $width / 2.0}]
-    set track($net) [list $center $width]
-    rect metal3 $left [expr {$y}] $right [expr {$y + $width}]
+    if {$net eq "shield"} {lappend shields $center} else {set track($net) [list $center $width]}
     set y [expr {$y + $width + 0.3}]
 }
 set top_a    [expr {$y + 0.3}]
@@ -279,8 +285,9 @@ set local {ib tm ts doutp doutn}
 set riser_x {vss -1.0 ib -1.6 tm -2.2 ts -2.8 doutp -3.4 doutn -4.0}
 
 proc riser {net y} {
-    global riser_x track
+    global riser_x track reach
     set x [dict get $riser_x $net]
+    lappend reach($net) $x
     set yt [lindex $track($net) 0]
     rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
     rect via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
@@ -344,12 +351,34 @@ foreach pattern $array {
 }
 
 # -----------------------------------------------------------------------------
-# Ports, on the metal3 tracks at the left end
+# Channel tracks and shields
+# -----------------------------------------------------------------------------
+set reach(vss) [list $left $right]
+foreach net [array names track] {
+    lassign $track($net) center width
+    set start($net) [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.4}]
+    set end [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.4}]
+    rect metal3 $start($net) [expr {$center - $width / 2.0}] $end [expr {$center + $width / 2.0}]
+}
+
+# shields tied to the vss track by a metal4 strap at the left end
+set yv [lindex $track(vss) 0]
+set strap [expr {$left + 0.4}]
+foreach center $shields {
+    rect metal3 $left [expr {$center - 0.15}] $right [expr {$center + 0.15}]
+    rect via3 [expr {$strap - 0.1}] [expr {$center - 0.1}] [expr {$strap + 0.1}] [expr {$center + 0.1}]
+}
+rect metal4 [expr {$strap - 0.1}] [expr {$yv - 0.25}] [expr {$strap + 0.1}] [expr {[lindex $shields end] + 0.25}]
+rect via3 [expr {$strap - 0.1}] [expr {$yv - 0.1}] [expr {$strap + 0.1}] [expr {$yv + 0.1}]
+
+# -----------------------------------------------------------------------------
+# Ports, on the metal3 tracks at their left ends
 # -----------------------------------------------------------------------------
 foreach net {inp inn clkp clkn qp qn doutp doutn ib on vdda vss} {
     set yt [lindex $track($net) 0]
-    box [format %.3fum [expr {$left + 0.2}]] [format %.3fum [expr {$yt - 0.1}]] \
-        [format %.3fum [expr {$left + 0.6}]] [format %.3fum [expr {$yt + 0.1}]]
+    set x [expr {$net eq "vss" ? $strap + 0.3 : $start($net)}]
+    box [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$yt - 0.1}]] \
+        [format %.3fum [expr {$x + 0.35}]] [format %.3fum [expr {$yt + 0.1}]]
     label $net c metal3
     port make
 }
