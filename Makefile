@@ -79,3 +79,6 @@ build/gds/comparator.gds: layout/comparator.tcl
 
 layout/comparator.png: build/gds/comparator.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
+
+# signoff run on signoff/comparator.toml and signoff/bpdsm.toml reads this GDS
+all: build/gds/comparator.gds

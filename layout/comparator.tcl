@@ -4,7 +4,6 @@
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/comparator.tcl
 
 set root    [pwd]
-set kit     $env(PDK_ROOT)/ihp-sg13g2
 set cells   $root/build/layout/comparator
 set out     $root/build/gds/comparator.gds
 file mkdir $cells [file dirname $out]
@@ -73,9 +72,9 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-# Via stack from a pin on metal1 (or metal2) up to metal4, with pads long
-# enough for the minimum metal area; "v" stands the pads upright for a narrow
-# source or drain strip.
+# Via stack from a pin on metal1 (or metal2) up to metal4. The pads are long
+# enough for the minimum metal area, and shape "v" stands them upright on a
+# narrow source or drain strip.
 proc stack {x y {from 1} {shape h}} {
     if {$shape eq "h"} {set dx 0.28; set dy 0.13} else {set dx 0.13; set dy 0.28}
     if {$from == 1} {
@@ -133,7 +132,7 @@ set bottom_b -0.6
 # -----------------------------------------------------------------------------
 # Devices by role
 # -----------------------------------------------------------------------------
-# npn pins sit on the cell's collector bar, emitter pad and base bar; each
+# npn pins sit on the cell's collector bar, emitter pad and base bar. Each
 # gets its own drop, offset in x so that the three never touch.
 proc npn {x row c b e} {
     global top_a bottom_b
@@ -152,7 +151,7 @@ proc resistor {cell x row width length plus minus} {
     pin [expr {$x + $width / 2.0 + 0.3}] [expr {$y + $length + 0.28}] $plus
 }
 
-# Small switch below the channel, gate contact above the channel end of the gate
+# Small switch below the channel, its gate contacted above the device
 proc switch {cell x left gate right} {
     global bottom_b
     set y [expr {$bottom_b - 2.2}]
@@ -168,9 +167,9 @@ proc switch {cell x left gate right} {
 # -----------------------------------------------------------------------------
 # Master latch, above the channel
 # -----------------------------------------------------------------------------
-# Each pair is ABBA, two emitters a side, so both sides share one centroid; the
-# dummies (all terminals on vss) give the outer cells the same neighbours as
-# the inner ones.
+# Each pair is ABBA with two emitters a side, so both sides share one centroid.
+# The dummies (all terminals on vss) give the outer cells the same neighbours
+# as the inner ones.
 set pitch 6.7
 set row_a {
     dummy {vss vss vss}
@@ -182,7 +181,7 @@ set row_a {
     dummy {vss vss vss}
 }
 
-# Master loads side by side, pins facing the channel
+# Master loads side by side in one orientation, pins facing the channel
 resistor comparator_rm 0.5 a 2.0 1.28 vdda mp
 resistor comparator_rm 3.5 a 2.0 1.28 vdda mn
 
@@ -219,7 +218,7 @@ capacitor [expr {$caps_x + 12.0}] qn
 # -----------------------------------------------------------------------------
 # Slave latch and followers, below the channel
 # -----------------------------------------------------------------------------
-# Same ABBA pattern as the master; the neutralizers sit beside the slave input
+# Same ABBA pattern as the master. The neutralizers sit beside the slave input
 # pair, whose kick they cancel.
 set row_b {
     dummy {vss vss vss}
