@@ -654,3 +654,129 @@ a corner header that takes the resistor, capacitor and HBT libraries from the ot
 because the locked corners hold no such case. The ring-down Q (pi f over the envelope decay
 rate) is 2% to 7% below the -3 dB Q of the AC sweep. The two are defined differently, so the
 compression compares ring windows only.
+
+6 Comparator layout
+===================
+
+The comparator is drawn by layout/comparator.tcl, which Magic runs to write
+build/gds/comparator.gds (``make build/gds/comparator.gds``). The npn13G2 devices are the kit's
+fixed cell from sg13g2_pr.gds, each two-emitter device drawn as two cells in parallel. The
+sg13_hv MOS, rppd, cap_cmim and the well ties are KLayout PCells, made one per process and read
+into Magic unchanged. The master latch sits above a channel of metal3 tracks, the slave latch
+and the output followers below it, and the tail mirror array below the slave row. Every pin
+reaches its track by a metal4 drop, and the array joins the channel through metal4 risers at its
+left end. layout/comparator.png shows the cell.
+
+6.1 Placement for matching
+--------------------------
+
+The placements that serve matching are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Placement
+     - Effect
+   * - QMI1, QMI2
+     - ABBA, one cell of each emitter per letter, dummy npn13G2 at both ends
+     - input pair on one centroid, outer cells with the same neighbours as inner ones
+   * - QML1, QML2 and QMC1, QMC2
+     - ABBA each, dummies between the groups and at the row end
+     - latch and clock pairs on one centroid
+   * - QSI1, QSI2, QX1, QX2, QSL1, QSL2, QSC1, QSC2
+     - ABBA each, neutralizers beside the slave input pair
+     - slave pairs matched, neutralizer next to the pair whose kick it cancels
+   * - MD, MTM, MTS, MOP, MON
+     - 54 units in three rows of 18, each group point-symmetric about the array centre, a
+       shorted dummy at each row end
+     - every tail shares the diode's centroid, and the follower tails match each other
+   * - RMP, RMN and RSP, RSN and RCSP, RCSN
+     - side by side in the same orientation
+     - equal loads and clock resistors
+   * - p and n tracks
+     - side by side between two vss shields
+     - equal coupling on both sides of each differential net
+
+6.2 Layout failures
+-------------------
+
+The first drawing put the slave row on the master row's grid. A drop from each row then met at
+the same x, and wherever the slave row's track lay above the master row's, the two overlapped on
+metal4, so every track shorted to vss (``signoff extract``). The slave row is now offset by half
+a pitch.
+
+The kit's deck found three rules broken. The tail units at 6.2 um left 0.6 um between their
+thick-oxide layers, less than the 0.86 um of TGO.e, so the pitch is 6.5 um. The npn13G2 cells
+at 7.0 um left 0.30 um between their pSD layers, less than 0.31 um (pSD.b), so they now abut
+at 6.7 um. The upright via pads on the small switches had 0.025 um of metal1 at the via ends
+(V1.c1), and each pad now follows its via's orientation.
+
+With every track running the full 178 um of the channel, mp lay beside cksn and inn beside clkp.
+The extracted comparator then regenerated the wrong way with 10 mV at its input (comparator
+bench, tt, extracted): the master tracked +30 mV and swung to -170 mV on the slave clock's edge.
+The schematic resolved 5 mV in the same bench. Each differential pair now lies between two vss
+shields, and each track is only as long as its drops need. The extracted comparator then
+resolves 2, 3 and 5 mV with the same delay (99.0, 99.0 and 98.9 ps, tt).
+
+6.3 Small inputs
+----------------
+
+At 1 mV the comparator keeps its last decision, on the schematic as well (comparator bench,
+tt). The master tracks the input the right way (+-2.7 mV at its outputs) but regenerates
+towards the previous decision, which is the slave kick of section 1.8 at a smaller size. The
+comparator's own row is therefore taken at 5 mV.
+
+6.4 Results
+-----------
+
+``signoff run signoff/comparator.toml`` finds no DRC violation in the kit's KLayout deck and
+matches 32 devices and 12 ports in LVS. The cell covers 12,963 square um, and the extracted
+netlist holds 1,132 fF of wiring capacitance and no resistors. Its decision_delay row, the time
+from the latch clock's rising edge to the zero crossing of q with 5 mV at the input and the DAC
+as load, is listed below at each corner (comparator bench, extracted comparator).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decision_delay (at most 300 ps)
+   * - tt
+     - 98.9 ps
+   * - slow_cold
+     - 112.2 ps
+   * - fast_hot
+     - 87.7 ps
+
+signoff/bpdsm.toml now gives the comparator its layout, so every bench of the modulator
+simulates the extracted comparator. The core's estimated wire loads all lie on nets between
+blocks (cw_sp, cw_sn, cw_qp, cw_qn, cw_klp and cw_kln at the comparator's ports), so none was
+removed. The dac bench with the extracted comparator and the other blocks as schematics gave the
+figures below (``signoff sim signoff/bpdsm.toml dac --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - dac_settling (at most 300 ps)
+     - 133.3 ps
+     - 162.8 ps
+     - 104.0 ps
+   * - hold_margin (at least 20 ps)
+     - 35.8 ps
+     - 39.6 ps
+     - 30.5 ps
+   * - data_margin
+     - 61.8 ps
+     - 70.5 ps
+     - 56.2 ps
+   * - loop delay (DAC1)
+     - 541.3 ps
+     - 549.8 ps
+     - 534.4 ps
+
+The planted layout fault (tests/faults/comparator_tail_strap_via.patch) leaves out the via2 from
+each tail row's gate strap to its ib track. LVS catches it, since every tail gate then floats.
