@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl sim check test clean
+.PHONY: all netlists rtl sim pictures check test clean
 
 all: netlists rtl
 
@@ -66,18 +66,22 @@ clean:
 	rm -rf build
 
 # -----------------------------------------------------------------------------
-# Layout of dac
+# Layouts
 # -----------------------------------------------------------------------------
-# The models configuration simulates the extracted cell, so all builds it too.
-# Magic exits 0 after a failed script, so the GDS is checked.
-all: build/gds/dac.gds
+# The models configuration simulates the extracted cells, so all builds them.
+# Magic exits 0 after a failed script, so each GDS is checked.
+DRAWN   = comparator dac
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-build/gds/dac.gds: layout/dac.tcl
+all: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	    $< </dev/null >build/gds/dac.log 2>&1
-	@test -s $@ || (echo "magic wrote no $@; see build/gds/dac.log"; exit 1)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1
+	@test -s $@ || (echo "magic wrote no $@; see build/gds/$*.log"; exit 1)
 
-layout/dac.png: build/gds/dac.gds layout/png.py
+layout/%.png: build/gds/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
+
+pictures: $(DRAWN:%=layout/%.png)

@@ -1,11 +1,12 @@
-bpdsm comparator decision delay at a 1 mV input, loaded by the DAC
+bpdsm comparator decision delay at a 5 mV input, loaded by the DAC
 * =============================================================================
 * comparator.sp      decision delay of the comparator at a small input
 * =============================================================================
 * The input changes sign every 4 ns, midway between sampling edges. Each delay
 * runs from the latch clock's rising edge (the master holds, the slave opens) to
-* the zero crossing of q, which must go the input's way.
-.param vin = 1m
+* the zero crossing of q, which must go the input's way. At 1 mV the comparator
+* keeps its last decision (schematic, tt), so the input is 5 mV.
+.param vin = 5m
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/clock_rx.spice
 .include $ROOT/build/xschem/dac.spice

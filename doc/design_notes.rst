@@ -788,7 +788,133 @@ lacks.
 The core's estimated wire loads all lie on nets between blocks. Those on the DAC's pins (cw_tp,
 cw_tn, cw_qp, cw_qn, cw_kdp, cw_kdn, cw_d2p, cw_d2n) stay, since none lies inside the DAC.
 
-7 Clock receiver, level shifters and the whole loop at every corner
+7 Comparator layout
+===================
+
+The comparator is drawn by layout/comparator.tcl, which Magic runs to write
+build/gds/comparator.gds (``make build/gds/comparator.gds``). The npn13G2 devices are the kit's
+fixed cell from sg13g2_pr.gds, each two-emitter device drawn as two cells in parallel. The
+sg13_hv MOS, rppd, cap_cmim and the well ties are KLayout PCells, made one per process and read
+into Magic unchanged. The master latch sits above a channel of metal3 tracks, the slave latch
+and the output followers below it, and the tail mirror array below the slave row. Every pin
+reaches its track by a metal4 drop, and the array joins the channel through metal4 risers at its
+left end. layout/comparator.png shows the cell.
+
+7.1 Placement for matching
+--------------------------
+
+The placements that serve matching are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Placement
+     - Effect
+   * - QMI1, QMI2
+     - ABBA, one cell of each emitter per letter, dummy npn13G2 at both ends
+     - input pair on one centroid, outer cells with the same neighbours as inner ones
+   * - QML1, QML2 and QMC1, QMC2
+     - ABBA each, dummies between the groups and at the row end
+     - latch and clock pairs on one centroid
+   * - QSI1, QSI2, QX1, QX2, QSL1, QSL2, QSC1, QSC2
+     - ABBA each, neutralizers beside the slave input pair
+     - slave pairs matched, neutralizer next to the pair whose kick it cancels
+   * - MD, MTM, MTS, MOP, MON
+     - 54 units in three rows of 18, each group point-symmetric about the array centre, a
+       shorted dummy at each row end
+     - every tail shares the diode's centroid, and the follower tails match each other
+   * - RMP, RMN and RSP, RSN and RCSP, RCSN
+     - side by side in the same orientation
+     - equal loads and clock resistors
+   * - p and n tracks
+     - side by side between two vss shields
+     - equal coupling on both sides of each differential net
+
+7.2 Layout failures
+-------------------
+
+The first drawing put the slave row on the master row's grid. A drop from each row then met at
+the same x, and wherever the slave row's track lay above the master row's, the two overlapped on
+metal4, so every track shorted to vss (``signoff extract``). The slave row is now offset by half
+a pitch.
+
+The kit's deck found three rules broken. The tail units at 6.2 um left 0.6 um between their
+thick-oxide layers, less than the 0.86 um of TGO.e, so the pitch is 6.5 um. The npn13G2 cells
+at 7.0 um left 0.30 um between their pSD layers, less than 0.31 um (pSD.b), so they now abut
+at 6.7 um. The upright via pads on the small switches had 0.025 um of metal1 at the via ends
+(V1.c1), and each pad now follows its via's orientation.
+
+With every track running the full 178 um of the channel, mp lay beside cksn and inn beside clkp.
+The extracted comparator then regenerated the wrong way with 10 mV at its input (comparator
+bench, tt, extracted): the master tracked +30 mV and swung to -170 mV on the slave clock's edge.
+The schematic resolved 5 mV in the same bench. Each differential pair now lies between two vss
+shields, and each track is only as long as its drops need. The extracted comparator then
+resolves 2, 3 and 5 mV with the same delay (99.0, 99.0 and 98.9 ps, tt).
+
+7.3 Small inputs
+----------------
+
+At 1 mV the comparator keeps its last decision, on the schematic as well (comparator bench,
+tt). The master tracks the input the right way (+-2.7 mV at its outputs) but regenerates
+towards the previous decision, which is the slave kick of section 1.8 at a smaller size. The
+comparator's own row is therefore taken at 5 mV.
+
+7.4 Results
+-----------
+
+``signoff run signoff/comparator.toml`` finds no DRC violation in the kit's KLayout deck and
+matches 32 devices and 12 ports in LVS. The cell covers 12,963 square um, and the extracted
+netlist holds 1,132 fF of wiring capacitance and no resistors. Its decision_delay row, the time
+from the latch clock's rising edge to the zero crossing of q with 5 mV at the input and the DAC
+as load, is listed below at each corner (comparator bench, extracted comparator).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decision_delay (at most 300 ps)
+   * - tt
+     - 98.9 ps
+   * - slow_cold
+     - 112.2 ps
+   * - fast_hot
+     - 87.7 ps
+
+signoff/bpdsm.toml now gives the comparator its layout, so every bench of the modulator
+simulates the extracted comparator. The core's estimated wire loads all lie on nets between
+blocks (cw_sp, cw_sn, cw_qp, cw_qn, cw_klp and cw_kln at the comparator's ports), so none was
+removed. The dac bench with the extracted comparator and the other blocks as schematics gave the
+figures below (``signoff sim signoff/bpdsm.toml dac --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - dac_settling (at most 300 ps)
+     - 133.3 ps
+     - 162.8 ps
+     - 104.0 ps
+   * - hold_margin (at least 20 ps)
+     - 35.8 ps
+     - 39.6 ps
+     - 30.5 ps
+   * - data_margin
+     - 61.8 ps
+     - 70.5 ps
+     - 56.2 ps
+   * - loop delay (DAC1)
+     - 541.3 ps
+     - 549.8 ps
+     - 534.4 ps
+
+The planted layout fault (tests/faults/comparator_tail_strap_via.patch) leaves out the via2 from
+each tail row's gate strap to its ib track. LVS catches it, since every tail gate then floats.
+
+8 Clock receiver, level shifters and the whole loop at every corner
 ===================================================================
 
 The figures of this section are from the schematics with estimated wire loads. Block figures of
@@ -797,7 +923,7 @@ corner (a scratch deck that printed each tail's current, each base-collector vol
 follower's collector current, not kept in the repository). Figures after the change are from the
 tails and dac benches.
 
-7.1 clock_rx tails off PTAT and stages 3 and 4 saturated
+8.1 clock_rx tails off PTAT and stages 3 and 4 saturated
 --------------------------------------------------------
 
 The 0.5 um tails of clock_rx ran +6% to +21% above their PTAT value at tt and +12% to +24% at
@@ -811,7 +937,7 @@ fast_hot). Units of 2 um length held the ratio too, but their gate (about 5 pF o
 left the line diode at 144 uA of 200 uA 25 ns after enable at tt. At 1.5 um the line settles
 within 40 ns of enable.
 
-7.2 DAC-clock follower cut off on every falling edge
+8.2 DAC-clock follower cut off on every falling edge
 ----------------------------------------------------
 
 The 0.4 mA emitter followers that drive the latch and DAC clock pairs fell to 1 to 3 uA of
@@ -824,7 +950,7 @@ stage-1 input transistor at 24 ns, and small changes to unrelated sizes moved or
 It did not recur at 0.7 mA, and the whole loop now runs through at all three corners at reltol
 1e-4.
 
-7.3 Clock lead after the swing change
+8.3 Clock lead after the swing change
 -------------------------------------
 
 The smaller swing of stage 3 made it faster and cut the lead of the latch clock over the DAC
@@ -833,7 +959,7 @@ clock from 13.9 ps to 7.8 ps. 40 fF of cap_cmim on each stage-3 output (CDP, CDN
 hold margin of 34.5, 39.2 and 29.4 ps and a loop delay of 543.9, 552.7 and 536.6 ps (tt,
 slow_cold, fast_hot), inside 0.52 to 0.58 T and within 16 ps of each other.
 
-7.4 sg13_lv input inverter at the top of the logic supply
+8.4 sg13_lv input inverter at the top of the logic supply
 ---------------------------------------------------------
 
 At vddl = 1.32 V the level shifter's lv inverter sat at the limit in DC and was kicked past it
@@ -844,7 +970,7 @@ and 41.6 mV (fast_hot) below vddl, for 8 to 12 uA per shifter from vddl. The inp
 still see the input pin at vddl across gate and source, so the lv figure of the loop bench at
 fast_hot is 1.32 V exactly, set by the pin and not by a kick.
 
-7.5 Summer pair A and the run time
+8.5 Summer pair A and the run time
 ----------------------------------
 
 The kit's npn13G2 mismatch draws one area factor per instance (10% sigma) whatever its Nx, so
@@ -859,7 +985,7 @@ and 13.1 CPU minutes with 16 instances per side and only the probed nodes saved.
 took 24 minutes at reltol 1e-3 with every node saved. Both new figures were measured on a
 loaded machine (load average up to 14 on 8 cores), so they are upper bounds.
 
-7.6 Test tone set at the pins
+8.6 Test tone set at the pins
 -----------------------------
 
 The loop bench now scales its source by the divider of the 50 ohm sources and 20 pF couplings
@@ -868,7 +994,7 @@ fast_hot), fits the tone at the pins over the 300 clocks and fails where it is m
 from -6 dBFS. With the first-cut resonator the pins read -6.020 to -6.023 dBFS and the bitstream
 -5.66 dBFS at tt, against -5.71 dBFS from the model with the same drive.
 
-7.7 Stress from the start of the power-up
+8.7 Stress from the start of the power-up
 -----------------------------------------
 
 The stress probes now read from t = 0 of a run whose supplies ramp together in 20 ns with enable
@@ -884,7 +1010,7 @@ current still falling from 277 to 164 uA over the windows at tt with enable at 6
 couplings read the pins 0.26 mV under vdda at 90 to 100 ns at slow_cold, so enable moved to
 100 ns.
 
-7.8 Resonator reference starved after res_on
+8.8 Resonator reference starved after res_on
 --------------------------------------------
 
 With the cascoded tail and reference of section 5, the loop bench read 2.03 V (tt), 1.58 V
@@ -899,7 +1025,7 @@ enable rises, and the diode MCG takes back the excess. The same block run then r
 no lower than their final 2.39 V (fast_hot), 2.16 V (tt) and 1.97 V (slow_cold), with vcas
 0.1 V above its final level 50 ns after the enable.
 
-7.9 Tails bench and the cascoded reference
+8.9 Tails bench and the cascoded reference
 ------------------------------------------
 
 The tails bench looked for a diode-connected line device in each block, and the cascoded
