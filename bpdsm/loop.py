@@ -15,9 +15,9 @@ READ_DELAY = 0.75 * PERIOD
 # power-up of the loop bench: both supplies ramp together, enable waits for the
 # power-down settle check over two windows
 RAMP = 20e-9
-ENABLE = 100e-9
+ENABLE = 120e-9
 SETTLE_WINDOW = 10e-9
-STOP = 565e-9
+STOP = 585e-9
 BANK = [f"xcore.xres.{side}{bit}" for bit in range(4) for side in "ab"]
 WAVES = ["valid", "dout_p", "dout_n", "clk", "tank", "pins", "pins_cm", "idda", "iddl", *BANK]
 

@@ -310,13 +310,13 @@ T {1.5x the RC current, about 12 uA} 1340 910 0 0 0.2 0.2 {}
 T {power-down clamps} -60 1000 0 0 0.3 0.3 {}
 T {In power-down the pair bases are pulled to vdda and every bank node to vss, so
 neither lags a supply ramp nor holds charge into the first conversion.} -60 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1150 0 0 {name=MBP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1150 0 0 {name=MBP l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1120 0 0 {name=l155 lab=vdda}
 C {lab_pin.sym} -20 1150 0 0 {name=l156 lab=on}
 C {lab_pin.sym} 20 1180 0 0 {name=l157 lab=bp}
 C {lab_pin.sym} 20 1150 0 0 {name=l158 lab=vdda}
-T {about 4 ns into the base node at ss, -40 C} 40 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1150 0 0 {name=MBN l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20 um, so the bases follow a 20 ns supply ramp and the pair stays near 1 V collector-emitter} 40 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1150 0 0 {name=MBN l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1120 0 0 {name=l159 lab=vdda}
 C {lab_pin.sym} 280 1150 0 0 {name=l160 lab=on}
 C {lab_pin.sym} 320 1180 0 0 {name=l161 lab=bn}

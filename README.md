@@ -77,29 +77,36 @@ CI prints.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Icarus Verilog, GNU make, Python 3 with numpy, scipy,
-matplotlib and pytest, the SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of
-the chip machine (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, xschem, Magic, KLayout with its Python module, Icarus Verilog,
+GNU make, Python 3 with numpy, scipy, matplotlib and pytest, the SG13G2 kit under `$PDK_ROOT`,
+and `signoff`, the sign-off command of the chip machine (`signoff help`). Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 ## Use
 
 ```
-make sim      # whole circuit at typical, plots of the wake-up and the output spectrum in doc/plots
-make check    # unit tests, then signoff run on every configuration in signoff/
+make sim        # whole circuit at typical (loop bench, 15 to 20 minutes), plots in doc/plots
+make pictures   # PNG pictures of the drawn cells in layout/
+make check      # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the test command that CI runs (`.ci/run`).
+`make sim` says what it runs, prints every row of the loop bench and draws the plots whatever
+the rows say. It fails only when the bench measured nothing. `make check` is the test command
+that CI runs (`.ci/run`).
 
 ## Layout of the repository
+
+The folders are listed below.
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf-cell schematics (xschem) |
 | spice/ | the core, hand-written SPICE |
+| layout/ | Magic Tcl scripts of the drawn cells (comparator, dac), their pictures and the picture script |
 | rtl/ | wake_seq, the wake-up sequencer (SystemVerilog) |
 | benches/ | ngspice decks, command benches and the shared testbench parts |
 | bpdsm/ | measurement code, trim search, behavioural loop model, plots |
 | tests/ | unit tests; tests/faults holds the planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | design review, design notes, plots |
