@@ -133,11 +133,18 @@ pair A stays at 32 instances.
 2 Open points
 =============
 
-The level shifter's sg13_lv input inverter is kicked about 3 mV above 1.32 V by its own Miller
-capacitance on fast input edges at vddl = 1.32 V, with 150 fF already added on its output.
-The gtrim step is 2.0 to 2.1% of the pair's conductance, against at most 2%, to keep the span at
-+-7%. Q at tt lands at 202 (code 3), and code 4 gives about 1850, so Q = 250 cannot be hit
-exactly with this step.
+The points below are open after the second cut. Sections 3 to 8 give the runs behind them.
+
+* The held peak drifts -0.14% to +0.16% over temperature with the codes held, several times the
+  0.035% that the peak budget leaves for capacitance drift (section 5.5). The held-peak row is
+  met at the three corners only because the trimmed peaks landed on the safe side.
+* The supply correction of the resonator's bias line does not track temperature, so the largest
+  held drift sits at -40 C and 2.75 V (section 5.1). A cascoded line reference in the bias block
+  would remove it.
+* The offset from the summer input to the decision is well above 1 mV sigma, because the kit
+  draws 10% of emitter area per npn13G2 instance whatever its Nx (section 8.11).
+* Three of five mismatch samples of the resonator bench stop in the tank bench's operating point.
+* The comparator keeps its last decision at a 1 mV input (section 7.3).
 
 3 Input bias regulator
 ======================
@@ -1033,3 +1040,14 @@ resonator reference closes its diode through the cascode, so the bench failed at
 with "0 line diodes on ib_res". It now accepts a diode closed through a cascode and passes the
 npn emitters down through a cascode, so the resonator's tail counts as a tail. At tt the
 resonator tail reads 0.41% from its design ratio.
+
+8.10 Resonator pair during the supply ramp
+------------------------------------------
+
+With the bases pulled to vdda in power-down by 4 um pmos switches, the loop bench at tt read
+1.517 V across the resonator pair at 17.4 ns, near the end of the 20 ns supply ramp, and
+1.41 V at fast_hot. The switches were too weak at low vdda to move the base nodes with the ramp,
+and the pair's emitter node, which carries the cascode and the 193-unit mirror, lagged further.
+A block run of the resonator with the bias block and the coil read 1.505 V (tt) and 1.396 V
+(fast_hot) during the ramp with the 4 um switches, and 1.013 V and 0.967 V with 20 um switches,
+which the resonator now has.
