@@ -1051,3 +1051,21 @@ and the pair's emitter node, which carries the cascode and the 193-unit mirror, 
 A block run of the resonator with the bias block and the coil read 1.505 V (tt) and 1.396 V
 (fast_hot) during the ramp with the 4 um switches, and 1.013 V and 0.967 V with 20 um switches,
 which the resonator now has.
+
+8.11 Offset from the summer input to the decision
+-------------------------------------------------
+
+The offset bench ramps the summer input slowly up and down between -12 mV and +12 mV and takes
+the mean of the two flip points, with a bare comparator ramped beside it. Over 10 fixed-seed
+mismatch samples at tt (signoff sim of the offset bench, extracted comparator and DAC) the
+offset from the summer input to the decision spreads 3.65 mV sigma, against the 1 mV budget,
+and the comparator alone 3.59 mV sigma. The hysteresis reads 0.8 to 1.2 mV through the summer
+and 1.7 to 2.5 mV at the bare comparator. Without mismatch both offsets are zero.
+
+The kit's npn13G2 mismatch draws one emitter-area factor of 10% sigma for each instance,
+whatever its Nx, so a pair of single instances carries about 3.7 mV sigma of offset (26 mV
+times 0.1 times the square root of 2). The comparator's master input pair is one two-emitter
+instance per side, which alone accounts for the spread. Referred back through the summer's gain
+of about 2, it still gives about 1.8 mV, and summer pair A (16 instances per side) about 0.9 mV.
+Meeting 1 mV needs the master input pair as 16 or more instances per side and pair A as about
+32, which changes the drawn comparator. This is the first recorded attempt at the row.
