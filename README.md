@@ -42,38 +42,44 @@ must reach their bias before valid.
 
 ## Results
 
-The figures below are from the first transistor cut, simulated as xschem schematics with
-estimated wire loads (no layout yet). Each names the bench of `signoff/bpdsm.toml` that made it.
+The figures below are from `signoff sim` runs of the benches in `signoff/bpdsm.toml`, one bench
+at a time on this machine, with the comparator and the DAC simulated as extracted from their
+layouts and every other block as its xschem schematic with estimated wire loads. The run that
+made each figure is named by its bench. The loop, resonator, held, tails, dac and stability
+figures are from the three locked corners (tt, slow_cold, fast_hot).
 
-The figures below come from `signoff run signoff/bpdsm.toml` as `.ci/run` ran it on a clean
-clone of commit cfc26ad (22 minutes on 8 cores), on the xschem schematics with estimated wire
-loads (no layout yet), except where the model is named. Unmet rows are marked.
+The rows of the specification and the project's own rows read as follows.
 
-| Row | Figure | Corner | Source | Bench |
-|---|---|---|---|---|
-| function_tt | -7.02 dBFS (window -7.5 to -4.5) | tt | schematic | loop |
-| wakeup_valid | 131 ns (at most 200) | tt | schematic | loop |
-| active_power | 46.3 mW (at most 60) | tt | schematic | loop |
-| tank swing | 35 mV differential peak (budget 50) | tt | schematic | loop |
-| lv_stress | 1.20 V (at most 1.32) | tt | schematic | loop |
-| npn_vce | 1.77 V, unmet (at most 1.5), during the bench's supply ramp | tt | schematic | loop |
-| model_agreement | 1.31 dB, unmet (at most 1) | tt | model and schematic | loop |
-| function, slow and fast | no figure: the run stops with "timestep too small" | slow_cold, fast_hot | schematic | loop |
-| resonator_peak | 249.32, 249.07, 249.77 MHz (248.75 to 251.25) | tt, slow_cold, fast_hot | schematic | resonator |
-| resonator_q | 202, 169, 329 (80 to 400) | tt, slow_cold, fast_hot | schematic | resonator |
-| resonator_quiet | 0.0004, 0.0001, 0.0071 (at most 0.5) | tt, slow_cold, fast_hot | schematic | resonator |
-| dac_settling | 109, 129, 92 ps (at most 300) | tt, slow_cold, fast_hot | schematic | dac |
-| powerdown_current | 93.7 uA, unmet (at most 2), read while the trim bank still charges | fast_hot | schematic | powerdown |
-| sndr | 49.7 dB worst of 12 tones, with design values | nominal | model | `bpdsm.model.worst_sndr`, not yet a bench |
+| Row | tt | slow_cold | fast_hot | Limit | Source | Bench |
+|---|---|---|---|---|---|---|
+| function (tone at -6 dBFS) | -5.65 dBFS | -5.42 dBFS | -5.89 dBFS | -7.5 to -4.5 | extracted comparator and DAC | loop |
+| wakeup_valid | 131.1 ns | 131.1 ns | 131.1 ns | at most 200 | as above | loop |
+| model_agreement | 0.11 dB | 0.28 dB | 0.10 dB | at most 1 | model and transistors | loop |
+| npn_vce | 1.19 V | 1.20 V | 1.25 V | at most 1.5 | as above | loop |
+| lv_stress | 1.20 V | 1.08 V | 1.32 V | at most 1.32 | as above | loop |
+| active_power | 45.0 mW | | | at most 60 | as above | loop |
+| resonator_peak | 249.35 MHz | 249.06 MHz | 249.81 MHz | 248.75 to 251.25 | schematic | loop (its trim search) |
+| resonator_q | 139.8 | 164.2 | 160.3 | 80 to 400 | schematic | loop (its trim search) |
+| resonator_quiet | 0.0000 | 0.0001 | 0.0001 | at most 0.5 | schematic | resonator |
+| resonator_held_q (worst crossing) | 97.5 | 94.0 | 100.2 | 80 to 400 | schematic | resonator_held |
+| resonator_held_peak | -0.34% | -0.36% | -0.16% | within 0.5% | schematic | resonator_held |
+| dac_settling | 161.5 ps | 189.2 ps | 138.3 ps | at most 300 | extracted DAC | dac |
+| hold_margin | 35.4 ps | 40.0 ps | 30.3 ps | at least 20 | extracted DAC | dac |
+| tail_ptat | 2.15% | 3.47% | 2.94% | at most 5 | schematic | tails |
+| npn_forward_bc | 0.23 V | 0.19 V | 0.28 V | at most 0.3 | schematic | tails |
+| bias_loop_stability | 65.3 deg | 68.8 deg | 59.2 deg | at least 45 | schematic | stability |
+| powerdown_current | | | 0.14 uA | at most 2 | schematic | powerdown |
+| no_vddl_current | | | 0.18 uA | at most 2 | schematic | no_vddl |
+| offset_sigma, unmet | 3.65 mV | | | at most 1 | extracted comparator and DAC | offset, 10 samples |
 
-The loop figures at tt are from one run with ctrim 7 and gtrim 3, full scale 0.221 V
-(Idac 0.498 mA times Reff 443.5 ohm). The plots in doc/plots come from an earlier
-`signoff sim` run of the loop bench at tt on the same sources, which gave the same figures.
-Both planted-fault entries (the doubled pair tail, against resonator_q and resonator_quiet)
-were caught in that CI run.
-
-Rows not met or not built yet are listed, with their best figure, in `signoff/pending`, which
-CI prints.
+The loop figures come from one run of the loop bench at each corner (trim search, full scale,
+then the whole circuit from power-up with the sequencer, about 21 CPU minutes for the
+whole-circuit transient at each corner). The tails figures were run before the comparator and
+the DAC were drawn, and the ring ratios and held figures before the resonator got its start-up
+kick on the cascode line and its wider base pull-ups (design notes, sections 8.8 and 8.10).
+Those two changes moved Q after trim from 148.1, 174.7 and 172.8 to the figures above. The comparator's own offset, quoted untrimmed, is 3.59 mV sigma over the
+same 10 samples. The model figures (sndr, stable_rc20) are not built yet. Every row not met or
+not built is listed, with its best figure, in `signoff/pending`, which CI prints.
 
 ## Tools
 
