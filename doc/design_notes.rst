@@ -1069,3 +1069,17 @@ instance per side, which alone accounts for the spread. Referred back through th
 of about 2, it still gives about 1.8 mV, and summer pair A (16 instances per side) about 0.9 mV.
 Meeting 1 mV needs the master input pair as 16 or more instances per side and pair A as about
 32, which changes the drawn comparator. This is the first recorded attempt at the row.
+
+8.12 Crossed corners
+--------------------
+
+Each block's shortest bench ran once outside CI at four crossings of the specification's
+ranges, from a scratch configuration (not committed) that includes signoff/bpdsm.toml and adds
+the crossings as corners: ss at -40 C and 2.25 V with bcs resistors, capacitors and HBTs; ff at
+85 C and 2.75 V with wcs ones; ff at 85 C and 2.25 V; and ss at -40 C and 2.75 V. The dac bench
+met dac_settling (at most 153.5 ps) and hold_margin (at least 27.1 ps), the powerdown bench read
+at most 0.141 uA and stayed static, and the stability bench met bias_loop_stability (at least
+58 deg) and bias_loop_gain (at least 47.6 dB) at all four. input_common_mode missed at ff with
+wcs passives, -74.1 mV from design, and is listed. The tails bench could not run at the
+crossings, because it did not yet find the resonator's cascoded line diode (section 8.9); it was
+not run again there. The resonator crossings are in section 5.6.
