@@ -50,15 +50,39 @@ class Device:
     model: str
     nodes: list
     params: dict = field(default_factory=dict)
+    parallel: list = field(default_factory=list)
 
     @property
     def size(self):
-        """w / l times m, the unit of a mirror ratio."""
-        try:
-            w, l, m = (spice_number(self.params[k]) for k in ("w", "l", "m"))
-        except KeyError as missing:
-            raise measure.MeasureError(f"{self.path}: no {missing} given") from None
-        return w / l * m
+        """w / l times m, the unit of a mirror ratio, summed over parallel copies."""
+        return sum(_size(device) for device in [self, *self.parallel])
+
+    @property
+    def paths(self):
+        return [self.path, *(device.path for device in self.parallel)]
+
+
+def _size(device):
+    try:
+        w, l = (spice_number(device.params[k]) for k in ("w", "l"))
+    except KeyError as missing:
+        raise measure.MeasureError(f"{device.path}: no {missing} given") from None
+    return w / l * spice_number(device.params.get("m", "1"))
+
+
+def merge_parallel(devices):
+    """One device for each set of MOS in parallel, as an extracted layout splits a
+    mirror into its drawn units."""
+    merged, seen = [], {}
+    for device in devices:
+        key = (device.model, tuple(device.nodes[:4])) if device.model != NPN else None
+        if key is not None and key in seen:
+            seen[key].parallel.append(device)
+        else:
+            merged.append(device)
+            if key is not None:
+                seen[key] = device
+    return merged
 
 
 def bench_instances(text, cells):
@@ -77,8 +101,11 @@ def block_devices(netlist, cell, instance, nodes):
         params[words[0].lower()] = dict(w.lower().split("=", 1) for w in words if "=" in w)
     devices = []
     for path, model, terminals in spice.devices(netlist, cell, MODELS, instance, nodes):
+        # an extracted layout may name a MOS's terminals either way round
+        if model == NMOS and terminals[0] == "0" and terminals[2] != "0":
+            terminals = [terminals[2], terminals[1], terminals[0], *terminals[3:]]
         devices.append(Device(path, model, terminals, params[path.split(".")[-1]]))
-    return devices
+    return merge_parallel(devices)
 
 
 # -----------------------------------------------------------------------------
@@ -220,6 +247,12 @@ def current_vector(path):
     return f"@n.{path}.n{NMOS}[ids]"
 
 
+def device_current(device):
+    """Drain current of a device and its parallel copies, and the vectors it needs."""
+    vectors = [current_vector(path) for path in device.paths]
+    return " + ".join(vectors), vectors
+
+
 @dataclass
 class Probes:
     lines: list = field(default_factory=list)
@@ -243,12 +276,15 @@ def block_probes(block, devices, line, probes):
     plan = {"diode": f"i{len(probes.labels)}", "branches": branches, "currents": {},
             "switches": {}, "npn": {},
             "wake": max(branches, key=lambda b: (b.tail, b.ratio)).device}
-    probes.saves.add(current_vector(diode.path))
-    probes.average(plan["diode"], current_vector(diode.path))
+    by_path = {device.path: device for device in devices}
+    expression, vectors = device_current(diode)
+    probes.saves.update(vectors)
+    probes.average(plan["diode"], expression)
     for branch in branches:
         label = f"i{len(probes.labels)}"
-        probes.saves.add(current_vector(branch.device))
-        probes.average(label, current_vector(branch.device))
+        expression, vectors = device_current(by_path[branch.device])
+        probes.saves.update(vectors)
+        probes.average(label, expression)
         plan["currents"][branch.device] = label
         if branch.switch_gate is not None and branch.switch_gate not in plan["switches"]:
             label = f"g{len(probes.labels)}"
@@ -305,7 +341,8 @@ def main():
         devices = block_devices(netlist, cell, instance, nodes)
         plans[cell] = block_probes(cell, devices, line, probes)
 
-    wake = [current_vector(plan["wake"]) for plan in plans.values()]
+    # the wake-up of each block is read on the same (merged) current as its final value
+    wake = [plan["currents"][plan["wake"]] for plan in plans.values()]
     control = ["save " + " ".join(sorted(probes.saves)),
                f"tran 1p {STOP:g} 0 2p", *probes.lines,
                "set wr_singlescale", "wrdata wake.txt " + " ".join(wake)]

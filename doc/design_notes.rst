@@ -1039,7 +1039,11 @@ The tails bench looked for a diode-connected line device in each block, and the 
 resonator reference closes its diode through the cascode, so the bench failed at every corner
 with "0 line diodes on ib_res". It now accepts a diode closed through a cascode and passes the
 npn emitters down through a cascode, so the resonator's tail counts as a tail. At tt the
-resonator tail reads 0.41% from its design ratio.
+resonator tail reads 0.41% from its design ratio. With the comparator and the DAC extracted,
+the first CI run stopped the bench with "4 line diodes on ib_cmp": the layout splits each
+mirror into its drawn units and may name a MOS's drain and source either way round. The bench
+now merges MOS in parallel into one device and puts a grounded terminal at the source, and it
+reads 2.15% and 0.227 V at tt on the extracted cells.
 
 8.10 Resonator pair during the supply ramp
 ------------------------------------------
