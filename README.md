@@ -78,7 +78,7 @@ whole-circuit transient at each corner). The tails figures were run before the c
 the DAC were drawn, and the ring ratios and held figures before the resonator got its start-up
 kick on the cascode line and its wider base pull-ups (design notes, sections 8.8 and 8.10).
 Those two changes moved Q after trim from 148.1, 174.7 and 172.8 to the figures above. The comparator's own offset, quoted untrimmed, is 3.59 mV sigma over the
-same 10 samples. The model figures (sndr, stable_rc20) are not built yet. Every row not met or
+same 10 samples. A whole `.ci/run` on a clean clone with an empty HOME took 31 minutes on 8 cores (commit 2ca9eb7, whose only unlisted failure was the tails bench on the extracted comparator, since mended). The model figures (sndr, stable_rc20) are not built yet. Every row not met or
 not built is listed, with its best figure, in `signoff/pending`, which CI prints.
 
 ## Tools
