@@ -9,7 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bpdsm import bench, fullscale, loop, measure, model, spice, stress, tank  # noqa: E402
+from bpdsm import bench, blocks, fullscale, loop, measure, model, spice, stress, tank  # noqa: E402
+
+import resonator  # noqa: E402
 
 TONE = 251e6
 CLOCKS = 300
@@ -89,21 +91,28 @@ def analyse(data, corner, full_scale):
     return figures, bits
 
 
-def model_tone(f_peak_mhz, q_eff, idac, reff):
-    """Tone of the behavioural loop at -6 dBFS with this corner's tank and full scale.
+def model_tone(corner, trimmed, reff, pin_amplitude):
+    """Tone of the behavioural loop at this corner's block figures and pin drive.
 
-    The loop delay and the direct path are the design values, not yet measured at the
-    corner.
+    The transistor loop is noiseless in transient and has no mismatch, so the model
+    runs with the 0.5 ps of the clock pins, no input noise and no offset.
     """
-    p = model.LoopParameters(f0=f_peak_mhz * 1e6, q=q_eff, dac1=2 * idac, r_eff=reff)
-    bits = model.simulate(p, TONE, 0.5, 4096)
+    settled, result = trimmed
+    codes = (result.ctrim, result.gtrim)
+    _, _, _, compression = resonator.swing(settled, *codes)
+    paths = blocks.coupling_and_summer(settled, *codes)
+    dac = blocks.dac_timing(corner, *codes)
+    p = blocks.loop_parameters(result.f_peak_mhz * 1e6, result.q_eff, paths, dac, reff, compression)
+    bits = model.simulate(p, TONE, pin_amplitude / p.full_scale, 4096)
     t = np.arange(bits.size) * p.period
     return measure.tone_dbfs(t[1024:], bits[1024:], TONE)
 
 
 def main():
     corner = bench.Corner()
-    ctrim, gtrim, f_peak, q_eff = tank.trim_search(corner, log=lambda line: None)
+    settled = tank.settled(corner)
+    result = tank.trim_search(settled, log=lambda line: None)
+    ctrim, gtrim, f_peak, q_eff = result
     reff, divider = fullscale.input_reff(corner)
     idac = fullscale.dac_current(corner)
     full_scale = measure.full_scale(idac, reff)
@@ -120,7 +129,8 @@ def main():
     figures, _ = analyse(data, corner, full_scale)
     if abs(figures["pin_dbfs"] + 6.02) > PIN_TOLERANCE_DB:
         raise measure.MeasureError(f"pin level {figures['pin_dbfs']:.3f} dBFS, not -6 dBFS")
-    figures["model_tone_dbfs"] = model_tone(f_peak, q_eff, idac, reff)
+    pin_amplitude = full_scale * 10 ** (figures["pin_dbfs"] / 20)
+    figures["model_tone_dbfs"] = model_tone(corner, (settled, result), reff, pin_amplitude)
     figures["model_gap_db"] = abs(figures["tone_dbfs"] - figures["model_tone_dbfs"])
     figures["cpu_s"] = cpu
     for name, value in figures.items():

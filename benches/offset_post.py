@@ -16,22 +16,29 @@ TURN = 175e-9
 DECISIONS = 124
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = spice.read_wrdata(folder / "offset_wave.txt", ["clk", "doutp", "doutn", "doutp2", "doutn2", "ramp"])
+def offsets(folder):
+    """Offset and hysteresis of the summer path and of the bare comparator, in mV."""
+    data = spice.read_wrdata(Path(folder) / "offset_wave.txt", ["clk", "doutp", "doutn", "doutp2", "doutn2", "ramp"])
     t = data["scale"]
     up_edges, up_reads = loop.sample_instants(t, data["clk"], RAMP_START, DECISIONS)
     down_edges, down_reads = loop.sample_instants(t, data["clk"], TURN, DECISIONS)
     # the master samples at the rising edge, so that is where the input is read
     up_levels = np.interp(up_edges, t, data["ramp"])
     down_levels = np.interp(down_edges, t, data["ramp"])[::-1]
+    figures = {}
     for name, (positive, negative) in [("offset", ("doutp", "doutn")),
                                        ("offset_cmp", ("doutp2", "doutn2"))]:
         up = measure.flip_point(up_levels, measure.bits_from_cml(t, data[positive], data[negative], up_reads))
         down_bits = measure.bits_from_cml(t, data[positive], data[negative], down_reads)[::-1]
         down = measure.flip_point(down_levels, down_bits)
-        print(f"{name}_mv = {1e3 * (up + down) / 2:.4f}")
-        print(f"{name}_hysteresis_mv = {1e3 * (up - down):.4f}")
+        figures[f"{name}_mv"] = 1e3 * (up + down) / 2
+        figures[f"{name}_hysteresis_mv"] = 1e3 * (up - down)
+    return figures
+
+
+def main():
+    for name, value in offsets(os.environ.get("SIGNOFF_DIR", ".")).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":
