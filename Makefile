@@ -66,6 +66,31 @@ clean:
 	rm -rf build
 
 # -----------------------------------------------------------------------------
+# Behavioural model sweeps and plots
+# -----------------------------------------------------------------------------
+# MODEL_ARGS takes --json FILE and name=value pairs; without them the design values run
+MODEL_ARGS ?=
+MODEL_JSON ?= build/model/design.json
+MODEL       = OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m bpdsm.sweeps
+
+.PHONY: model-q80 model-offset model-delay model-plots
+
+model-q80:
+	$(MODEL) q80 $(MODEL_ARGS)
+
+model-offset:
+	$(MODEL) offset $(MODEL_ARGS)
+
+model-delay:
+	$(MODEL) delay $(MODEL_ARGS)
+
+model-plots: $(MODEL_JSON)
+	$(MODEL) plots --json $(MODEL_JSON) doc/plots
+
+build/model/design.json: bpdsm/model.py
+	$(MODEL) design $@
+
+# -----------------------------------------------------------------------------
 # Layouts
 # -----------------------------------------------------------------------------
 # The models configuration simulates the extracted cells, so all builds them.

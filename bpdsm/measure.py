@@ -63,11 +63,14 @@ def sndr_db(bits, sample_rate, tone, band, tone_bins=3):
     centre = int(np.argmin(np.abs(freqs - tone)))
     signal_bins = np.zeros_like(in_band)
     signal_bins[max(centre - tone_bins, 0):centre + tone_bins + 1] = True
-    signal = power[signal_bins].sum()
-    noise = power[in_band & ~signal_bins].sum()
-    if noise <= 0:
+    # the signal bins take the band's mean noise density in place of their own
+    density = power[in_band & ~signal_bins].mean()
+    if density <= 0:
         raise MeasureError("no noise in the band")
-    return float(10 * np.log10(signal / noise))
+    signal = power[signal_bins].sum() - density * signal_bins.sum()
+    if signal <= 0:
+        raise MeasureError("no tone above the noise")
+    return float(10 * np.log10(signal / (density * in_band.sum())))
 
 
 # -----------------------------------------------------------------------------

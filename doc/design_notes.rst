@@ -145,6 +145,8 @@ The points below are open after the second cut. Sections 3 to 8 give the runs be
   draws 10% of emitter area per npn13G2 instance whatever its Nx (section 8.11).
 * Three of five mismatch samples of the resonator bench stop in the tank bench's operating point.
 * The comparator keeps its last decision at a 1 mV input (section 7.3).
+* The model misses 46 dB at Q = 80 with the peak 0.5% off (44.91 dB), and at 0.65 T of loop
+  delay for every direct path in the grid (section 9).
 
 3 Input bias regulator
 ======================
@@ -1087,3 +1089,113 @@ at most 0.141 uA and stayed static, and the stability bench met bias_loop_stabil
 wcs passives, -74.1 mV from design, and is listed. The tails bench could not run at the
 crossings, because it did not yet find the resonator's cascoded line diode (section 8.9); it was
 not run again there. The resonator crossings are in section 5.6.
+
+9 Behavioural model
+===================
+
+The model (bpdsm/model.py) solves the loop exactly between clock edges. Its tank takes half of the
+differential current, so one DAC1 pulse moves it by 12.8 mV, and with design values the maxima of
+300-clock windows have a median of 33 to 37 mV against 34.8 mV in the transistor loop at tt. C and
+G place the pole of the whole filter, and with it the impedance peak, at f0 with the given Q (19.50 pF
+and -6.00 mS at 250 MHz and Q 250). The earlier sizing left out G·Rs and put the peak 0.12% high.
+Jitter is a charge error at each DAC edge, the input noise enters at the tank, the summer is one
+pole with the direct path behind it, and the pair's conductance compresses with the envelope. The
+SNDR now gives the tone's bins the mean noise density of the band, where it dropped them and read
+about 0.5 dB high with 2^14 samples.
+
+The 1-bit discrete-time loop with NTF 1 + z^-2 gives 54.5 dB on the worst of 12 tones at
+-6 dBFS, against the linear estimate of 53.5 dB. With a lossless tank, exact cancellation and a DAC
+impulse 0.01 T after sampling the model gives 54.2 dB. With the design pulse (0.52 T to 1.02 T)
+and k = -0.1 it gives 52.3 dB, because a pulse centred 0.77 T after sampling keeps the noise zeros
+but adds NTF poles that a one-sample direct path cannot remove. One 12-tone run takes 0.84 s of
+one core.
+
+9.1 Parameters
+--------------
+
+The model takes the parameters below from the block benches of one corner. The design values are
+those of every table in this section.
+
+============  ========  ===============  =====================================================
+Name          Unit      Design           Meaning
+============  ========  ===============  =====================================================
+f0            Hz        250e6            impedance peak of the whole tank
+q             -         250              effective Q of the whole tank
+inductance    H         20e-9            coil
+series_r      ohm       6.28             coil loss
+rcor, ccor    ohm, F    2000, 1.5e-12    coupling high-pass
+c_in          F         0.09e-12         summer input and wiring
+summer_gain   V/V       2.0              summer pair A
+summer_pole   Hz        3e9              summer bandwidth, one pole
+t_d, width    s         0.52e-9, 0.5e-9  DAC1 pulse start after sampling, width at half height
+dac1, dac2    A         1e-3, 0.5e-3     DAC peaks of (ip - in)
+r_direct      ohm       4.85             summer output per DAC2 (ip - in), k = -0.100
+t_d2, width2  s         as DAC1          DAC2 pulse edges
+offset        V         0                at the summer input
+jitter        s rms     0                on every DAC edge
+input_noise   V/rt(Hz)  0                at the pins, differential
+r_eff         ohm       440              input stage, (ip - in) units
+compression   -         0                fall of the pair's conductance at 50 mV
+period        s         1e-9             clock period
+============  ========  ===============  =====================================================
+
+9.2 Q of 80 with the peak 0.5% off
+----------------------------------
+
+The case that both resonator rows allow is given below (model, design values), from
+``make model-q80``. It misses the 46 dB of the specification on both sides.
+
+=========  ==========  ================  =========
+Peak       f0 (MHz)    Worst tone (MHz)  SNDR (dB)
+=========  ==========  ================  =========
+-0.5%      248.750     250.122           45.72
++0.5%      251.250     249.878           44.91
+=========  ==========  ================  =========
+
+9.3 Offset at the summer input
+------------------------------
+
+The worst tone against the offset at the summer input is given below (model, design values), from
+``make model-offset``.
+
+===========  =========
+Offset (mV)  SNDR (dB)
+===========  =========
+0            50.79
+1            50.22
+2            48.31
+3            44.77
+4            42.99
+5            41.19
+===========  =========
+
+The 3 GHz summer pole acts as extra loop delay and doubles the cost of an offset. With the summer
+pole out of the way (1e12 Hz) and k = -0.1, 5 mV takes the worst tone from 49.64 to 44.95 dB.
+
+9.4 Loop delay and direct path
+------------------------------
+
+The worst tone in dB for the loop delay against the direct path k is given below (model, design
+values), from ``make model-delay``. DAC2 keeps the edges of DAC1, and r_direct is set for each k.
+
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+t_d / T  0       -0.05   -0.10   -0.15   -0.20   -0.30   -0.40   -0.50
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+0.50     49.22   51.64   49.58   49.64   47.77   48.16   45.46   42.48
+0.55     45.36   47.91   48.21   50.66   50.81   51.02   46.91   45.78
+0.60     42.82   40.38   40.22   42.30   44.64   49.22   51.16   48.75
+0.65     37.43   37.33   35.94   38.07   39.20   38.92   43.08   48.59
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+
+The best k moves from about -0.05 at 0.50 T to -0.4 at 0.60 T. Only 0.55 T holds above 50 dB over
+a span of k (-0.15 to -0.30), and at 0.65 T no k in the grid reaches 49 dB. Single tones move by
+1 to 2 dB between neighbouring cells, so one cell is not a choice on its own.
+
+9.5 Spectrum and input level
+----------------------------
+
+``make model-plots`` draws doc/plots/model_spectrum.png and doc/plots/model_sndr_level.png from
+a parameter file (MODEL_JSON, design values by default). The worst of 4 tones peaks at 51.1 dB
+at -6 dBFS and falls to 45.1 dB at -3 dBFS and 28.1 dB at 0 dBFS. Below -40 dBFS the idle tones of
+the noise-free 1-bit loop fill the band, and from -45 dBFS down no tone stands above them. The
+discrete-time loop with NTF 1 + z^-2 behaves alike (7.4 dB on one tone at -42 dBFS).

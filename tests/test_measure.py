@@ -36,20 +36,27 @@ def test_tone_fit_rejects_garbled_input():
 
 
 def test_sndr_of_sine_in_white_noise():
-    n, fs = 2 ** 16, 1e9
-    rng = np.random.default_rng(7)
-    tone = 250e6 + 80 * fs / n
+    n, fs, sigma = 2 ** 14, 1e9, 0.01
+    tone = 250e6 + 20 * fs / n
     t = np.arange(n) / fs
-    sigma = 0.01
-    x = 0.5 * np.sin(2 * np.pi * tone * t) + rng.normal(0, sigma, n)
     band = (248e6, 252e6)
-    # noise in the band less the seven bins kept for the tone
-    noise_width = band[1] - band[0] - 7 * fs / n
-    expected = 10 * np.log10((0.5 ** 2 / 2) / (sigma ** 2 * noise_width / (fs / 2)))
-    assert measure.sndr_db(x, fs, tone, band) == pytest.approx(expected, abs=1.0)
-    # twice the noise amplitude costs 6 dB
-    y = 0.5 * np.sin(2 * np.pi * tone * t) + rng.normal(0, 2 * sigma, n)
-    assert measure.sndr_db(y, fs, tone, band) == pytest.approx(expected - 6.02, abs=1.0)
+    # the whole band's noise counts, the tone's own bins included
+    expected = 10 * np.log10((0.5 ** 2 / 2) / (sigma ** 2 * (band[1] - band[0]) / (fs / 2)))
+    clean, doubled = [], []
+    for seed in range(32):
+        rng = np.random.default_rng(seed)
+        clean.append(measure.sndr_db(0.5 * np.sin(2 * np.pi * tone * t) + rng.normal(0, sigma, n), fs, tone, band))
+        doubled.append(measure.sndr_db(0.5 * np.sin(2 * np.pi * tone * t) + rng.normal(0, 2 * sigma, n), fs, tone,
+                                       band))
+    # dropping the seven tone bins of the 65 in the band would read 0.5 dB high
+    assert np.mean(clean) == pytest.approx(expected, abs=0.2)
+    assert np.mean(doubled) == pytest.approx(expected - 6.02, abs=0.2)
+
+
+def test_sndr_needs_a_tone_above_the_noise():
+    rng = np.random.default_rng(3)
+    with pytest.raises(MeasureError):
+        measure.sndr_db(rng.normal(0, 1, 2 ** 12), 1e9, 250e6, (248e6, 252e6))
 
 
 def test_sndr_rejects_tone_outside_band():

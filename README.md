@@ -95,11 +95,15 @@ pending list.
 make sim        # whole circuit at typical (loop bench, 15 to 20 minutes), plots in doc/plots
 make pictures   # PNG pictures of the drawn cells in layout/
 make check      # unit tests, then signoff run on every configuration in signoff/
+make model-q80 model-offset model-delay   # model sweeps, design values or MODEL_ARGS
+make model-plots MODEL_JSON=FILE          # model spectrum and SNDR against level in doc/plots
 ```
 
 `make sim` says what it runs, prints every row of the loop bench and draws the plots whatever
 the rows say. It fails only when the bench measured nothing. `make check` is the test command
-that CI runs (`.ci/run`).
+that CI runs (`.ci/run`). The model targets take `--json FILE` and `name=value` pairs in
+MODEL_ARGS (for example `MODEL_ARGS="q=135 offset=2e-3"`), and their tables are recorded in the
+design notes, section 9.
 
 ## Layout of the repository
 
