@@ -294,10 +294,11 @@ def loop_parameters(f_peak, q, paths, dac, reff, compression, offset=0.0,
                     jitter_rms=CLOCK_JITTER_PINS, noise=0.0):
     """Behavioural loop from block figures; offset is the summer input at the flip."""
     rcor, ccor, c_in = coupling_elements(paths["hp_gain"], paths["tau_c"])
-    # the decision flips where the summer input is minus the model's offset
+    # The decision flips where the summer input is minus the model's offset, and the
+    # model subtracts r_direct i2 where the bench reads the summer's response to i2.
     return model.LoopParameters(
         f0=f_peak, q=q, rcor=rcor, ccor=ccor, c_in=c_in,
         summer_gain=paths["summer_gain"], summer_pole=paths["summer_pole"],
         t_d=dac["t_d1"], width=dac["width1"], dac1=dac["dac1"],
-        t_d2=dac["t_d2"], width2=dac["width2"], dac2=dac["dac2"], r_direct=paths["r_direct"],
+        t_d2=dac["t_d2"], width2=dac["width2"], dac2=dac["dac2"], r_direct=-paths["r_direct"],
         offset=-offset, jitter=jitter_rms, input_noise=noise, r_eff=reff, compression=compression)
