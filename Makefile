@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl sim pictures check test clean
+.PHONY: all netlists rtl sim sequencer flow pictures check test clean
 
 all: netlists rtl
 
@@ -33,6 +33,15 @@ rtl: build/rtl/wake_seq.vvp
 build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# -----------------------------------------------------------------------------
+# Sequencer bench, reset test and OpenROAD flow
+# -----------------------------------------------------------------------------
+sequencer:
+	$(PYTHON) benches/sequencer.py
+
+flow:
+	$(PYTHON) benches/flow.py
 
 # -----------------------------------------------------------------------------
 # Whole circuit at typical, with plots

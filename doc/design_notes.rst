@@ -1087,3 +1087,136 @@ at most 0.141 uA and stayed static, and the stability bench met bias_loop_stabil
 wcs passives, -74.1 mV from design, and is listed. The tails bench could not run at the
 crossings, because it did not yet find the resonator's cascoded line diode (section 8.9); it was
 not run again there. The resonator crossings are in section 5.6.
+
+9 Wake-up sequencer verification and flow
+=========================================
+
+wake_seq is checked in Icarus by two benches, and laid out once through the kit's stock
+OpenROAD flow. The command bench sequencer (benches/sequencer.py) compiles and runs both Icarus
+benches against rtl/wake_seq.sv. The command bench flow (benches/flow.py) runs the flow from the
+RTL in build/flow and reads its reports. No SPICE corner bears on either bench, so both run once.
+Each fails, printing no figure, when a tool is missing, a compile or a run fails, or a verdict
+cannot be read.
+
+9.1 Icarus bench and reset test
+-------------------------------
+
+The self-checking bench (benches/wake_seq_tb.sv) runs wake_seq beside a model of the analog
+core. The model lets the bias lines settle only while bias_on is high. It counts an error when
+the pair or the DAC is released before 8 clocks (64 ns) of bias, and when valid rises before
+both have run for 6 clocks (48 ns). At every falling clock edge the bench compares the four
+outputs with the sequence counted from enable. Two synchronizer stages and the output register
+put bias_on on the third rising edge, res_on and dac_run follow on the 11th and valid on the
+17th. The bench also fails when valid comes more than 144 ns after enable, when an output is
+still high 1 ps after en falls or fell later than en, and when an enable pulse shorter than a
+clock raises an output or moves the state out of OFF.
+
+The stimuli are the fixed lists below, with the clock's first edge at 2 ns and a period of 8 ns.
+
+=============================================  ==================================================
+Case                                           Values
+=============================================  ==================================================
+Wake-up, en rising after a clock edge          0.001, 0.5, 3.0, 4.5, 7.5 and 7.999 ns
+en falling 2 ns after edge N, clock running    N = 0, 1, 2, 3, 4, 7, 10, 11, 12, 16, 17, 18, 30
+en falling with the clock stopped, after edge  1, 3, 11, 16 and 17, then a new enable before the
+                                               clock restarts
+Pulses (start before an edge / width, ns)      7.0/0.5, 7.0/6.9, 3.0/0.001, 0.5/1.0,
+                                               0.001/0.002, 4.0/7.9, 7.9/7.95, 0.1/7.99,
+                                               7.99/7.98
+=============================================  ==================================================
+
+The reset test (benches/wake_seq_reset_tb.sv) counts every output that reads X or Z. It reads
+them 1 ps after en falls from X at power-up, after each of the first clocks with en low, and
+through a wake-up. It then sets every register to X while running and drops en, and sets every
+register to X with en already low, where only the clock clears them. A second instance holds en
+low from time 0 without an edge and is read after each of its first 20 clocks.
+
+9.2 Flow
+--------
+
+flow/config.mk takes wake_seq through the ihp-sg13g2 platform of ORFS with the settings below.
+
+==========================  ==========================================================
+Setting                     Value
+==========================  ==========================================================
+Corners                     slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+Clock                       clk_seq, 8 ns, uncertainty 0.2 ns (setup) and 0.05 ns (hold)
+Derate                      set_timing_derate -early 0.95 and -late 1.05, in the SDC
+Ports                       en 2.0 ns (max) and 0.5 ns (min), outputs 2.0 and 0 ns, 10 fF
+Die and core                150 by 150 um, core 22.5 um inside the die
+Clock tree                  CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100
+Tracks                      0.48 um in x and 0.42 um in y on Metal1 to Metal5
+Global routing              layer adjustment 0.3
+Fill cells                  sg13g2_fill_1 and sg13g2_fill_2, no decap cells
+Repair after the tree       SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL with a 0.1 ns hold margin
+==========================  ==========================================================
+
+en is the asynchronous clear of every register. Its release is timed like a port, so recovery
+and removal are checked at every register, and the SDC gives the reason this is safe for an
+input that can change anywhere in the cycle. flow/timing.tcl reads the routed block and its
+SPEF at both corners with the committed SDC, and fails on an unconstrained endpoint or a slew,
+capacitance or fanout violation. Setup slack includes recovery and hold slack includes removal. The
+derate figure is measured as the ratio of a register path's delay with and without the derate,
+late and early at each corner. route_violations adds the detailed router's count (5_2_route.json)
+to the items of the platform's KLayout deck.
+
+9.3 Results
+-----------
+
+The figures below are from ``signoff sim signoff/bpdsm.toml sequencer --out build/signoff/seq``
+and ``signoff sim signoff/bpdsm.toml flow --out build/signoff/flow``.
+
+==================  ==================  ========================================  ============
+Row                 Figure              Value                                     Limit
+==================  ==================  ========================================  ============
+sequencer_bench     failures            0 in 677 checks                           at most 0
+sequencer_reset     unknown_outputs     0 in 117 checks                           at most 0
+sequencer_setup     setup_slack_ns      5.013 ns (slow), 5.476 ns (fast)          at least 0
+sequencer_hold      hold_slack_ns       0.151 ns (fast), 0.442 ns (slow)          at least 0
+sequencer_derate    derate_pct          5.00                                      at least 5
+sequencer_route     route_violations    0                                         at most 0
+==================  ==================  ========================================  ============
+
+valid came at most 136.0 ns after enable in the bench. Synthesis gave 53 cells with 11
+flip-flops (945 um2), and the whole flow with its DRC and timing took about one minute. The
+worst setup path runs from the dac_run register to its port, and the worst hold path from the
+state register to the valid register at the fast corner.
+
+The planted fault tests/faults/wake_seq_valid_early.patch raises valid one clock early. Applied
+to a copy of the project by hand, the sequencer bench read 35 failures and missed
+sequencer_bench. Ten variants of the RTL made by hand in a scratch copy (not committed) each
+raised failures in the bench: valid one clock early, one synchronizer stage, the outputs or the
+synchronizer cleared only by the clock, the synchronizer not cleared, the pair and DAC one clock
+early, BIAS one clock long, dac_run one clock late and valid not cleared. Three of them (outputs
+cleared only by the clock, synchronizer not cleared, valid not cleared) also read 8 to 32
+unknown outputs in the reset test.
+
+9.4 Global density on a lone block
+----------------------------------
+
+The first routed block read 15 items in the platform's KLayout deck, all of them global density
+rules (Activ, GatPoly, Metal1 to Metal5 and both top metals) over the 150 um die. The flow's metal
+fill left 13. These rules hold for the filled chip, not for a block inside the macro, so the
+flow bench runs the deck with its own switch densityRules=false and reads 0 items. Density must
+be checked on the whole macro.
+
+9.5 Bench race at the mid-cycle read
+------------------------------------
+
+The first bench run reported one failure. en rose 4.0 ns after an edge, on the falling edge
+where the outputs are read, and the read saw en high with the edge count of the previous case.
+The count now restarts in the step that raises en, and no case changes en on a falling edge.
+
+9.6 Synchronizer clear not seen
+-------------------------------
+
+A variant whose synchronizer was cleared only by the clock passed the bench at first, because
+the clock always ran with en low before the next enable. The stopped-clock cases now raise en
+again before the clock restarts, and the variant reads 27 failures.
+
+9.7 Fanout count crashes OpenROAD
+---------------------------------
+
+sta::max_fanout_violation_count stopped OpenROAD 26Q2 with a segmentation fault in the timing
+script. The script now reads the violators from report_check_types instead, which lists none
+on the routed block, where four nets drive exactly the limit of 8 loads.
