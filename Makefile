@@ -55,7 +55,7 @@ sim: all
 	@echo "make sim: trim search, full scale and the whole circuit from power-up at tt"
 	@echo "          (loop bench, one ngspice process, 30 to 40 minutes), then doc/plots"
 	-signoff sim signoff/bpdsm.toml loop --corner tt 2>&1 | tee $(SIM_LOG)
-	$(PYTHON) -m bpdsm.plots $(SIM_RUN) doc/plots
+	$(PYTHON) -m bpdsm.plots loop $(SIM_RUN) doc/plots
 	@! grep -q "not measured" $(SIM_LOG) || (echo "make sim: the loop bench measured nothing"; exit 1)
 
 # -----------------------------------------------------------------------------
@@ -98,6 +98,22 @@ model-plots: $(MODEL_JSON)
 
 build/model/design.json: bpdsm/model.py
 	$(MODEL) design $@
+
+# -----------------------------------------------------------------------------
+# Datasheet plots at typical
+# -----------------------------------------------------------------------------
+# Each bench runs on its own, and a missed row still draws its plot.
+PLOT_RUNS = build/signoff/plots
+
+.PHONY: datasheet-plots
+
+datasheet-plots: all pictures
+	-signoff sim signoff/bpdsm.toml resonator --corner tt --samples 0 --out $(PLOT_RUNS)/resonator
+	-signoff sim signoff/bpdsm.toml dac --corner tt --out $(PLOT_RUNS)/dac
+	-signoff sim signoff/bpdsm.toml model --corner tt --samples 0 --out $(PLOT_RUNS)/model
+	$(PYTHON) -m bpdsm.plots resonator $(PLOT_RUNS)/resonator/spec/resonator/tt doc/plots
+	$(PYTHON) -m bpdsm.plots dac $(PLOT_RUNS)/dac/spec/dac/tt doc/plots
+	$(MAKE) model-plots MODEL_JSON=$(PLOT_RUNS)/model/spec/model/tt/parameters.json
 
 # -----------------------------------------------------------------------------
 # Layouts

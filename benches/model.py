@@ -54,23 +54,24 @@ def parameters(corner):
     print(f"ctrim = {result.ctrim}")
     print(f"gtrim = {result.gtrim}")
 
-    # resonator, coupling high-pass and summer
-    _, _, _, compression = resonator.swing(settled, *codes)
-    paths = blocks.coupling_and_summer(settled, *codes)
-
-    # full scale and the DACs
-    reff, _ = fullscale.input_reff(corner)
-    dac = blocks.dac_timing(corner, *codes)
-
-    # jitter, offset and noise
+    # noise, first showing that the resistors make it
     noise_ratios = blocks.resistor_noise(corner)
     for name, ratio in noise_ratios.items():
         print(f"noise_ratio_{name} = {ratio:.3f}")
         if ratio < LEAST_NOISE_RATIO:
             raise spice.SimulationError(f"{name} makes {ratio:.2f} of its thermal noise")
-    total_jitter, own_jitter = blocks.jitter(blocks.clock_noise(corner), dac["clock_slope"])
-    offset = offsets(corner)
     noise = blocks.input_noise(settled, *codes)
+    clock_noise = blocks.clock_noise(corner)
+
+    # resonator, coupling high-pass and summer
+    paths = blocks.coupling_and_summer(settled, *codes)
+    _, _, _, compression = resonator.swing(settled, *codes)
+
+    # full scale, the DACs, jitter and offset
+    reff, _ = fullscale.input_reff(corner)
+    dac = blocks.dac_timing(corner, *codes)
+    total_jitter, own_jitter = blocks.jitter(clock_noise, dac["clock_slope"])
+    offset = offsets(corner)
 
     figures = {"f_peak_mhz": result.f_peak_mhz, "q_eff": result.q_eff,
                "tau_c_ns": paths["tau_c"] * 1e9, "residual_lowpass_pct": 100 * (paths["tau_c"] / TANK_TAU - 1),

@@ -2,7 +2,7 @@ bpdsm offset from the summer input to the decision, and the comparator's own
 * =============================================================================
 * offset.sp      slow input ramps into the summer and a bare comparator
 * =============================================================================
-* Each input ramps from -12 mV to +12 mV and back over 125 clocks each way, 0.19 mV
+* Each input ramps from -12 mV to +12 mV and back over 64 clocks each way, 0.375 mV
 * a decision. The mean of the two flip points is the offset, their difference the
 * hysteresis. The DACs stay in reset, so DAC2 steers equal halves into the summer
 * termination.
@@ -32,7 +32,7 @@ xclk  ckp ckn latp latn dacp dacn ib_clk on vdda 0 clock_rx
 * -----------------------------------------------------------------------------
 * Ramps, held at -12 mV until 50 ns
 * -----------------------------------------------------------------------------
-.param t0 = 50n t1 = 175n t2 = 300n step = 12m
+.param t0 = 50n t1 = 114n t2 = 178n step = 12m
 vramp ramp 0 pwl(0 {-step} {t0} {-step} {t1} {step} {t2} {-step})
 * summer input around its own bias
 esum_p ap vb_sum ramp 0 0.5
@@ -60,7 +60,7 @@ cdout2_n doutn2 0 100f
 .control
 set num_threads=1
 save ckp ckn doutp doutn doutp2 doutn2 ramp
-tran 5p 302n 0 10p
+tran 5p 180n 0 10p
 let clk = v(ckp) - v(ckn)
 set wr_singlescale
 wrdata offset_wave.txt clk v(doutp) v(doutn) v(doutp2) v(doutn2) v(ramp)

@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bpdsm import bench, loop, measure, spice  # noqa: E402
 
 RAMP_START = 50e-9
-TURN = 175e-9
-DECISIONS = 124
+TURN = 114e-9
+DECISIONS = 63
 
 
 def offsets(folder):

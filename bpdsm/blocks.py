@@ -9,9 +9,10 @@ from . import measure, model, spice, tank
 from .bench import PERIOD, ROOT, deck, include, trim_parameters
 
 CLOCK_JITTER_PINS = 0.5e-12
-# the split of the measured high-pass time constant between Rcor and the summer
-# input; only tau and the gain enter the loop, so the split moves the +-20% cases alone
-CCOR_DESIGN = 1.5e-12
+# Ccor of the schematic splits the measured high-pass time constant between Rcor and
+# the summer input. Only tau and the gain enter the loop, so the split moves the
+# +-20% cases alone.
+CCOR_DESIGN = 1.366e-12
 DAC_OPTIONS = ".option method=gear reltol=1e-4"
 DAC_START = 40e-9
 NOISE_BAND = (248e6, 252e6)
@@ -60,6 +61,23 @@ def lowpass_fit(freqs, response, band=SUMMER_BAND):
     if slope <= 0:
         raise measure.MeasureError(f"not a low-pass: phase slope {slope:g}")
     return float(gain), float(1 / (2 * np.pi * slope))
+
+
+def on_grid(target, freqs, response, tolerance=0.01):
+    """A complex response carried to a frequency grid that matches its own point for point.
+
+    The noise analysis steps a logarithmic grid a little differently from the AC
+    analysis, by up to 0.3% at 20 GHz.
+    """
+    target = measure._vector(target, "target")
+    freqs = measure._vector(freqs, "freqs")
+    response = np.asarray(response, dtype=complex)
+    if target.size != freqs.size or response.shape != freqs.shape:
+        raise measure.MeasureError(f"grids of {target.size} and {freqs.size} points")
+    if np.max(np.abs(target / freqs - 1)) > tolerance:
+        raise measure.MeasureError("noise and gain grids differ")
+    target, freqs = np.log(target), np.log(freqs)
+    return np.interp(target, freqs, response.real) + 1j * np.interp(target, freqs, response.imag)
 
 
 def band_density(freqs, output_noise, gain, band=NOISE_BAND):
@@ -167,9 +185,7 @@ def input_noise(corner, ctrim, gtrim):
     spice.run(text, corner.folder, "noise")
     freqs, gain = _complex_columns(corner.folder / "noise_gain.txt", ["gain"])
     noise = spice.read_wrdata(corner.folder / "noise_out.txt", ["onoise"])
-    if noise["scale"].size != freqs.size or not np.allclose(noise["scale"], freqs):
-        raise spice.SimulationError("noise and gain grids differ")
-    return band_density(freqs, noise["onoise"], gain["gain"])
+    return band_density(noise["scale"], noise["onoise"], on_grid(noise["scale"], freqs, gain["gain"]))
 
 
 def resistor_noise(corner):
@@ -266,9 +282,7 @@ def clock_noise(corner):
               corner.folder, "clock_noise")
     freqs, gain = _complex_columns(corner.folder / "clock_gain.txt", ["gain"])
     noise = spice.read_wrdata(corner.folder / "clock_noise.txt", ["onoise"])
-    if noise["scale"].size != freqs.size or not np.allclose(noise["scale"], freqs):
-        raise spice.SimulationError("clock noise and gain grids differ")
-    return in_band_rms(freqs, noise["onoise"], gain["gain"])
+    return in_band_rms(noise["scale"], noise["onoise"], on_grid(noise["scale"], freqs, gain["gain"]))
 
 
 def jitter(clock_noise_v, clock_slope):

@@ -1,7 +1,7 @@
 # =============================================================================
-# plots.py      wake-up and spectrum plots of a loop bench run
+# plots.py      datasheet plots from bench runs
 # =============================================================================
-"""python3 -m bpdsm.plots RUN_FOLDER OUT_FOLDER"""
+"""python3 -m bpdsm.plots loop|resonator|dac RUN_FOLDER OUT_FOLDER"""
 
 import sys
 from pathlib import Path
@@ -12,10 +12,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import loop, measure, spice  # noqa: E402
+from . import loop, measure, spice, trim  # noqa: E402
 
 
-def main(run_folder, out_folder):
+def loop_plots(run_folder, out_folder):
     run_folder, out_folder = Path(run_folder), Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
     data = spice.read_wrdata(run_folder / "loop.txt", loop.WAVES)
@@ -52,5 +52,62 @@ def main(run_folder, out_folder):
     figure.savefig(out_folder / "spectrum_tt.png", dpi=90)
 
 
+def resonator_plot(run_folder, out_folder):
+    """|Z| of the tank over the gtrim codes, at the first ctrim code of the search."""
+    run_folder, out_folder = Path(run_folder), Path(out_folder)
+    sweeps = sorted(run_folder.glob("*/gtrim_[0-7].txt"))
+    if len(sweeps) != 8:
+        raise SystemExit(f"{run_folder}: {len(sweeps)} gtrim sweeps, expected 8")
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    for path in sweeps:
+        data = spice.read_wrdata(path, ["re", "im"])
+        impedance = np.abs(data["re"] + 1j * data["im"])
+        code = path.stem.split("_")[1]
+        axis.plot(data["scale"] / 1e6, impedance, linewidth=0.8, label=f"gtrim {code}")
+    axis.axvline(trim.TARGET_MHZ, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("|Z| differential (ohm)")
+    axis.set_yscale("log")
+    axis.set_title("Tank impedance over the gtrim codes, typical corner (schematic)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out_folder / "resonator_gtrim.png", dpi=90)
+
+
+def dac_plot(run_folder, out_folder):
+    """One DAC1 and DAC2 pulse against the clock at the pins."""
+    run_folder, out_folder = Path(run_folder), Path(out_folder)
+    data = spice.read_wrdata(run_folder / "dac_wave.txt", ["ck", "lat", "dck", "q", "i1", "i2"])
+    t = data["scale"]
+    falling = measure.crossings(t, data["ck"], rising=False)
+    falling = falling[falling > 40e-9]
+    if falling.size < 1:
+        raise SystemExit(f"{run_folder}: no clock edge after 40 ns")
+    window = (t > falling[0] - 0.3e-9) & (t < falling[0] + 1.2e-9)
+    shown = (t[window] - falling[0]) * 1e12
+    figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    axes[0].plot(shown, data["ck"][window], label="clock pins")
+    axes[0].plot(shown, data["dck"][window], label="DAC clock")
+    axes[0].set_ylabel("V diff")
+    axes[0].legend(fontsize=7)
+    axes[1].plot(shown, data["i1"][window] * 1e3, label="DAC1")
+    axes[1].plot(shown, data["i2"][window] * 1e3, label="DAC2")
+    axes[1].set_ylabel("ip - in (mA)")
+    axes[1].set_xlabel("time from the falling clock edge at the pins (ps)")
+    axes[1].legend(fontsize=7)
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    figure.suptitle("One DAC pulse, typical corner (extracted comparator and DAC)")
+    figure.tight_layout()
+    figure.savefig(out_folder / "dac_pulse.png", dpi=90)
+
+
+PLOTS = {"loop": loop_plots, "resonator": resonator_plot, "dac": dac_plot}
+
+
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
+        raise SystemExit(__doc__)
+    Path(sys.argv[3]).mkdir(parents=True, exist_ok=True)
+    PLOTS[sys.argv[1]](*sys.argv[2:4])

@@ -138,3 +138,16 @@ def test_coupling_elements_reproduce_gain_and_tau():
     assert rcor * (ccor + c_in) == pytest.approx(3.1e-9)
     with pytest.raises(MeasureError):
         blocks.coupling_elements(1.2, 3.1e-9)
+
+
+def test_on_grid_carries_a_response_and_refuses_another_grid():
+    freqs = np.logspace(6, 9, 61)
+    target = freqs * (1 + 3e-3 * np.sin(np.arange(61)))
+    response = np.log(freqs) * (1 + 1j)
+    moved = blocks.on_grid(target, freqs, response)
+    assert moved.real == pytest.approx(np.log(target), rel=1e-9)
+    assert moved.imag == pytest.approx(np.log(target), rel=1e-9)
+    with pytest.raises(MeasureError):
+        blocks.on_grid(freqs * 1.02, freqs, response)
+    with pytest.raises(MeasureError):
+        blocks.on_grid(freqs[:-1], freqs, response)
