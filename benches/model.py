@@ -24,10 +24,20 @@ TANK_TAU = 20e-9 / 6.28
 # Block figures
 # -----------------------------------------------------------------------------
 def offsets(corner):
+    """Offsets from the offset bench's ramps, retried at a tighter reltol where one stops.
+
+    At fast_hot the clock receiver's input pair stops the run with "timestep too
+    small" at reltol 1e-4, and runs through at 5e-5.
+    """
     text = bench.include(OFFSET_DECK).splitlines()
-    deck = "\n".join([text[0], *corner.header, blocks.DAC_OPTIONS, *text[1:], ""])
-    spice.run(deck, corner.folder, "offset")
-    return offset_post.offsets(corner.folder)
+    failures = []
+    for options in (blocks.DAC_OPTIONS, blocks.DAC_OPTIONS.replace("1e-4", "5e-5")):
+        try:
+            spice.run("\n".join([text[0], *corner.header, options, *text[1:], ""]), corner.folder, "offset")
+            return offset_post.offsets(corner.folder)
+        except spice.SimulationError as error:
+            failures.append(f"{options}: {error}")
+    raise spice.SimulationError(" | ".join(failures))
 
 
 def held_tanks(corner, result):

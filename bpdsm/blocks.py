@@ -260,9 +260,11 @@ def clock_noise(corner):
     """Input-referred noise of the clock receiver at the pins, from .noise.
 
     The receiver sits at its balanced operating point, driven through the clock
-    pins' 50 ohm and 2 pF, with the DAC as its load and 50 fF per side estimated for
-    the comparator's clock input. The noise is referred to the pins and integrated
-    over the receiver's 3 dB band, so that its limiting gain does not count.
+    pins' 50 ohm and 2 pF. Its loads are estimates, 50 fF per side for the
+    comparator's clock input and 80 fF for the DAC's, because with the DAC itself
+    the operating point fails at fast_hot. The noise is referred to the pins and
+    integrated over the receiver's 3 dB band, so that its limiting gain does not
+    count.
     """
     body = [include(ROOT / "benches" / "bias_static.inc"),
             "vck_p ck_src_p 0 dc 0 ac 0.5", "vck_n ck_src_n 0 dc 0 ac -0.5",
@@ -270,9 +272,7 @@ def clock_noise(corner):
             "cck_p ck_ac_p ckp 2p", "cck_n ck_ac_n ckn 2p",
             "xclk ckp ckn latp latn dacp dacn ib_clk vdda vdda 0 clock_rx",
             "clat_p latp 0 50f", "clat_n latn 0 50f",
-            "vqp qp 0 {vdd - 0.1}", "vqn qn 0 {vdd - 0.4}",
-            "xdac qp qn dacp dacn vdda o1p o1n o2p o2n ib_dac vdda vdda 0 dac",
-            "rd1p vdda o1p 200", "rd1n vdda o1n 200", "rd2p vdda o2p 200", "rd2n vdda o2n 200",
+            "cdck_p dacp 0 80f", "cdck_n dacn 0 80f",
             "cw_kdp dacp 0 20f", "cw_kdn dacn 0 20f"]
     control = ["set wr_singlescale", "ac dec 20 1meg 20g",
                "let gain = (v(dacp) - v(dacn)) / (v(ckp) - v(ckn))", _wrdata("clock_gain.txt", ["gain"]),

@@ -9,12 +9,12 @@ from . import measure
 from .measure import MeasureError
 
 TARGET_MHZ = 250.0
-# The middle of the 80 to 400 window in net conductance (1/Q) is Q = 133. The target
-# sits above it because every held crossing measured lowers Q (by up to 1.75% of the
-# loss at -40 C and 2.75 V) and none raises it, so Q = 170 leaves equal room on both
-# sides once half a gtrim step is added.
+# The held crossings move 1/Q by -0.00017 to +0.0035 (tt, codes held), so the trimmed
+# 1/Q must lie within 0.00267 to 0.009 (Q 111 to 374). Half a gtrim step is up to
+# 0.002, which leaves 0.0047 to 0.007 for the target. The loop prefers a high Q, so
+# the target takes the high end, Q = 200.
 Q_WINDOW = (80.0, 400.0)
-TARGET_Q = 170.0
+TARGET_Q = 200.0
 
 
 def pick_ctrim(peaks_mhz, target=TARGET_MHZ):

@@ -40,7 +40,7 @@ def test_gtrim_nearest_in_conductance_and_never_unstable():
     q[2] = -140.0
     assert trim.pick_gtrim(q, target=133.3) == 3
     assert trim.pick_gtrim(dict(reversed(list(q.items()))), target=133.3) == 3
-    # the default target: 1/170 = 0.00588, 1/240 = 0.00417, 1/175 = 0.00571
+    # the default target: 1/200 = 0.005, 1/240 = 0.00417, 1/175 = 0.00571
     assert trim.pick_gtrim(q) == 3
 
 
