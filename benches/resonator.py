@@ -30,7 +30,8 @@ def ring_down(corner, ctrim, gtrim, tag="ring"):
     body = [f".ic v(tankp)={{vdd + {KICK / 2:g}}} v(tankn)={{vdd - {KICK / 2:g}}}"]
     control = ["save v(tankp) v(tankn)", f"tran 50p {RING_TIME:g} 0 50p", "set wr_singlescale",
                "let vt = v(tankp) - v(tankn)", "linearize vt", f"wrdata {tag}.txt vt"]
-    tank.run_tank(corner, "tank ring-down", body, control, tag, bench.trim_parameters(ctrim, gtrim))
+    tank.run_tank(corner, "tank ring-down", body, control, tag, bench.trim_parameters(ctrim, gtrim),
+                  tank.start_point(corner, gtrim))
     data = spice.read_wrdata(corner.folder / f"{tag}.txt", ["vt"])
     start = np.abs(data["vt"][data["scale"] <= KICK_WINDOW]).max()
     if not KICK_RANGE[0] <= start <= KICK_RANGE[1]:
@@ -46,7 +47,7 @@ def swing(corner, ctrim, gtrim):
                f"let ip = {PAIR[0]} + {PAIR[2]} - {PAIR[1]} - {PAIR[3]}",
                "linearize vt ip", "wrdata swing.txt vt ip"]
     tank.run_tank(corner, "tank ring-down at 50 mV", body, control, "swing",
-                  bench.trim_parameters(ctrim, gtrim))
+                  bench.trim_parameters(ctrim, gtrim), tank.start_point(corner, gtrim))
     data = spice.read_wrdata(corner.folder / "swing.txt", ["vt", "ip"])
     return tank.compression(data["scale"], data["vt"], data["ip"], level=SWING_LEVEL)
 

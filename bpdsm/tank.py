@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, spice, trim
-from .bench import OPTIONS, ROOT, deck, include
+from .bench import OPTIONS, ROOT, deck, include, trim_parameters
 
 CTRIM_SWEEP = (215e6, 285e6, 1401)
 FIRST_GTRIM = 3
@@ -21,6 +21,11 @@ GTRIM_POINTS = 5001
 SETTLE_STEPS = 12
 SETTLE_OPTIONS = (OPTIONS, OPTIONS + " itl1=1000", OPTIONS.replace(" klu", ""),
                   OPTIONS.replace(" klu", "") + " itl1=1000")
+# start-up transient from 0 V, and the nodes still moving over its last window
+RAMP_STOP = 300e-9
+RAMP_WINDOW = 10e-9
+RAMP_MOVING = 1e-3
+RAMPED = ("vdda", "vbsup", "vct0", "vct1", "vct2", "vct3", "vgt0", "vgt1", "vgt2")
 
 
 # -----------------------------------------------------------------------------
@@ -29,47 +34,82 @@ SETTLE_OPTIONS = (OPTIONS, OPTIONS + " itl1=1000", OPTIONS.replace(" klu", ""),
 TANK = [include(ROOT / "benches" / "tank.inc")]
 
 
+def ramped(text, names=RAMPED):
+    """Bench text with the named DC sources rising from 0 V over t_ramp instead."""
+    for name in names:
+        text, count = re.subn(rf"(?m)^({re.escape(name)}\s+\S+\s+0\s+)(\{{[^{{}}\n]+\}})[ \t]*$",
+                              r"\1pwl(0 0 {t_ramp} \2)", text)
+        if count != 1:
+            raise spice.SimulationError(f"tank bench: {count} DC lines for {name}, expected one")
+    return text
+
+
 def _alter_trims(corner, ctrim, gtrim):
     lines = [f"alter vct{i} dc = {b * corner.vdd:g}" for i, b in enumerate(trim.bits(ctrim, 4))]
     lines += [f"alter vgt{i} dc = {b * corner.vdd:g}" for i, b in enumerate(trim.bits(gtrim, 3))]
     return lines
 
 
-def tank_deck(corner, title, body, control, parameters=None, options=None):
-    """A tank deck at a corner, with the held-condition start point where there is one."""
-    extra = getattr(corner, "nodesets", [])
+def tank_deck(corner, title, body, control, parameters=None, options=None, start=None,
+              parts=TANK):
+    """A tank deck at a corner, from the given .nodeset lines or else the corner's own."""
+    start = getattr(corner, "nodesets", []) if start is None else start
     options = options or getattr(corner, "options", OPTIONS)
-    return deck(corner, title, [*TANK, *extra, *body], control, parameters, options)
+    return deck(corner, title, [*parts, *start, *body], control, parameters, options)
 
 
-def run_tank(corner, title, body, control, tag, parameters=None):
+def run_tank(corner, title, body, control, tag, parameters=None, start=None, choices=None,
+             parts=TANK):
     """Run a tank deck, trying the corner's other solver settings where one fails.
 
     Operating points of this bench converge with one setting and not another, and
     which one changes with the trim codes, temperature and supply.
     """
-    choices = getattr(corner, "run_options", None) or [getattr(corner, "options", OPTIONS)]
+    choices = choices or getattr(corner, "run_options", None) or [getattr(corner, "options", OPTIONS)]
     failures = []
     for options in choices:
         try:
-            return spice.run(tank_deck(corner, title, body, control, parameters, options),
-                             corner.folder, tag)
+            return spice.run(tank_deck(corner, title, body, control, parameters, options, start,
+                                       parts), corner.folder, tag)
         except spice.SimulationError as error:
             failures.append(f"{options}: {error}")
     raise spice.SimulationError(" | ".join(failures))
 
 
+def start_point(corner, gtrim):
+    """.nodeset lines for a run at a gtrim code, or None for the corner's own."""
+    return corner.start_point(gtrim) if hasattr(corner, "start_point") else None
+
+
+def by_gtrim(codes):
+    """Positions and (ctrim, gtrim) codes grouped by gtrim code, in order of first use."""
+    groups = {}
+    for index, code in enumerate(codes):
+        ctrim, gtrim = code
+        if not (0 <= ctrim < 16 and 0 <= gtrim < 8):
+            raise spice.SimulationError(f"no trim code ctrim {ctrim}, gtrim {gtrim}")
+        groups.setdefault(gtrim, []).append((index, code))
+    return groups
+
+
 def tank_sweeps(corner, codes, tag, sweep):
-    """Complex tank impedance for each (ctrim, gtrim) pair: code -> (freqs, Z)."""
-    control = []
-    start, stop, points = sweep
-    for index, (ctrim, gtrim) in enumerate(codes):
-        control += _alter_trims(corner, ctrim, gtrim)
-        control += [f"ac lin {points} {start:g} {stop:g}",
-                    "let zt = v(tankp) - v(tankn)",
-                    f"wrdata {tag}_{index}.txt real(zt) imag(zt)", "destroy all"]
-    run_tank(corner, f"tank sweep {tag}", ["itank tankn tankp dc 0 ac 1"],
-             ["set wr_singlescale"] + control, tag)
+    """Complex tank impedance for each (ctrim, gtrim) pair: code -> (freqs, Z).
+
+    The codes of one gtrim code share a deck and a start point. ctrim switches only
+    the capacitor banks, whose nodes sit at vss in DC, but each gtrim code moves the
+    pair's tail current, and an operating point started from another gtrim code's
+    point can end with NaN in the npn13G2 self-heating nodes.
+    """
+    low, high, points = sweep
+    for gtrim, group in by_gtrim(codes).items():
+        control = ["set wr_singlescale"]
+        for index, (ctrim, _) in group:
+            control += _alter_trims(corner, ctrim, gtrim)
+            control += [f"ac lin {points} {low:g} {high:g}",
+                        "let zt = v(tankp) - v(tankn)",
+                        f"wrdata {tag}_{index}.txt real(zt) imag(zt)", "destroy all"]
+        run_tank(corner, f"tank sweep {tag}", ["itank tankn tankp dc 0 ac 1"], control,
+                 f"{tag}_g{gtrim}", start=start_point(corner, gtrim))
     result = {}
     for index, code in enumerate(codes):
         data = spice.read_wrdata(corner.folder / f"{tag}_{index}.txt", ["re", "im"])
@@ -84,11 +124,11 @@ class HeldCorner:
     """A corner's process and models at another temperature and analog supply.
 
     The corner header is copied with its .temp and vdd lines replaced. The tank's
-    operating point is found by a DC sweep of temperature from 27 C and handed to
-    the real run as .nodeset lines, because a cold operating point from scratch
-    fails in the npn13G2 self-heating network. KLU is left out of those runs (with
-    .nodeset it stops with "out of memory"), and the operating point may take 1000
-    iterations before it falls back to gmin stepping, which fails at -40 C.
+    operating point is found at 27 C from a start-up transient and carried to the
+    held temperature by a DC sweep, and it is handed to the real run as .nodeset
+    lines. KLU is left out of runs with .nodeset (it stops with "out of memory"),
+    and the operating point may take 1000 iterations before it falls back to gmin
+    stepping, which fails at -40 C.
     """
 
     def __init__(self, corner, temp, vdd):
@@ -101,6 +141,7 @@ class HeldCorner:
         self.options = OPTIONS.replace(" klu", "") + " itl1=1000"
         self.run_options = list(dict.fromkeys([self.options, *SETTLE_OPTIONS]))
         self.nodesets = []
+        self.starts = {}
 
     @staticmethod
     def label(temp, vdd):
@@ -121,35 +162,44 @@ class HeldCorner:
     def settle(self, ctrim, gtrim):
         """Start point at the held condition for the given codes, as .nodeset lines.
 
-        The 27 C point of the sweep converges with one solver setting and not another,
-        and which one changes with the codes, so the settings are tried in turn.
+        It becomes the corner's own start point and the one for its gtrim code.
         """
+        self.nodesets = self.starts[gtrim] = self._find(ctrim, gtrim)
+        return self.nodesets
+
+    def start_point(self, gtrim):
+        """Start point for runs at a gtrim code, found once at the middle ctrim code."""
+        if gtrim not in self.starts:
+            self.starts[gtrim] = self._find(MID_CTRIM, gtrim)
+        return self.starts[gtrim]
+
+    def _find(self, ctrim, gtrim):
+        # An operating point from zero at full supply ends with NaN in the npn13G2
+        # self-heating nodes in some mismatch samples, so a start-up transient gives the
+        # first guess. Nodes still moving at its end (mainly the ctrim banks, charged by
+        # the ramp) are left out, because a .nodeset there stops the operating point too.
         start = self._header(Path(self.header[0].split(None, 1)[1]), 27.0, "_start")
+        codes = trim_parameters(ctrim, gtrim)
         step = (self.temp - 27.0) / SETTLE_STEPS
-        control = [*_alter_trims(self, ctrim, gtrim)]
-        if step == 0:
-            control += ["op"]
-        else:
-            control += [f"dc temp 27 {self.temp:g} {step:g}"]
-        control += ["set filetype=ascii", "write settle.raw"]
+        analysis = "op" if step == 0 else f"dc temp 27 {self.temp:g} {step:g}"
         held_header = self.header
         self.header = [f".include {start}", *held_header[1:]]
-        self.nodesets = []
-        failures = []
         try:
-            for options in SETTLE_OPTIONS:
-                try:
-                    spice.run(tank_deck(self, "tank start point", [], control, options=options),
-                              self.folder, "settle")
-                    break
-                except spice.SimulationError as error:
-                    failures.append(f"{options}: {error}")
-            else:
-                raise spice.SimulationError("no start point; " + " | ".join(failures))
+            self._first_point("ramp", f"tran 1n {RAMP_STOP:g} {RAMP_STOP - RAMP_WINDOW:g} 1n",
+                              codes, [], SETTLE_OPTIONS, [ramped(text) for text in TANK])
+            guess = nodesets(self.folder / "ramp.raw", RAMP_MOVING)
+            self._first_point("settle", analysis, codes, guess, self.run_options, TANK)
         finally:
             self.header = held_header
-        self.nodesets = nodesets(self.folder / "settle.raw")
-        return self.nodesets
+        return nodesets(self.folder / "settle.raw")
+
+    def _first_point(self, tag, analysis, codes, start, choices, parts):
+        control = [analysis, "set filetype=ascii", f"write {tag}.raw"]
+        try:
+            run_tank(self, f"tank start point, {tag}", [], control, tag, codes, start, choices,
+                     parts)
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"no start point; {error}") from None
 
 
 def settled(corner, temp=None, vdd=None):
@@ -170,32 +220,46 @@ def _label(value, unit):
     return ("m" if value < 0 else "") + text
 
 
-def nodesets(raw_path):
-    """.nodeset lines for every circuit node at the last point of an ASCII raw file."""
+def raw_points(raw_path):
+    """Vector names and the points (one row each) of an ASCII raw file of real values."""
     path = Path(raw_path)
     if not path.is_file():
         raise spice.SimulationError(f"{path} was not written")
     lines = path.read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
         names_at = lines.index("Variables:") + 1
         values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as error:
+        names = [lines[names_at + k].split()[1] for k in range(count)]
+        words = " ".join(lines[values_at:]).split()
+        if count < 1 or points < 1 or len(words) != points * (count + 1):
+            raise ValueError(f"{len(words)} words for {points} points of {count} vectors")
+        table = np.array(words, dtype=object).reshape(points, count + 1)[:, 1:]
+        values = np.array([[float(w.split(",")[0]) for w in row] for row in table])
+    except (StopIteration, ValueError, IndexError) as error:
         raise spice.SimulationError(f"{path}: not an ASCII raw file ({error})") from None
-    names = [lines[names_at + k].split()[1] for k in range(count)]
-    values = " ".join(lines[values_at:]).split()[-count:]
-    if len(values) != count:
-        raise spice.SimulationError(f"{path}: {len(values)} values for {count} vectors")
+    return names, values
+
+
+def nodesets(raw_path, moving=None):
+    """.nodeset lines for the circuit nodes at the last point of an ASCII raw file.
+
+    With moving given, a node whose voltage changes by more than that between the
+    first and the last point is left out.
+    """
+    names, values = raw_points(raw_path)
     result = []
-    for name, value in zip(names, values):
+    for name, column in zip(names, values.T):
         # device-internal nodes (with #) cannot take a nodeset
-        if name.startswith("v(") and "#" not in name:
-            number = float(value.split(",")[0])
-            if not np.isfinite(number):
-                raise spice.SimulationError(f"{path}: {name} is not a number")
-            result.append(f".nodeset {name}={number:.6g}")
+        if not name.startswith("v(") or "#" in name:
+            continue
+        if not np.all(np.isfinite(column)):
+            raise spice.SimulationError(f"{raw_path}: {name} is not a number")
+        if moving is None or abs(column[-1] - column[0]) <= moving:
+            result.append(f".nodeset {name}={column[-1]:.6g}")
     if not result:
-        raise spice.SimulationError(f"{path}: no node voltages")
+        raise spice.SimulationError(f"{raw_path}: no node voltages")
     return result
 
 

@@ -143,7 +143,6 @@ The points below are open after the second cut. Sections 3 to 8 give the runs be
   would remove it.
 * The offset from the summer input to the decision is well above 1 mV sigma, because the kit
   draws 10% of emitter area per npn13G2 instance whatever its Nx (section 8.11).
-* Three of five mismatch samples of the resonator bench stop in the tank bench's operating point.
 * The comparator keeps its last decision at a 1 mV input (section 7.3).
 
 3 Input bias regulator
@@ -1087,3 +1086,77 @@ at most 0.141 uA and stayed static, and the stability bench met bias_loop_stabil
 wcs passives, -74.1 mV from design, and is listed. The tails bench could not run at the
 crossings, because it did not yet find the resonator's cascoded line diode (section 8.9); it was
 not run again there. The resonator crossings are in section 5.6.
+
+8.13 Tank bench start point in mismatch samples
+-----------------------------------------------
+
+Over five fixed-seed mismatch samples at tt, the resonator bench stopped in samples 3, 4 and 5
+before the trim search began. The tank bench's operating point at 27 C, started from zero at
+full supply, ended with "The temperature limiting function received NaN" and "timestep too
+small" (trouble named at npn13G2 instances of input_gm and summer pair B) with every solver
+setting the bench tries. Samples 1 and 2 ran. Once a start point was found, sample 3 failed
+again in its gtrim sweep: the operating point at gtrim 0, started from the .nodeset lines of
+gtrim 3, ended with NaN in the same way.
+
+The tank bench now finds each start point with a transient at 27 C in which vdda, the bias
+supply and the trim levels ramp from 0 V in 20 ns. At 300 ns its node voltages are handed to the
+operating point (or the temperature sweep to a held condition) as .nodeset lines, and the result
+of that is the start point. Nodes that move by more than 1 mV over the last 10 ns of the
+transient are left out. These are mainly the ctrim bank nodes, which the ramp couples up by as
+much as 1.5 V and which decay back to vss through their 194 um rppd resistors with time
+constants up to about 0.6 us. With every node kept, the start point from a 100 ns transient
+failed at every gtrim code of samples 3, 4 and 5. With the moving nodes left out, it converged
+at every code. Each gtrim code gets its own start point, found once per corner at ctrim 7,
+because gtrim moves the pair's tail current. ctrim switches only the capacitor banks, whose
+nodes sit at vss in DC, so the codes of one gtrim code share a start point and a deck.
+
+A run of the resonator bench with five samples at tt
+(``signoff sim signoff/bpdsm.toml resonator --corner tt --samples 5``) gave the figures below.
+Samples 1 and 2 read the same as in a run of the same netlists before the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Sample
+     - ctrim
+     - gtrim
+     - Peak (MHz)
+     - Q
+     - Ring ratio
+   * - 1
+     - 7
+     - 5
+     - 249.305
+     - 230.1
+     - 0.0245
+   * - 2
+     - 7
+     - 3
+     - 249.319
+     - 140.3
+     - 0.0018
+   * - 3
+     - 7
+     - 4
+     - 249.304
+     - 180.3
+     - 0.0150
+   * - 4
+     - 7
+     - 4
+     - 249.310
+     - 169.1
+     - 0.0442
+   * - 5
+     - 7
+     - 6
+     - 249.387
+     - 150.7
+     - 0.0064
+
+Every sample meets resonator_q_mismatch, resonator_quiet_mismatch and resonator_peak_mismatch.
+The resonator bench at tt, slow_cold and fast_hot gives the same figures as before, and the
+resonator_held bench at tt meets its rows (held Q 93.9 at -40 C and 2.75 V, held peak error
+-0.337%). The seven extra start points lengthen one trim search from 38 s to 52 s of CPU time
+(sample 1 on one core).

@@ -91,6 +91,26 @@ def test_nodesets_take_the_last_point(tmp_path):
     assert tank.nodesets(path) == [".nodeset v(tankp)=2.494", ".nodeset v(xres.tl)=1.38"]
 
 
+def test_nodesets_leave_out_moving_nodes(tmp_path):
+    path = tmp_path / "ramp.raw"
+    path.write_text(RAW)
+    assert tank.nodesets(path, 5e-3) == [".nodeset v(tankp)=2.494"]
+    assert tank.nodesets(path, 0.1) == tank.nodesets(path)
+    path.write_text(RAW.replace("2.494", "2.487"))
+    assert tank.nodesets(path, 5e-3) == [".nodeset v(tankp)=2.487"]
+    with pytest.raises(spice.SimulationError):
+        tank.nodesets(path, 1e-3)
+
+
+def test_raw_points_read_every_point(tmp_path):
+    path = tmp_path / "ramp.raw"
+    path.write_text(RAW)
+    names, values = tank.raw_points(path)
+    assert names[:2] == ["temp-sweep", "v(tankp)"]
+    assert values.shape == (2, 5)
+    assert values[:, 0].tolist() == [27.0, -40.0] and values[1, 4] == -1.1e-2
+
+
 def test_nodesets_fail_on_missing_or_garbled_files(tmp_path):
     with pytest.raises(spice.SimulationError):
         tank.nodesets(tmp_path / "none.raw")
@@ -101,6 +121,43 @@ def test_nodesets_fail_on_missing_or_garbled_files(tmp_path):
     path.write_text(RAW.replace("1.38", "nan"))
     with pytest.raises(spice.SimulationError):
         tank.nodesets(path)
+    path.write_text(RAW.replace("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(spice.SimulationError):
+        tank.nodesets(path)
+    path.write_text(RAW.replace("\t0.41\n", ""))
+    with pytest.raises(spice.SimulationError):
+        tank.nodesets(path)
+    path.write_text(RAW.replace("2.494", "2.4.94"))
+    with pytest.raises(spice.SimulationError):
+        tank.nodesets(path)
+
+
+BENCH = """vdda  vdda  0 {vdd}
+vbsup vbsup 0 {vdd}
+vct0 ct0 0 {c0 * vdd}
+xres tankp tankn ib_res vdda ct0 resonator
+"""
+
+
+def test_ramped_sources_rise_from_zero():
+    text = tank.ramped(BENCH, ("vdda", "vct0"))
+    assert text.splitlines() == ["vdda  vdda  0 pwl(0 0 {t_ramp} {vdd})", "vbsup vbsup 0 {vdd}",
+                                 "vct0 ct0 0 pwl(0 0 {t_ramp} {c0 * vdd})",
+                                 "xres tankp tankn ib_res vdda ct0 resonator"]
+
+
+def test_ramped_needs_one_dc_line_per_source():
+    with pytest.raises(spice.SimulationError):
+        tank.ramped(BENCH, ("vct1",))
+    with pytest.raises(spice.SimulationError):
+        tank.ramped(BENCH + "vdda  vdda2 0 {vdd}\n", ("vdda",))
+    with pytest.raises(spice.SimulationError):
+        tank.ramped(BENCH.replace("{vdd}", "pwl(0 0 1n {vdd})"), ("vdda",))
+
+
+def test_every_tank_bench_source_ramps():
+    text = tank.ramped(tank.TANK[0])
+    assert text.count("pwl(0 0 {t_ramp}") == len(tank.RAMPED)
 
 
 class Corner:
@@ -132,3 +189,20 @@ def test_held_corner_refuses_a_header_without_temperature(tmp_path):
     corner.header = [f".include {header}", ".include cells.spice"]
     with pytest.raises(spice.SimulationError):
         tank.HeldCorner(corner, -40, 2.75)
+
+
+
+def test_codes_group_by_gtrim_in_order():
+    groups = tank.by_gtrim([(7, 3), (0, 0), (15, 3), (7, 0), (2, 7)])
+    assert list(groups) == [3, 0, 7]
+    assert groups[3] == [(0, (7, 3)), (2, (15, 3))]
+    assert groups[0] == [(1, (0, 0)), (3, (7, 0))]
+    assert groups[7] == [(4, (2, 7))]
+
+
+def test_codes_outside_the_trims_fail():
+    for code in [(16, 0), (0, 8), (-1, 3)]:
+        with pytest.raises(spice.SimulationError):
+            tank.by_gtrim([(7, 3), code])
+    with pytest.raises(ValueError):
+        tank.by_gtrim([(7, 3, 1)])
