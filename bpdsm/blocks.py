@@ -151,15 +151,16 @@ def coupling_and_summer(corner, ctrim, gtrim):
                "let hpf = (v(hp) - v(hn)) / (v(tankp) - v(tankn))",
                "let pair_a = (v(sn) - v(sp)) / (v(hp) - v(hn))",
                _wrdata("coupling.txt", ["hpf", "pair_a"])]
+    start = tank.start_point(corner, gtrim)
     tank.run_tank(corner, "coupling high-pass and summer", ["itank tankn tankp dc 0 ac 1"],
-                  control, "coupling", trims)
+                  control, "coupling", trims, start)
     freqs, response = _complex_columns(corner.folder / "coupling.txt", ["hpf", "pair_a"])
 
     # DAC2 as (ip - in), sunk from d2p and d2n
     control = ["set wr_singlescale", "ac dec 50 1meg 3g", "let direct = v(sn) - v(sp)",
                _wrdata("direct.txt", ["direct"])]
     tank.run_tank(corner, "direct path", ["id2p d2p 0 dc 0 ac 0.5", "id2n d2n 0 dc 0 ac -0.5"],
-                  control, "direct", trims)
+                  control, "direct", trims, start)
     direct_freqs, direct = _complex_columns(corner.folder / "direct.txt", ["direct"])
 
     hp_gain, tau = highpass_fit(freqs, response["hpf"])
@@ -181,7 +182,8 @@ def input_noise(corner, ctrim, gtrim):
                "noise v(sn, sp) iin lin 41 248meg 252meg", "setplot noise1",
                "wrdata noise_out.txt onoise_spectrum"]
     text = tank.tank_deck(corner, "input-referred noise", ["iin in_ac_n in_ac_p dc 0 ac 1"], control,
-                          trim_parameters(ctrim, gtrim), _without_klu(corner))
+                          trim_parameters(ctrim, gtrim), _without_klu(corner),
+                          tank.start_point(corner, gtrim))
     spice.run(text, corner.folder, "noise")
     freqs, gain = _complex_columns(corner.folder / "noise_gain.txt", ["gain"])
     noise = spice.read_wrdata(corner.folder / "noise_out.txt", ["onoise"])
