@@ -40,8 +40,8 @@ C {sg13g2_pr/rsil.sym} 400 -300 0 0 {name=RTP w=4e-6 l=19.3e-6 model=rsil body=v
 C {lab_pin.sym} 400 -330 0 0 {name=l5 lab=vdda}
 C {lab_pin.sym} 400 -270 0 0 {name=l6 lab=bp}
 T {36 ohm, 18 mV per DAC2 pulse} 420 -340 0 0 0.2 0.2 {}
-T {Sets the direct path at a tenth of one DAC1 pulse step
-at the decision (k = -0.1 for a 0.52 T loop delay). bp sits
+T {With pair B, sets the direct path at the decision
+(k near -0.17 of one DAC1 pulse step). bp sits
 9 mV below vdda, so pair B's base-collector is forward by
 at most 0.16 V.} 420 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 -300 0 0 {name=RTN w=4e-6 l=19.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -93,13 +93,14 @@ T {84 ohm, pair A gain near 6 dB.
 rppd rather than rsil so that pair A
 tracks the loads and pair B. rsil
 moved the A to B ratio by 2 dB.} 20 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RBP w=6e-6 l=12.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RBP w=6e-6 l=18.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l31 lab=ebp}
 C {lab_pin.sym} 400 230 0 0 {name=l32 lab=eb}
 T {Pair B gain knob, change RBP and RBN together.
-540 ohm each, about -11 dB. rppd like the loads,
+810 ohm each, about -14 dB, for k near -0.17 at the
+measured 0.54 to 0.56 T loop delay. rppd like the loads,
 so the gain holds over corners. Wide for matching.} 420 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RBN w=6e-6 l=12.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RBN w=6e-6 l=18.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l33 lab=ebn}
 C {lab_pin.sym} 600 230 0 0 {name=l34 lab=eb}
 T {as RBP} 620 240 0 0 0.2 0.2 {}

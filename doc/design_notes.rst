@@ -1405,3 +1405,96 @@ again before the clock restarts, and the variant reads 27 failures.
 sta::max_fanout_violation_count stopped OpenROAD 26Q2 with a segmentation fault in the timing
 script. The script now reads the violators from report_check_types instead, which lists none
 on the routed block, where four nets drive exactly the limit of 8 loads.
+
+11 Model bench
+==============
+
+The command bench model (benches/model.py) measures every parameter of the behavioural loop
+at its corner and then runs the model. The blocks are simulated through the corner's header
+and netlists, with the comparator and DAC extracted. bpdsm/blocks.py holds the benches and
+the fits, which are tested in tests/test_blocks.py. The loop bench feeds the model from the
+same functions, without offset, input noise or the clock receiver's jitter, which its
+noiseless transient does not have.
+
+=========================  ==============================================================
+Parameter                  Block bench
+=========================  ==============================================================
+f0, Q                      trim search of the tank bench (refined |Z| peak, signed Q)
+tau_c, high-pass gain      AC of the trimmed tank bench, (hp - hn) / (tankp - tankn)
+                           fitted as g s tau / (1 + s tau) from 1 to 100 MHz
+summer gain and pole       AC, (sn - sp) / (hp - hn) fitted as one pole from 10 MHz to 1 GHz
+direct path                AC, (sn - sp) per ampere of DAC2 (ip - in) sunk from d2p and d2n
+compression                ring-down through 50 mV (as the resonator bench)
+Reff                       input_gm at the pins at 251 MHz (as the loop bench)
+DAC edges and peaks        60 ns transient of the dac bench's parts, comparator toggling;
+                           half-height edges after the latch clock, peak = charge / width
+offset                     the offset bench's ramps, summer input to the decision
+input noise                .noise of the tank bench at the summer output over 248 to
+                           252 MHz, referred to the pins by the AC gain
+jitter                     0.5 ps at the pins, and the clock receiver's input-referred noise
+                           in its 3 dB band over the clock slope at the pins
+=========================  ==============================================================
+
+The run also checks that rppd and rsil make noise: one resistor of each, alone, reads 1.000
+of 4kTR in .noise at every corner. Both noise figures are estimates from .noise at the
+operating point.
+
+11.1 Jitter read at the limiting output
+---------------------------------------
+
+The first estimate divided the integrated noise of the DAC clock pair (30 mV rms at its
+balanced point, 1 MHz to 20 GHz) by the slope of that clock in the transient (11.9 mV/ps) and
+gave 2.5 ps at tt. At the balanced point the four stages have their full small-signal gain of
+113, which a limiting receiver never has on an edge, so that figure is far too high. The bench
+now refers the noise to the pins, integrates it over the receiver's 3 dB band and divides by
+the slope of the clock at the pins, which gives 0.027 ps at tt.
+
+11.2 Clock receiver operating point at fast_hot
+-----------------------------------------------
+
+With the DAC as its load, the noise deck's operating point failed at fast_hot (gmin and source
+stepping, NaN in the DAC). The DAC's clock input is now 80 fF per side and the comparator's
+50 fF, both estimates.
+
+11.3 Offset ramps stopped at fast_hot
+-------------------------------------
+
+The offset deck stopped at fast_hot with "timestep too small" in clock_rx's input pair at
+151 ns, with reltol 1e-4, with tighter abstol and vntol, with maxord 2, with a 7 ps or a 4 ps
+step ceiling and with gmin 1e-15. It ran through at reltol 5e-5, so the model bench retries the
+offset deck at that setting. The offset ramps were also shortened from 125 to 64 clocks each
+way (0.375 mV a decision), because the deck took about 8 CPU minutes a run and runs in every
+mismatch sample of two benches.
+
+11.4 Noise and gain grids
+-------------------------
+
+ngspice steps a logarithmic .noise grid slightly differently from an .ac grid with the same
+points per decade (0.24% apart at 20 GHz), and the first bench refused the pair. The gain is
+now carried to the noise grid in log frequency, and grids more than 1% apart still fail.
+
+11.5 Direct path sign
+---------------------
+
+The bench reads the summer's response (sn - sp) to DAC2's (ip - in), which is -10.2 ohm at tt,
+while the model subtracts r_direct times DAC2's current. The bench hands the model the negated
+figure, so k reads -0.24 at tt, where the design grid of section 9.4 is flat within about 1 dB
+from k = -0.15 to -0.3 at 0.55 T.
+
+11.6 Planted fault on Rcor
+--------------------------
+
+The planted circuit fault must fail a model row at every corner. Rcor ten times too long gave
+45.95 dB with the tt parameters of a first run (worst of 12 tones), too close to the limit to
+fail at every corner. Rcor a decade short (200 ohm, tests/faults/rcor_decade_short.patch) moves
+the high-pass corner to about 500 MHz and gave 31.9 dB, so that is the planted slip.
+
+11.7 gtrim target
+-----------------
+
+With the codes held, the four crossings moved 1/Q at tt by -0.00017 to +0.0035 (Q 139.8 held at
+143.1 and 93.9). The trimmed 1/Q must therefore lie within 0.00267 to 0.009 (Q 111 to 374), and
+half a gtrim step (up to 0.002 at tt and fast_hot) leaves 0.0047 to 0.007 for the target. The
+SNDR prefers a high Q, so the target moved from Q 170 to Q 200, the high end. tt now trims to
+gtrim 5 (Q 285.6), and its held crossings read Q 139.4 to 306.6 (model bench, tt). slow_cold and
+fast_hot keep their codes.
