@@ -1498,3 +1498,16 @@ half a gtrim step (up to 0.002 at tt and fast_hot) leaves 0.0047 to 0.007 for th
 SNDR prefers a high Q, so the target moved from Q 170 to Q 200, the high end. tt now trims to
 gtrim 5 (Q 285.6), and its held crossings read Q 139.4 to 306.6 (model bench, tt). slow_cold and
 fast_hot keep their codes.
+
+11.8 Direct path and loop delay chosen together
+-----------------------------------------------
+
+With the gtrim target at Q 200, the first model bench run at the three corners read 47.38,
+47.43 and 45.92 dB (tt, slow_cold, fast_hot), with k at -0.245, -0.216 and -0.258 and the
+loop delay at 548, 557 and 541 ps. Sweeping k with each corner's parameters moved the mean over
+the 12 tones up by 0.5 to 1 dB towards k = -0.15 to -0.18, and at fast_hot k = -0.17 gave
+49.7 dB on the worst tone of 2^16-sample records against 46.8 dB at -0.258. The longer record
+alone did not lift the worst tone, which stays near 249.5 MHz. Pair B's degeneration rose from
+540 to 810 ohm per side (l = 18.3 um), which sets k to -0.173, -0.152 and -0.183. The model
+bench then read 48.58, 47.35 and 48.54 dB, stable_rc20 1 at each corner, and sndr_held 47.15,
+46.15 and 47.15 dB.
