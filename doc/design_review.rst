@@ -223,13 +223,18 @@ supply. The findings below name the test or run that covers each and whether it 
      - Behavioural model errors (jitter cache, tank scale, loop delay, pole, SNDR bins, noise
        entry).
      - blocking for the model rows
-     - As stated in the finding.
-     - model bench and model tests: pending, listed in signoff/pending.
+     - As stated in the finding: jitter as edge charge, half-current tank drive, any loop
+       delay, the whole filter's pole at the measured peak, the signal bins' noise replaced,
+       noise at the tank input, fixed tone phases, summer pole and compression added.
+     - tests/test_model.py (against an ideal discrete-time loop and the transistor tank swing)
+       and the model bench with rows sndr, sndr_mismatch and stable_rc20. Exist.
    * - R12
      - SNDR below 46 dB inside the resonator rows.
      - serious
-     - Peak centred, Q high in its window, loop delay and direct path chosen together.
-     - model bench at each corner's trimmed and held values: pending.
+     - Q raised to the high end that the held drift allows (target Q 200); the direct path
+       set to k near -0.17 for the measured 0.54 to 0.56 T loop delay (pair B degeneration).
+     - model bench at each corner's trimmed values (row sndr) and held values (own row
+       sndr_held); make model-q80 records the Q = 80 case (design notes, section 9.2). Exist.
    * - R13
      - The whole-loop run took 24 minutes a corner.
      - serious for CI
@@ -248,9 +253,10 @@ supply. The findings below name the test or run that covers each and whether it 
    * - R16
      - Aiming gtrim at Q = 250 with 2% steps could leave the window under held drift.
      - blocking
-     - Trim aimed by net conductance at Q = 170 from the measured drift; span and steps as
+     - Trim aimed by net conductance at Q = 200 from the measured drift; span and steps as
        measured.
-     - resonator_held bench; the model at each corner's worst held f0 and Q is pending.
+     - resonator_held bench; the model bench at the four held crossings of each corner (own
+       row sndr_held). Exist.
    * - R17
      - The peak moved with the final gtrim code after ctrim was chosen.
      - serious

@@ -84,26 +84,28 @@ not built is listed, with its best figure, in `signoff/pending`, which CI prints
 ## Tools
 
 The project needs ngspice 45, xschem, Magic, KLayout with its Python module, Icarus Verilog,
-GNU make, Python 3 with numpy, scipy, matplotlib and pytest, the SG13G2 kit under `$PDK_ROOT`,
-and `signoff`, the sign-off command of the chip machine (`signoff help`). Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+OpenROAD with Yosys and the OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with
+numpy, scipy, matplotlib and pytest, the SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command of the chip machine (`signoff help`). Only a run whose last line is SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
 ```
-make sim        # whole circuit at typical (loop bench, 15 to 20 minutes), plots in doc/plots
-make pictures   # PNG pictures of the drawn cells in layout/
-make check      # unit tests, then signoff run on every configuration in signoff/
+make sim              # whole circuit at typical (loop bench), wake-up and spectrum plots in doc/plots
+make datasheet-plots  # resonator, DAC and model benches at typical, the datasheet's plots
+make pictures         # PNG pictures of the drawn cells in layout/
+make sequencer flow   # wake_seq's Icarus benches, and its OpenROAD flow
+make check            # unit tests, then signoff run on every configuration in signoff/
 make model-q80 model-offset model-delay   # model sweeps, design values or MODEL_ARGS
 make model-plots MODEL_JSON=FILE          # model spectrum and SNDR against level in doc/plots
 ```
 
-`make sim` says what it runs, prints every row of the loop bench and draws the plots whatever
-the rows say. It fails only when the bench measured nothing. `make check` is the test command
-that CI runs (`.ci/run`). The model targets take `--json FILE` and `name=value` pairs in
-MODEL_ARGS (for example `MODEL_ARGS="q=135 offset=2e-3"`), and their tables are recorded in the
-design notes, section 9.
+`make sim` and `make datasheet-plots` say what they run and draw their plots whatever the rows
+say. `make check` is the test command that CI runs (`.ci/run`). The model targets take
+`--json FILE` and `name=value` pairs in MODEL_ARGS (for example `MODEL_ARGS="q=135 offset=2e-3"`),
+and their tables are recorded in the design notes, section 9. The model bench writes the
+parameters it measured at its corner to `parameters.json` in its run folder.
 
 ## Layout of the repository
 
@@ -115,8 +117,9 @@ The folders are listed below.
 | spice/ | the core, hand-written SPICE |
 | layout/ | Magic Tcl scripts of the drawn cells (comparator, dac), their pictures and the picture script |
 | rtl/ | wake_seq, the wake-up sequencer (SystemVerilog) |
+| flow/ | OpenROAD flow settings, constraints and timing script of wake_seq |
 | benches/ | ngspice decks, command benches and the shared testbench parts |
 | bpdsm/ | measurement code, trim search, behavioural loop model, plots |
 | tests/ | unit tests; tests/faults holds the planted faults |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| doc/ | design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, plots |
