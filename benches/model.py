@@ -12,8 +12,7 @@ from bpdsm import bench, blocks, fullscale, measure, model, spice, tank  # noqa:
 import offset_post  # noqa: E402
 import resonator  # noqa: E402
 
-TRIM_CONDITION = (27.0, 2.5)
-CROSSINGS = [(-40.0, 2.25), (-40.0, 2.75), (85.0, 2.25), (85.0, 2.75)]
+TRIM_CONDITION, CROSSINGS = tank.TRIM_CONDITION, tank.HELD_CROSSINGS
 OFFSET_DECK = bench.ROOT / "benches" / "offset.sp"
 LEAST_NOISE_RATIO = 0.5
 # L / Rs of the bench coil, which the high-pass must match
@@ -48,10 +47,7 @@ def held_tanks(corner, result):
     print(f"held ctrim = {result.ctrim}, gtrim = {result.gtrim} (found at 27 C and 2.5 V)")
     found = {}
     for temp, vdd in CROSSINGS:
-        held = tank.HeldCorner(corner, temp, vdd)
-        held.settle(result.ctrim, result.gtrim)
-        f_peak, q = tank.gtrim_table(held, result.ctrim, result.f_peak_mhz * 1e6, "held",
-                                     [result.gtrim])[result.gtrim]
+        _, f_peak, q = tank.held(corner, result, temp, vdd)
         found[tank.HeldCorner.label(temp, vdd)] = (f_peak, q)
     return found
 

@@ -10,8 +10,7 @@ from bpdsm import bench, tank, trim  # noqa: E402
 
 import resonator  # noqa: E402
 
-TRIM_CONDITION = (27.0, 2.5)
-CROSSINGS = [(-40.0, 2.25), (-40.0, 2.75), (85.0, 2.25), (85.0, 2.75)]
+TRIM_CONDITION, CROSSINGS = tank.TRIM_CONDITION, tank.HELD_CROSSINGS
 
 
 def describe(name):
@@ -34,10 +33,7 @@ def main():
 
     figures = {}
     for temp, vdd in CROSSINGS:
-        held = tank.HeldCorner(corner, temp, vdd)
-        held.settle(result.ctrim, result.gtrim)
-        f_peak, q = tank.gtrim_table(held, result.ctrim, result.f_peak_mhz * 1e6, "held",
-                                     [result.gtrim])[result.gtrim]
+        held, f_peak, q = tank.held(corner, result, temp, vdd)
         _, ratio = resonator.ring_down(held, result.ctrim, result.gtrim)
         name = crossing_name(temp, vdd)
         figures[name] = {"q": q, "ring_ratio": ratio,

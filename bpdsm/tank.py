@@ -202,6 +202,19 @@ class HeldCorner:
             raise spice.SimulationError(f"no start point; {error}") from None
 
 
+TRIM_CONDITION = (27.0, 2.5)
+HELD_CROSSINGS = [(-40.0, 2.25), (-40.0, 2.75), (85.0, 2.25), (85.0, 2.75)]
+
+
+def held(corner, result, temp, vdd):
+    """A trim search's codes held at another temperature and supply: the condition, peak and Q."""
+    condition = HeldCorner(corner, temp, vdd)
+    condition.settle(result.ctrim, result.gtrim)
+    f_peak, q = gtrim_table(condition, result.ctrim, result.f_peak_mhz * 1e6, "held",
+                            [result.gtrim])[result.gtrim]
+    return condition, f_peak, q
+
+
 def settled(corner, temp=None, vdd=None):
     """The corner (or its process at another temperature and supply) with a start point.
 
