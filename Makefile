@@ -102,18 +102,21 @@ build/model/design.json: bpdsm/model.py
 # -----------------------------------------------------------------------------
 # Datasheet plots at typical
 # -----------------------------------------------------------------------------
-# Each bench runs on its own, and a missed row still draws its plot.
-PLOT_RUNS = build/signoff/plots
+# The plots are drawn from the tt run folders of a finished signoff run, by default
+# that of make check. datasheet-runs makes such folders with the four benches alone.
+PLOT_SPEC ?= build/signoff/bpdsm/spec
 
-.PHONY: datasheet-plots
+.PHONY: datasheet-runs datasheet-plots
 
-datasheet-plots: all pictures
-	-signoff sim signoff/bpdsm.toml resonator --corner tt --samples 0 --out $(PLOT_RUNS)/resonator
-	-signoff sim signoff/bpdsm.toml dac --corner tt --out $(PLOT_RUNS)/dac
-	-signoff sim signoff/bpdsm.toml model --corner tt --samples 0 --out $(PLOT_RUNS)/model
-	$(PYTHON) -m bpdsm.plots resonator $(PLOT_RUNS)/resonator/spec/resonator/tt doc/plots
-	$(PYTHON) -m bpdsm.plots dac $(PLOT_RUNS)/dac/spec/dac/tt doc/plots
-	$(MAKE) model-plots MODEL_JSON=$(PLOT_RUNS)/model/spec/model/tt/parameters.json
+datasheet-runs: all
+	-signoff sim signoff/bpdsm.toml resonator dac loop model --corner tt --samples 0 \
+	    --out build/signoff/plots
+
+datasheet-plots: pictures
+	$(PYTHON) -m bpdsm.plots resonator $(PLOT_SPEC)/resonator/tt doc/plots
+	$(PYTHON) -m bpdsm.plots dac $(PLOT_SPEC)/dac/tt doc/plots
+	$(PYTHON) -m bpdsm.plots loop $(PLOT_SPEC)/loop/tt doc/plots
+	$(MAKE) model-plots MODEL_JSON=$(PLOT_SPEC)/model/tt/parameters.json
 
 # -----------------------------------------------------------------------------
 # Layouts

@@ -93,7 +93,8 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pen
 
 ```
 make sim              # whole circuit at typical (loop bench), wake-up and spectrum plots in doc/plots
-make datasheet-plots  # resonator, DAC and model benches at typical, the datasheet's plots
+make datasheet-plots  # the datasheet's plots from the tt runs of the last make check
+make datasheet-runs   # the four benches behind those plots at tt alone (then PLOT_SPEC=build/signoff/plots/spec)
 make pictures         # PNG pictures of the drawn cells in layout/
 make sequencer flow   # wake_seq's Icarus benches, and its OpenROAD flow
 make check            # unit tests, then signoff run on every configuration in signoff/
@@ -101,8 +102,7 @@ make model-q80 model-offset model-delay   # model sweeps, design values or MODEL
 make model-plots MODEL_JSON=FILE          # model spectrum and SNDR against level in doc/plots
 ```
 
-`make sim` and `make datasheet-plots` say what they run and draw their plots whatever the rows
-say. `make check` is the test command that CI runs (`.ci/run`). The model targets take
+`make sim` says what it runs and draws its plots whatever the rows say. `make check` is the test command that CI runs (`.ci/run`). The model targets take
 `--json FILE` and `name=value` pairs in MODEL_ARGS (for example `MODEL_ARGS="q=135 offset=2e-3"`),
 and their tables are recorded in the design notes, section 9. The model bench writes the
 parameters it measured at its corner to `parameters.json` in its run folder.
