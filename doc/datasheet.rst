@@ -72,7 +72,81 @@ Coil                                     20 nH, Q = 5 at 250 MHz, centre tap at 
 4 Performance
 =============
 
-RESULTS
+The figures below come from one clean-clone CI run of the sign-off configuration
+(signoff/bpdsm.toml, commit 91a06c8). Every bench simulates the comparator and the DAC as
+extracted from their layouts (capacitance only) and every other block as its xschem schematic
+with estimated wire loads. The model rows run the behavioural loop with parameters measured by
+the model bench at the same corner. The bench that made each figure is named beside it.
+
+The rows of the specification read as follows.
+
+==============================  ==========  ==========  ==========  ================  ============
+Row                             tt          slow_cold   fast_hot    Limit             Bench
+==============================  ==========  ==========  ==========  ================  ============
+sndr (model, dB)                48.58       47.35       48.54       at least 46       model
+sndr_mismatch (model, dB)       37.79                               at least 46       model, 5
+                                (worst)                                               samples
+sndr_stretch (model, dB)        48.58       47.35       48.54       50, stretch       model
+stable_rc20 (model)             1           1           1           1                 model
+resonator_peak (MHz)            249.29      249.06      249.81      248.75 to 251.25  resonator
+resonator_q                     285.6       164.2       160.3       80 to 400         resonator
+resonator_quiet                 0.0036      0.0001      0.0001      at most 0.5       resonator
+dac_settling (ps)               167.6       196.0       143.7       at most 300       dac
+function (dBFS)                 -5.39       -5.38       -5.84       -7.5 to -4.5      loop
+wakeup_valid (ns)               131.1       131.1       131.1       at most 200       loop
+model_agreement (dB)            0.18        0.14        0.13        at most 1         loop
+npn_vce (V)                     1.19        1.20        1.25        at most 1.5       loop
+lv_stress (V)                   1.20        1.08        1.32        at most 1.32      loop
+active_power (mW)               45.2                                at most 60        loop
+powerdown_current (uA)                                  0.17        at most 2         powerdown
+bias_loop_stability (deg)       65.2        68.6        59.1        at least 45       stability
+sequencer failures              0                                   0                 sequencer
+sequencer unknown outputs       0                                   0                 sequencer
+setup, hold slack (ns)          5.013,                              at least 0        flow
+                                0.151
+derate (%)                      5                                   at least 5        flow
+route violations                0                                   0                 flow
+==============================  ==========  ==========  ==========  ================  ============
+
+The project's own rows follow. The held rows keep the codes found at 27 C and 2.5 V for the
+corner's process and read the worst of the four crossings of -40 and 85 C with 2.25 and 2.75 V.
+
+==============================  ==========  ==========  ==========  ================  ============
+Row                             tt          slow_cold   fast_hot    Limit             Bench
+==============================  ==========  ==========  ==========  ================  ============
+sndr_held (model, dB)           47.15       46.15       47.15       at least 46       model
+resonator_held_q                306.6       246.2       96.0        80 to 400         resonator_held
+resonator_held_peak (%)         -0.361      -0.378      -0.159      within 0.5        resonator_held
+resonator_compression (%)       0.516       0.653       0.290       at most 1         resonator
+hold_margin (ps)                39.9        42.9        34.6        at least 20       dac
+tail_ptat (%)                   2.15        3.49        2.94        at most 5         tails
+npn_forward_bc (V)              0.227       0.186       0.253       at most 0.3       tails
+input_common_mode (mV)          -5.8        -2.4        7.5         within 50         stability
+offset_sigma (mV)               3.60                                at most 1         offset, 10
+                                                                                      samples
+==============================  ==========  ==========  ==========  ================  ============
+
+The model bench measured the parameters below (model bench, same run). The input noise and the
+clock receiver's jitter are estimates from .noise. The residual low-pass term is the measured
+high-pass time constant against L/Rs of the coil.
+
+================================  ==========  ==========  ==========
+Parameter                         tt          slow_cold   fast_hot
+================================  ==========  ==========  ==========
+loop delay, DAC1 (ps)             548         557         541
+DAC1 peak (mA)                    0.992       0.747       1.205
+k, direct path                    -0.173      -0.152      -0.183
+residual low-pass term (%)        -2.8        16.5        -19.9
+input noise at the pins (nV/rtHz) 29.2        23.3        32.4
+jitter at the DAC edges (ps)      0.50        0.50        0.50
+model full scale (V)              0.218       0.150       0.268
+================================  ==========  ==========  ==========
+
+The loop bench's full scale is DAC1's average current for a held data value times Reff at the
+pins, 0.219 V peak differential at tt. The residual low-pass term follows the spread of rppd and
+cap_cmim, which move Rcor and Ccor together; the model keeps every corner stable with Rcor and
+Ccor each moved by 20% on top of it. The model's SNDR against input level and its spectrum are
+shown in section 8.
 
 5 Trims
 =======
@@ -162,4 +236,13 @@ and LVS clean, and every bench simulates their extracted netlists (capacitance o
 10 Unmet rows
 =============
 
-UNMET
+Two rows are not met. Both stand in signoff/pending with their best figures.
+
+* sndr_mismatch: 42.81, 42.32, 37.79, 49.25 and 47.54 dB in the five mismatch samples at tt
+  (model bench). The samples' offsets from the summer input to the decision are 3.00, -3.19,
+  6.56, 0.38 and 0.94 mV, and the model loses about 3 dB at 2 mV of offset and 7 dB at 4 mV.
+* offset_sigma (own row): 3.60 mV sigma over 10 samples against 1 mV (offset bench). The
+  comparator's single two-emitter input pair gives about 3.6 mV sigma at its own input, and the
+  summer adds about as much again.
+
+The stretch row (50 dB) is printed and not reached: 47.35 dB at slow_cold.

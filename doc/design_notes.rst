@@ -133,7 +133,7 @@ pair A stays at 32 instances.
 2 Open points
 =============
 
-The points below are open after the second cut. Sections 3 to 8 give the runs behind them.
+The points below are open. Sections 3 to 11 give the runs behind them.
 
 * The held peak drifts -0.14% to +0.16% over temperature with the codes held, several times the
   0.035% that the peak budget leaves for capacitance drift (section 5.5). The held-peak row is
@@ -146,6 +146,11 @@ The points below are open after the second cut. Sections 3 to 8 give the runs be
 * The comparator keeps its last decision at a 1 mV input (section 7.3).
 * The model misses 46 dB at Q = 80 with the peak 0.5% off (44.91 dB), and at 0.65 T of loop
   delay for every direct path in the grid (section 9).
+* The model bench meets 46 dB at the three corners with 1.3 to 2.6 dB to spare, and the held
+  crossings with 0.15 to 1.15 dB (section 11.8). Its worst tone sits near 249.5 MHz at every
+  corner, and the 50 dB stretch row is not reached.
+* In mismatch samples the offset from the summer input to the decision (3 mV in the first two
+  samples) takes the model SNDR to about 42 dB, so sndr_mismatch fails until the offset is cut.
 
 3 Input bias regulator
 ======================
@@ -1511,3 +1516,13 @@ alone did not lift the worst tone, which stays near 249.5 MHz. Pair B's degenera
 540 to 810 ohm per side (l = 18.3 um), which sets k to -0.173, -0.152 and -0.183. The model
 bench then read 48.58, 47.35 and 48.54 dB, stable_rc20 1 at each corner, and sndr_held 47.15,
 46.15 and 47.15 dB.
+
+11.9 SNDR in mismatch samples
+-----------------------------
+
+The model bench over the five fixed-seed mismatch samples at tt (CI run of commit 91a06c8)
+read 42.81, 42.32, 37.79, 49.25 and 47.54 dB, with offsets from the summer input to the
+decision of 3.00, -3.19, 6.56, 0.38 and 0.94 mV. The other parameters moved little from the
+nominal run (48.58 dB, offset 0.00 mV), so the offset sets the row, as the offset sweep of
+section 9.3 predicts. sndr_mismatch stays listed in signoff/pending with 37.79 dB until the
+offset is cut (section 8.11, row offset_sigma). This is the row's first recorded attempt.

@@ -42,44 +42,47 @@ must reach their bias before valid.
 
 ## Results
 
-The figures below are from `signoff sim` runs of the benches in `signoff/bpdsm.toml`, one bench
-at a time on this machine, with the comparator and the DAC simulated as extracted from their
-layouts and every other block as its xschem schematic with estimated wire loads. The run that
-made each figure is named by its bench. The loop, resonator, held, tails, dac and stability
-figures are from the three locked corners (tt, slow_cold, fast_hot).
-
-The rows of the specification and the project's own rows read as follows.
+The figures below are from one clean-clone CI run (`.ci/run`, commit 91a06c8, empty HOME) of
+the benches in `signoff/bpdsm.toml`, with the comparator and the DAC simulated as extracted from
+their layouts and every other block as its xschem schematic with estimated wire loads. The model
+rows run the behavioural loop on parameters that the model bench measured at the same corner.
+The datasheet (doc/datasheet.rst) gives the parameters and the plots.
 
 | Row | tt | slow_cold | fast_hot | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| function (tone at -6 dBFS) | -5.65 dBFS | -5.42 dBFS | -5.89 dBFS | -7.5 to -4.5 | extracted comparator and DAC | loop |
-| wakeup_valid | 131.1 ns | 131.1 ns | 131.1 ns | at most 200 | as above | loop |
-| model_agreement | 0.11 dB | 0.28 dB | 0.10 dB | at most 1 | model and transistors | loop |
-| npn_vce | 1.19 V | 1.20 V | 1.25 V | at most 1.5 | as above | loop |
-| lv_stress | 1.20 V | 1.08 V | 1.32 V | at most 1.32 | as above | loop |
-| active_power | 45.0 mW | | | at most 60 | as above | loop |
-| resonator_peak | 249.35 MHz | 249.06 MHz | 249.81 MHz | 248.75 to 251.25 | schematic | loop (its trim search) |
-| resonator_q | 139.8 | 164.2 | 160.3 | 80 to 400 | schematic | loop (its trim search) |
-| resonator_quiet | 0.0000 | 0.0001 | 0.0001 | at most 0.5 | schematic | resonator |
-| resonator_held_q (worst crossing) | 97.5 | 94.0 | 100.2 | 80 to 400 | schematic | resonator_held |
-| resonator_held_peak | -0.34% | -0.36% | -0.16% | within 0.5% | schematic | resonator_held |
-| dac_settling | 161.5 ps | 189.2 ps | 138.3 ps | at most 300 | extracted DAC | dac |
-| hold_margin | 35.4 ps | 40.0 ps | 30.3 ps | at least 20 | extracted DAC | dac |
-| tail_ptat | 2.15% | 3.47% | 2.94% | at most 5 | schematic | tails |
-| npn_forward_bc | 0.23 V | 0.19 V | 0.28 V | at most 0.3 | schematic | tails |
-| bias_loop_stability | 65.3 deg | 68.8 deg | 59.2 deg | at least 45 | schematic | stability |
-| powerdown_current | | | 0.14 uA | at most 2 | schematic | powerdown |
-| no_vddl_current | | | 0.18 uA | at most 2 | schematic | no_vddl |
-| offset_sigma, unmet | 3.65 mV | | | at most 1 | extracted comparator and DAC | offset, 10 samples |
+| sndr | 48.58 dB | 47.35 dB | 48.54 dB | at least 46 | model | model |
+| sndr_mismatch, unmet | 37.79 dB (worst of 5) | | | at least 46 | model | model, 5 samples |
+| sndr_stretch, not reached | 48.58 dB | 47.35 dB | 48.54 dB | 50, stretch | model | model |
+| stable_rc20 | 1 | 1 | 1 | 1 | model | model |
+| sndr_held (own row) | 47.15 dB | 46.15 dB | 47.15 dB | at least 46 | model | model |
+| function (tone at -6 dBFS) | -5.39 dBFS | -5.38 dBFS | -5.84 dBFS | -7.5 to -4.5 | transistors | loop |
+| wakeup_valid | 131.1 ns | 131.1 ns | 131.1 ns | at most 200 | transistors | loop |
+| model_agreement | 0.18 dB | 0.14 dB | 0.13 dB | at most 1 | model and transistors | loop |
+| npn_vce | 1.19 V | 1.20 V | 1.25 V | at most 1.5 | transistors | loop |
+| lv_stress | 1.20 V | 1.08 V | 1.32 V | at most 1.32 | transistors | loop |
+| active_power | 45.2 mW | | | at most 60 | transistors | loop |
+| resonator_peak | 249.29 MHz | 249.06 MHz | 249.81 MHz | 248.75 to 251.25 | transistors | resonator |
+| resonator_q | 285.6 | 164.2 | 160.3 | 80 to 400 | transistors | resonator |
+| resonator_quiet | 0.0036 | 0.0001 | 0.0001 | at most 0.5 | transistors | resonator |
+| resonator_held_q (worst crossing) | 306.6 | 246.2 | 96.0 | 80 to 400 | transistors | resonator_held |
+| resonator_held_peak | -0.361% | -0.378% | -0.159% | within 0.5% | transistors | resonator_held |
+| dac_settling | 167.6 ps | 196.0 ps | 143.7 ps | at most 300 | extracted DAC | dac |
+| hold_margin | 39.9 ps | 42.9 ps | 34.6 ps | at least 20 | extracted DAC | dac |
+| tail_ptat | 2.15% | 3.49% | 2.94% | at most 5 | transistors | tails |
+| npn_forward_bc | 0.23 V | 0.19 V | 0.25 V | at most 0.3 | transistors | tails |
+| bias_loop_stability | 65.2 deg | 68.6 deg | 59.1 deg | at least 45 | transistors | stability |
+| powerdown_current | | | 0.17 uA | at most 2 | transistors | powerdown |
+| no_vddl_current | | | 0.17 uA | at most 2 | transistors | no_vddl |
+| offset_sigma, unmet | 3.60 mV | | | at most 1 | extracted comparator and DAC | offset, 10 samples |
+| sequencer failures, unknown outputs | 0, 0 | | | 0 | RTL in Icarus | sequencer |
+| setup and hold slack, derate | 5.013 ns, 0.151 ns, 5% | | | at least 0, 0, 5 | routed wake_seq | flow |
+| route violations | 0 | | | 0 | routed wake_seq | flow |
 
-The loop figures come from one run of the loop bench at each corner (trim search, full scale,
-then the whole circuit from power-up with the sequencer, about 21 CPU minutes for the
-whole-circuit transient at each corner). The tails figures were run before the comparator and
-the DAC were drawn, and the ring ratios and held figures before the resonator got its start-up
-kick on the cascode line and its wider base pull-ups (design notes, sections 8.8 and 8.10).
-Those two changes moved Q after trim from 148.1, 174.7 and 172.8 to the figures above. The comparator's own offset, quoted untrimmed, is 3.59 mV sigma over the
-same 10 samples. A whole `.ci/run` on a clean clone with an empty HOME took 31 minutes on 8 cores (commit 2ca9eb7, whose only unlisted failure was the tails bench on the extracted comparator, since mended). The model figures (sndr, stable_rc20) are not built yet. Every row not met or
-not built is listed, with its best figure, in `signoff/pending`, which CI prints.
+The resonator mismatch rows are met in all five samples at tt (Q 150.7 to 270.1, peaks 249.27 to
+249.39 MHz, ring ratio at most 0.044). The model's input noise and the clock receiver's jitter
+are estimates from .noise. The loop bench's whole-circuit transient takes about 25 CPU minutes a
+corner, and the whole CI run took about TIME minutes on 8 cores. Every row not met is listed,
+with its best figure, in `signoff/pending`, which CI prints.
 
 ## Tools
 
