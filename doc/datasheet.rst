@@ -137,7 +137,7 @@ loop delay, DAC1 (ps)             548         557         541
 DAC1 peak (mA)                    0.992       0.747       1.205
 k, direct path                    -0.173      -0.152      -0.183
 residual low-pass term (%)        -2.8        16.5        -19.9
-input noise at the pins (nV/rtHz) 29.2        23.3        32.4
+input noise at pins (nV/rtHz)     29.2        23.3        32.4
 jitter at the DAC edges (ps)      0.50        0.50        0.50
 model full scale (V)              0.218       0.150       0.268
 ================================  ==========  ==========  ==========
@@ -156,7 +156,7 @@ The trims are static pins, set once per part at 27 C and 2.5 V and then held. ct
 negative-resistance pair in 8 steps of about 2% of the tank loss. The search runs on the tank
 with its real neighbours and takes three passes:
 
-1. ctrim: the code whose |Z| peak is nearest 250 MHz, at gtrim 3.
+1. ctrim: the code whose impedance peak is nearest 250 MHz, at gtrim 3.
 2. gtrim: the code whose net conductance (1/Q) is nearest that of Q = 170, at that ctrim.
 3. ctrim again at the final gtrim, because the peak moves with the net conductance.
 

@@ -1424,7 +1424,7 @@ noiseless transient does not have.
 =========================  ==============================================================
 Parameter                  Block bench
 =========================  ==============================================================
-f0, Q                      trim search of the tank bench (refined |Z| peak, signed Q)
+f0, Q                      trim search of the tank bench (refined impedance peak, signed Q)
 tau_c, high-pass gain      AC of the trimmed tank bench, (hp - hn) / (tankp - tankn)
                            fitted as g s tau / (1 + s tau) from 1 to 100 MHz
 summer gain and pole       AC, (sn - sp) / (hp - hn) fitted as one pole from 10 MHz to 1 GHz

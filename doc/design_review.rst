@@ -47,7 +47,7 @@ The first review found the following cases.
        +-7%, nominal at mid code.
      - resonator bench prints Q for every gtrim code at every corner. Exists.
    * - F4
-     - An AC sweep reads the same |Z| for +G and -G, and a large kick decays to the limit cycle,
+     - An AC sweep reads the same impedance magnitude for +G and -G, and a large kick decays to the limit cycle,
        so an oscillating tank could pass.
      - serious
      - Q signed from the impedance phase at the peak; ring-down from a 15 mV kick set by .ic;
