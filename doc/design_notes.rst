@@ -151,6 +151,11 @@ The points below are open. Sections 3 to 11 give the runs behind them.
   corner, and the 50 dB stretch row is not reached.
 * In mismatch samples the offset from the summer input to the decision (3 mV in the first two
   samples) takes the model SNDR to about 42 dB, so sndr_mismatch fails until the offset is cut.
+* The clean-clone CI run of 91a06c8 took 102 minutes on 8 cores, with another job on two of
+  them. The model bench runs 11 times (three corners, five samples and the Rcor fault at three
+  corners), and at fast_hot its offset deck runs twice because the first try at reltol 1e-4
+  stops (section 11.3). Running that deck at 5e-5 from the start at fast_hot, and sharing the
+  block parameters of a corner between the model and loop benches' runs, are the first cuts.
 
 3 Input bias regulator
 ======================

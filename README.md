@@ -81,7 +81,9 @@ The datasheet (doc/datasheet.rst) gives the parameters and the plots.
 The resonator mismatch rows are met in all five samples at tt (Q 150.7 to 270.1, peaks 249.27 to
 249.39 MHz, ring ratio at most 0.044). The model's input noise and the clock receiver's jitter
 are estimates from .noise. The loop bench's whole-circuit transient takes about 25 CPU minutes a
-corner, and the whole CI run took about TIME minutes on 8 cores. Every row not met is listed,
+corner. The whole CI run took 102 minutes on 8 cores, while another job held two of them: the
+spec group 67 minutes and the four planted faults 30 minutes, of which the Rcor fault reruns the
+model bench at every corner. That is above the 30 minutes CI aims at (design notes, section 2). Every row not met is listed,
 with its best figure, in `signoff/pending`, which CI prints.
 
 ## Tools
