@@ -64,11 +64,16 @@ sim: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Benches of one check share ngspice runs of the same deck through build/memo (see
+# bpdsm/spice.py, deck_key). It starts empty, so nothing from an earlier check is reused.
+MEMO = $(CURDIR)/build/memo
+
 check: all test
+	rm -rf $(MEMO)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    BPDSM_MEMO=$(MEMO) signoff run $$config || exit 1; \
 	done
 
 clean:

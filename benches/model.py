@@ -9,11 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bpdsm import bench, blocks, fullscale, measure, model, spice, tank  # noqa: E402
 
-import offset_post  # noqa: E402
 import resonator  # noqa: E402
 
 TRIM_CONDITION, CROSSINGS = tank.TRIM_CONDITION, tank.HELD_CROSSINGS
-OFFSET_DECK = bench.ROOT / "benches" / "offset.sp"
 LEAST_NOISE_RATIO = 0.5
 # L / Rs of the bench coil, which the high-pass must match
 TANK_TAU = 20e-9 / 6.28
@@ -22,23 +20,6 @@ TANK_TAU = 20e-9 / 6.28
 # -----------------------------------------------------------------------------
 # Block figures
 # -----------------------------------------------------------------------------
-def offsets(corner):
-    """Offsets from the offset bench's ramps, retried at a tighter reltol where one stops.
-
-    At fast_hot the clock receiver's input pair stops the run with "timestep too
-    small" at reltol 1e-4, and runs through at 5e-5.
-    """
-    text = bench.include(OFFSET_DECK).splitlines()
-    failures = []
-    for options in (blocks.DAC_OPTIONS, blocks.DAC_OPTIONS.replace("1e-4", "5e-5")):
-        try:
-            spice.run("\n".join([text[0], *corner.header, options, *text[1:], ""]), corner.folder, "offset")
-            return offset_post.offsets(corner.folder)
-        except spice.SimulationError as error:
-            failures.append(f"{options}: {error}")
-    raise spice.SimulationError(" | ".join(failures))
-
-
 def held_tanks(corner, result):
     """Peak and Q at the four crossings with the codes found at 27 C and 2.5 V."""
     if (corner.temp, corner.vdd) != TRIM_CONDITION:
@@ -77,7 +58,7 @@ def parameters(corner):
     reff, _ = fullscale.input_reff(corner)
     dac = blocks.dac_timing(corner, *codes)
     total_jitter, own_jitter = blocks.jitter(clock_noise, dac["clock_slope"])
-    offset = offsets(corner)
+    offset = blocks.offsets(corner)
 
     figures = {"f_peak_mhz": result.f_peak_mhz, "q_eff": result.q_eff,
                "tau_c_ns": paths["tau_c"] * 1e9, "residual_lowpass_pct": 100 * (paths["tau_c"] / TANK_TAU - 1),

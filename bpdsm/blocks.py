@@ -5,7 +5,7 @@
 
 import numpy as np
 
-from . import measure, model, spice, tank
+from . import loop, measure, model, spice, tank
 from .bench import PERIOD, ROOT, deck, include, trim_parameters
 
 CLOCK_JITTER_PINS = 0.5e-12
@@ -18,6 +18,9 @@ DAC_START = 40e-9
 NOISE_BAND = (248e6, 252e6)
 HIGHPASS_BAND = (1e6, 100e6)
 SUMMER_BAND = (10e6, 1e9)
+# the offset deck's ramps: up from -12 mV at 50 ns, turning at 114 ns, 63 decisions each way
+OFFSET_DECK = ROOT / "benches" / "offset.sp"
+OFFSET_RAMP = (50e-9, 114e-9, 63)
 
 
 # -----------------------------------------------------------------------------
@@ -242,6 +245,48 @@ def dac_timing(corner, ctrim, gtrim):
     late = t > DAC_START
     figures["clock_slope"] = crossing_slope(t[late], data["ck"][late])
     return figures
+
+
+def ramp_offsets(folder, ramp=OFFSET_RAMP):
+    """Offset and hysteresis of the summer path and of the bare comparator, in mV.
+
+    Read from the offset deck's slow ramps: the mean of the up and down flip points is
+    the offset, their difference the hysteresis.
+    """
+    start, turn, decisions = ramp
+    data = spice.read_wrdata(folder / "offset_wave.txt", ["clk", "doutp", "doutn", "doutp2", "doutn2", "ramp"])
+    t = data["scale"]
+    up_edges, up_reads = loop.sample_instants(t, data["clk"], start, decisions)
+    down_edges, down_reads = loop.sample_instants(t, data["clk"], turn, decisions)
+    # the master samples at the rising edge, so that is where the input is read
+    up_levels = np.interp(up_edges, t, data["ramp"])
+    down_levels = np.interp(down_edges, t, data["ramp"])[::-1]
+    figures = {}
+    for name, (positive, negative) in [("offset", ("doutp", "doutn")),
+                                       ("offset_cmp", ("doutp2", "doutn2"))]:
+        up = measure.flip_point(up_levels, measure.bits_from_cml(t, data[positive], data[negative], up_reads))
+        down_bits = measure.bits_from_cml(t, data[positive], data[negative], down_reads)[::-1]
+        down = measure.flip_point(down_levels, down_bits)
+        figures[f"{name}_mv"] = 1e3 * (up + down) / 2
+        figures[f"{name}_hysteresis_mv"] = 1e3 * (up - down)
+    return figures
+
+
+def offsets(corner):
+    """Offsets from the offset deck's ramps, retried at a tighter reltol where one stops.
+
+    At fast_hot the clock receiver's input pair stops the run with "timestep too
+    small" at reltol 1e-4, and runs through at 5e-5.
+    """
+    text = include(OFFSET_DECK).splitlines()
+    failures = []
+    for options in (DAC_OPTIONS, DAC_OPTIONS.replace("1e-4", "5e-5")):
+        try:
+            spice.run("\n".join([text[0], *corner.header, options, *text[1:], ""]), corner.folder, "offset")
+            return ramp_offsets(corner.folder)
+        except spice.SimulationError as error:
+            failures.append(f"{options}: {error}")
+    raise spice.SimulationError(" | ".join(failures))
 
 
 def in_band_rms(freqs, output_noise, gain):

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bpdsm import blocks
+from bpdsm import blocks, measure, spice
 from bpdsm.measure import MeasureError
 
 FREQS = np.logspace(6, np.log10(3e9), 200)
@@ -151,3 +151,52 @@ def test_on_grid_carries_a_response_and_refuses_another_grid():
         blocks.on_grid(freqs * 1.02, freqs, response)
     with pytest.raises(MeasureError):
         blocks.on_grid(freqs[:-1], freqs, response)
+
+
+# -----------------------------------------------------------------------------
+# Offset ramps
+# -----------------------------------------------------------------------------
+def _ramp_wave(folder, offset, offset_cmp, hysteresis=0.8e-3):
+    """The offset deck's waves for a latch that flips at offset +- hysteresis / 2."""
+    t = np.arange(0, 180e-9, 5e-12)
+    clk = np.sin(2 * np.pi * 1e9 * t - np.pi / 2)
+    start, turn, _ = blocks.OFFSET_RAMP
+    ramp = np.interp(t, [0, start, turn, 178e-9], [-12e-3, -12e-3, 12e-3, -12e-3])
+    edges = measure.crossings(t, clk, rising=True)
+    columns = [clk]
+    for threshold in (offset, offset_cmp):
+        state, out = -1.0, np.empty_like(t)
+        for index, edge in enumerate(np.append(edges, t[-1] + 1)):
+            level = np.interp(edge, t, ramp)
+            if level > threshold + hysteresis / 2:
+                state = 1.0
+            elif level < threshold - hysteresis / 2:
+                state = -1.0
+            following = edges[index + 1] if index + 1 < edges.size else t[-1] + 1
+            # the decision shows 100 ps after its edge and holds to the next one
+            out[(t >= edge + 100e-12) & (t < following + 100e-12)] = state
+        out[t < edges[0] + 100e-12] = -1.0
+        columns += [0.2 * out, -0.2 * out]
+    np.savetxt(folder / "offset_wave.txt", np.column_stack([t, *columns, ramp]))
+
+
+def test_ramp_offsets_reads_each_path_with_its_sign(tmp_path):
+    _ramp_wave(tmp_path, 3e-3, -1.5e-3)
+    found = blocks.ramp_offsets(tmp_path)
+    # 0.375 mV a decision, so each flip point is known to one step
+    assert found["offset_mv"] == pytest.approx(3.0, abs=0.4)
+    assert found["offset_cmp_mv"] == pytest.approx(-1.5, abs=0.4)
+    assert found["offset_hysteresis_mv"] == pytest.approx(0.8, abs=0.8)
+    _ramp_wave(tmp_path, -1.5e-3, 3e-3)
+    found = blocks.ramp_offsets(tmp_path)
+    assert found["offset_mv"] == pytest.approx(-1.5, abs=0.4)
+    assert found["offset_cmp_mv"] == pytest.approx(3.0, abs=0.4)
+
+
+def test_ramp_offsets_fails_without_a_flip_or_a_wave(tmp_path):
+    # an offset beyond the 12 mV ramp is never crossed
+    _ramp_wave(tmp_path, 20e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        blocks.ramp_offsets(tmp_path)
+    with pytest.raises(spice.SimulationError):
+        blocks.ramp_offsets(tmp_path / "missing")
