@@ -2,10 +2,10 @@ bpdsm offset from the summer input to the decision, and the comparator's own
 * =============================================================================
 * offset.sp      slow input ramps into the summer and a bare comparator
 * =============================================================================
-* Each input ramps from -12 mV to +12 mV and back over 64 clocks each way, 0.375 mV
-* a decision. The mean of the two flip points is the offset, their difference the
-* hysteresis. The DACs stay in reset, so DAC2 steers equal halves into the summer
-* termination.
+* The summer input ramps from -12 mV to +12 mV and back over 64 clocks each way,
+* 0.375 mV a decision, and the bare comparator's input twice as far. The mean of the
+* two flip points is the offset, their difference the hysteresis. The DACs stay in
+* reset, so DAC2 steers equal halves into the summer termination.
 
 * -----------------------------------------------------------------------------
 * Supplies, bias and enables
@@ -37,10 +37,11 @@ vramp ramp 0 pwl(0 {-step} {t0} {-step} {t1} {step} {t2} {-step})
 * summer input around its own bias
 esum_p ap vb_sum ramp 0 0.5
 esum_n an vb_sum ramp 0 -0.5
-* bare comparator at the summer output level
+* Bare comparator at the summer output level and twice the ramp. Its own offset
+* spreads about 5 mV sigma, and +-12 mV missed the flip of some samples.
 vcm cm 0 pwl(0 0 10n {vdd - 0.15})
-ecmp_p cp cm ramp 0 0.5
-ecmp_n cn cm ramp 0 -0.5
+ecmp_p cp cm ramp 0 1
+ecmp_n cn cm ramp 0 -1
 
 * -----------------------------------------------------------------------------
 * Summer into the comparator, as in the core; DACs in reset

@@ -3,6 +3,8 @@
 # =============================================================================
 """Block benches that feed the behavioural loop, and the fits that read them."""
 
+from pathlib import Path
+
 import numpy as np
 
 from . import loop, measure, model, spice, tank
@@ -251,10 +253,11 @@ def ramp_offsets(folder, ramp=OFFSET_RAMP):
     """Offset and hysteresis of the summer path and of the bare comparator, in mV.
 
     Read from the offset deck's slow ramps: the mean of the up and down flip points is
-    the offset, their difference the hysteresis.
+    the offset, their difference the hysteresis. The bare comparator's input ramps twice
+    as far as the summer's.
     """
     start, turn, decisions = ramp
-    data = spice.read_wrdata(folder / "offset_wave.txt", ["clk", "doutp", "doutn", "doutp2", "doutn2", "ramp"])
+    data = spice.read_wrdata(Path(folder) / "offset_wave.txt", ["clk", "doutp", "doutn", "doutp2", "doutn2", "ramp"])
     t = data["scale"]
     up_edges, up_reads = loop.sample_instants(t, data["clk"], start, decisions)
     down_edges, down_reads = loop.sample_instants(t, data["clk"], turn, decisions)
@@ -262,11 +265,13 @@ def ramp_offsets(folder, ramp=OFFSET_RAMP):
     up_levels = np.interp(up_edges, t, data["ramp"])
     down_levels = np.interp(down_edges, t, data["ramp"])[::-1]
     figures = {}
-    for name, (positive, negative) in [("offset", ("doutp", "doutn")),
-                                       ("offset_cmp", ("doutp2", "doutn2"))]:
-        up = measure.flip_point(up_levels, measure.bits_from_cml(t, data[positive], data[negative], up_reads))
+    # the bare comparator sees twice the summer's ramp
+    for name, (positive, negative), scale in [("offset", ("doutp", "doutn"), 1.0),
+                                              ("offset_cmp", ("doutp2", "doutn2"), 2.0)]:
+        up_bits = measure.bits_from_cml(t, data[positive], data[negative], up_reads)
+        up = measure.flip_point(scale * up_levels, up_bits)
         down_bits = measure.bits_from_cml(t, data[positive], data[negative], down_reads)[::-1]
-        down = measure.flip_point(down_levels, down_bits)
+        down = measure.flip_point(scale * down_levels, down_bits)
         figures[f"{name}_mv"] = 1e3 * (up + down) / 2
         figures[f"{name}_hysteresis_mv"] = 1e3 * (up - down)
     return figures

@@ -164,10 +164,10 @@ def _ramp_wave(folder, offset, offset_cmp, hysteresis=0.8e-3):
     ramp = np.interp(t, [0, start, turn, 178e-9], [-12e-3, -12e-3, 12e-3, -12e-3])
     edges = measure.crossings(t, clk, rising=True)
     columns = [clk]
-    for threshold in (offset, offset_cmp):
+    for threshold, scale in ((offset, 1.0), (offset_cmp, 2.0)):
         state, out = -1.0, np.empty_like(t)
         for index, edge in enumerate(np.append(edges, t[-1] + 1)):
-            level = np.interp(edge, t, ramp)
+            level = scale * np.interp(edge, t, ramp)
             if level > threshold + hysteresis / 2:
                 state = 1.0
             elif level < threshold - hysteresis / 2:
@@ -183,14 +183,15 @@ def _ramp_wave(folder, offset, offset_cmp, hysteresis=0.8e-3):
 def test_ramp_offsets_reads_each_path_with_its_sign(tmp_path):
     _ramp_wave(tmp_path, 3e-3, -1.5e-3)
     found = blocks.ramp_offsets(tmp_path)
-    # 0.375 mV a decision, so each flip point is known to one step
+    # 0.375 mV a decision at the summer and 0.75 mV at the bare comparator
     assert found["offset_mv"] == pytest.approx(3.0, abs=0.4)
-    assert found["offset_cmp_mv"] == pytest.approx(-1.5, abs=0.4)
+    assert found["offset_cmp_mv"] == pytest.approx(-1.5, abs=0.8)
     assert found["offset_hysteresis_mv"] == pytest.approx(0.8, abs=0.8)
-    _ramp_wave(tmp_path, -1.5e-3, 3e-3)
+    # the bare comparator's ramp spans +-24 mV
+    _ramp_wave(tmp_path, -1.5e-3, 18e-3)
     found = blocks.ramp_offsets(tmp_path)
     assert found["offset_mv"] == pytest.approx(-1.5, abs=0.4)
-    assert found["offset_cmp_mv"] == pytest.approx(3.0, abs=0.4)
+    assert found["offset_cmp_mv"] == pytest.approx(18.0, abs=0.8)
 
 
 def test_ramp_offsets_fails_without_a_flip_or_a_wave(tmp_path):
