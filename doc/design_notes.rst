@@ -133,7 +133,7 @@ pair A stays at 32 instances.
 2 Open points
 =============
 
-The points below are open. Sections 3 to 11 give the runs behind them.
+The points below are open. Sections 3 to 12 give the runs behind them.
 
 * The held peak drifts -0.14% to +0.16% over temperature with the codes held, several times the
   0.035% that the peak budget leaves for capacitance drift (section 5.5). The held-peak row is
@@ -141,8 +141,10 @@ The points below are open. Sections 3 to 11 give the runs behind them.
 * The supply correction of the resonator's bias line does not track temperature, so the largest
   held drift sits at -40 C and 2.75 V (section 5.1). A cascoded line reference in the bias block
   would remove it.
-* The offset from the summer input to the decision is well above 1 mV sigma, because the kit
-  draws 10% of emitter area per npn13G2 instance whatever its Nx (section 8.11).
+* The offset from the summer input to the decision is well above 1 mV sigma. The comparator's
+  master input and regeneration pairs set most of it, each a single draw of the kit's 10%
+  emitter-area mismatch, because the extracted netlist merges their parallel units
+  (section 11.10).
 * The comparator keeps its last decision at a 1 mV input (section 7.3).
 * The model misses 46 dB at Q = 80 with the peak 0.5% off (44.91 dB), and at 0.65 T of loop
   delay for every direct path in the grid (section 9).
@@ -152,10 +154,7 @@ The points below are open. Sections 3 to 11 give the runs behind them.
 * In mismatch samples the offset from the summer input to the decision (3 mV in the first two
   samples) takes the model SNDR to about 42 dB, so sndr_mismatch fails until the offset is cut.
 * The clean-clone CI run of 91a06c8 took 102 minutes on 8 cores, with another job on two of
-  them. The model bench runs 11 times (three corners, five samples and the Rcor fault at three
-  corners), and at fast_hot its offset deck runs twice because the first try at reltol 1e-4
-  stops (section 11.3). Running that deck at 5e-5 from the start at fast_hot, and sharing the
-  block parameters of a corner between the model and loop benches' runs, are the first cuts.
+  them. Benches of one check now share runs of the same deck (section 12).
 
 3 Input bias regulator
 ======================
@@ -1531,3 +1530,92 @@ decision of 3.00, -3.19, 6.56, 0.38 and 0.94 mV. The other parameters moved litt
 nominal run (48.58 dB, offset 0.00 mV), so the offset sets the row, as the offset sweep of
 section 9.3 predicts. sndr_mismatch stays listed in signoff/pending with 37.79 dB until the
 offset is cut (section 8.11, row offset_sigma). This is the row's first recorded attempt.
+
+11.10 Offset sources
+--------------------
+
+The second attempt at offset_sigma drew summer pair A as 32 single-emitter instances per side,
+at the same emitter area as the 16 two-emitter instances. Over the 10 fixed-seed samples at tt
+(offset bench, summer from the schematic, comparator and DAC extracted) the offset from the
+summer input to the decision read 4.13, -1.50, -1.50, 4.13, -0.56, 5.06, -6.56, 2.81, -6.75 and
+6.75 mV, 4.75 mV sigma, against 3.60 mV before. Every draw moves when the netlist changes, and
+10 samples cannot resolve the 0.3 mV that pair A was expected to gain, so the change was not
+kept. The runs below then located the offset. Each used the offset deck of the CI run at tt,
+with the kit's mismatch switched off (mm_ok = 0) in every cell but the one under test.
+
+* The summer alone, in a DC sweep of its input with the comparators removed, gave 1.05 mV sigma
+  over 10 seeds. Pair A (16 instances a side) accounts for about 0.92 mV of it.
+* The clock receiver with the bias block, and the DAC, gave at most 0.19 mV in four seeds each.
+* The comparator alone gave -4.31, -6.38, 2.63, 0.94, -0.75, 1.50, 2.63 and 1.50 mV at the
+  summer input over 8 seeds (3.35 mV sigma), and the bare comparator at its own input 4.13, 0.38,
+  -9.94, 1.31, 0.56, 9.19 and -3.75 mV (6.0 mV sigma); in the eighth seed its flip lay outside
+  the +-12 mV ramp. The bare comparator's ramp now spans +-24 mV.
+
+Nominal runs with 10% more emitter area on one device of the comparator (a parallel copy with
+m = 0.1, no mismatch) read the offsets below at the summer input and at the bare comparator.
+The regeneration pair QML reaches the input almost as strongly as the input pair QMI, and the
+slave latch, the neutralizers and the clock pair not at all.
+
+=======  ====================  ======================
+Device   Summer path (mV)      Bare comparator (mV)
+=======  ====================  ======================
+QMI1     -1.50                 -2.63
+QML1     -1.13                 -2.25
+QSI1     0.00                  0.00
+QSL1     0.00                  0.19
+QX1      0.00                  0.19
+QMC1     0.00                  0.19
+none     0.00                  0.19
+=======  ====================  ======================
+
+The step is 0.375 mV at the summer and 0.75 mV at the bare comparator in these runs. The kit
+draws one 10% emitter-area factor per npn13G2 instance whatever its Nx, and the extracted
+netlist that the sign-off simulates merges parallel npn13G2 units into one instance with their
+emitters summed: the two single-emitter units that the layout draws for each side of QMI and QML
+become one instance with nx = 2. Drawing more units in parallel therefore does not lower the
+simulated offset. Units that are not in parallel, each with its own emitter ballast resistor,
+stay separate draws, as they are separate devices in silicon. With the comparator at about
+6 mV sigma at its own input and the summer gain of 1.97, the comparator sets about 3 mV of the
+3.6 mV at the summer input, so both master pairs need about 30 units a side to meet 1 mV, or
+a preamplifier ahead of the master latch.
+
+11.11 Stretch row
+-----------------
+
+The stretch row asks for 50 dB. The first model bench runs with the gtrim target at Q 200 read
+47.38, 47.43 and 45.92 dB (section 11.8), and with k set to about -0.17 through pair B's
+degeneration 48.58, 47.35 and 48.54 dB (tt, slow_cold, fast_hot). A third, model-only attempt
+at slow_cold, the worst corner, took its parameters from that CI run and moved one at a time:
+k from -0.10 to -0.20 gave 46.65, 46.19, 47.59, 47.78 and 47.09 dB (at -0.10, -0.13, -0.15,
+-0.17 and -0.20), and Q of 200, 250 and 300 gave 47.56, 47.69 and 48.74 dB. Without input noise
+the corners read 49.76, 47.53 and 48.84 dB, and without clock jitter 47.81, 46.97 and 49.33 dB,
+so neither noise source holds the worst tone down by more than 1.2 dB. The worst tone follows
+the loop's own pattern near 249.5 MHz, and no single knob in reach gives 50 dB. The row stays
+listed with 47.35 dB.
+
+12 Sign-off run time
+====================
+
+The clean-clone CI run of 91a06c8 took 102 minutes on 8 cores: 66 minutes for the rows, 30 for
+the planted faults and the rest for the tests and the two drawn cells. The rows are CPU-bound:
+their runs add up to about 8 hours of one core, of which the loop bench takes 2.4 (48 minutes a
+corner) and the model bench 2.1 (eight runs of 14 to 20 minutes). The Rcor fault reruns the
+model bench at three corners, two at a time, and sets the faults' 30 minutes.
+
+Several benches simulated the same deck. The model and loop benches both time the DACs at each
+corner, the model bench runs the offset ramps of the first five mismatch samples that the
+offset bench runs again, and the resonator, resonator_held and loop benches repeat the model
+bench's trim search and held crossings. Within one check the command benches now share such
+runs: bpdsm/spice.py keys each deck by its text as ngspice reads it (project includes read in,
+comments dropped, and only the subcircuits that the deck places), and a second bench with the
+same key waits for the first run and takes its log and output files. A deck that a planted
+fault changes has a new key and runs again, and so does any deck at another corner or seed.
+make check empties the store (build/memo) before it starts, so nothing carries over from an
+earlier check. The offset bench became a command bench through the model bench's offset
+function to share those runs.
+
+A check of the store at tt with two mismatch samples (signoff sim of the model and offset
+benches) gave the figures of the CI run: sndr 48.58 dB, samples 42.81 and 42.32 dB, offsets
+3.00 and -3.19 mV. The offset bench took both samples from the model bench's runs, and the
+model bench shared the start-point ramp of its held crossings, which runs at 27 C for every
+crossing.
