@@ -3,6 +3,7 @@
 # =============================================================================
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -110,11 +111,14 @@ def model_tone(corner, trimmed, reff, pin_amplitude):
 
 def main():
     corner = bench.Corner()
-    settled = tank.settled(corner)
-    result = tank.trim_search(settled, log=lambda line: None)
+    # The full-scale runs take a second core beside the trim search: this bench is the
+    # longest of a check, and both must end before the whole circuit can start.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        full_scale_runs = pool.submit(lambda: (fullscale.input_reff(corner), fullscale.dac_current(corner)))
+        settled = tank.settled(corner)
+        result = tank.trim_search(settled, log=lambda line: None)
+        (reff, divider), idac = full_scale_runs.result()
     ctrim, gtrim, f_peak, q_eff = result
-    reff, divider = fullscale.input_reff(corner)
-    idac = fullscale.dac_current(corner)
     full_scale = measure.full_scale(idac, reff)
     # -6 dBFS at the pins: half of full scale there, scaled back through the divider
     source = full_scale / 2 / divider
