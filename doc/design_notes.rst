@@ -1593,6 +1593,39 @@ so neither noise source holds the worst tone down by more than 1.2 dB. The worst
 the loop's own pattern near 249.5 MHz, and no single knob in reach gives 50 dB. The row stays
 listed with 47.35 dB.
 
+11.12 Comparator with ballasted master units
+--------------------------------------------
+
+The third attempt at offset_sigma and the second at sndr_mismatch changed the comparator's
+schematic: each side of QMI and QML became 8 single-emitter units, every unit with its own
+100 ohm rppd ballast (2 um by 0.5 um) to the shared emitter node. At 62.5 uA a unit the ballast
+drops 6.25 mV and lowers the pair's gm by about 19%, and one such resistor spread 1.06% sigma
+over 20 seeds. The units are no longer in parallel, so each stays a draw of its own. The drawn
+comparator still has two units a side without ballast, so the figures below come from a scratch
+configuration that simulates the comparator from its schematic, and the product keeps the drawn
+comparator until its layout follows the schematic.
+
+Over the 10 samples at tt the offset bench read 2.95 mV sigma through the summer and 4.98 mV at
+the bare comparator with the unchanged schematic, and 0.83 mV and 1.24 mV with the ballasted
+units. Four units a side with 50 ohm ballasts gave 1.71 mV and 1.80 mV. The per-sample offsets
+through the summer are given below in mV.
+
+=======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+1        2        3        4        5        6        7        8        9        10
+=======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+-0.375   1.500    0.000    -0.938   1.313    0.000    0.750    -0.750   -0.375   0.375
+=======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+The comparator bench (decision delay at 5 mV) read 51.25 ps against 45.7 ps, and the dac bench
+at tt a loop delay of 550.4 ps, a hold margin of 36.7 ps and 161.5 ps of settling, all within
+their rows. Without mismatch both offsets read zero, and the hysteresis fell from 1.89 to
+0.39 mV through the summer.
+
+The model bench on the same scratch configuration read 48.64 dB without mismatch and 48.02,
+48.02, 48.46, 47.24 and 45.78 dB over the five samples. Sample 5 keeps a summer offset of
+1.31 mV and trims to Q 150.7 at 249.387 MHz, and its worst tone (249.023 MHz) sits 2.6 dB below
+its next worst. The row would still miss by 0.22 dB with this schematic.
+
 12 Sign-off run time
 ====================
 
