@@ -72,8 +72,8 @@ Coil                                     20 nH, Q = 5 at 250 MHz, centre tap at 
 4 Performance
 =============
 
-The figures below come from one clean-clone CI run of the sign-off configuration
-(signoff/bpdsm.toml, commit 91a06c8). Every bench simulates the comparator and the DAC as
+The figures below come from the clean-clone CI run of the sign-off configuration
+(signoff/bpdsm.toml) at commit e50d8b0, which read the same values as the run at 91a06c8. Every bench simulates the comparator and the DAC as
 extracted from their layouts (capacitance only) and every other block as its xschem schematic
 with estimated wire loads. The model rows run the behavioural loop with parameters measured by
 the model bench at the same corner. The bench that made each figure is named beside it.
@@ -242,7 +242,11 @@ Two rows are not met. Both stand in signoff/pending with their best figures.
   (model bench). The samples' offsets from the summer input to the decision are 3.00, -3.19,
   6.56, 0.38 and 0.94 mV, and the model loses about 3 dB at 2 mV of offset and 7 dB at 4 mV.
 * offset_sigma (own row): 3.60 mV sigma over 10 samples against 1 mV (offset bench). The
-  comparator's single two-emitter input pair gives about 3.6 mV sigma at its own input, and the
-  summer adds about as much again.
+  comparator's master input and regeneration pairs set about 3.3 mV of it at the summer input,
+  and the summer about 1 mV. A comparator with 8 ballasted units a side in both pairs read
+  0.83 mV from its schematic and 1.29 mV with a trial layout extracted. With the trial layout
+  the model read at least 47.97 dB in the five mismatch samples, but that comparator is not yet
+  in the product.
 
-The stretch row (50 dB) is printed and not reached: 47.35 dB at slow_cold.
+The stretch row (50 dB) is printed and not reached: 47.35 dB at slow_cold. Each unmet row has
+three recorded attempts in the design notes (sections 11.9 to 11.12).

@@ -153,8 +153,8 @@ The points below are open. Sections 3 to 12 give the runs behind them.
   corner, and the 50 dB stretch row is not reached.
 * In mismatch samples the offset from the summer input to the decision (3 mV in the first two
   samples) takes the model SNDR to about 42 dB, so sndr_mismatch fails until the offset is cut.
-* The clean-clone CI run of 91a06c8 took 102 minutes on 8 cores, with another job on two of
-  them. Benches of one check now share runs of the same deck (section 12).
+* The clean-clone CI run takes 77 minutes on 8 cores (section 12), well inside 120 but above
+  the 30 minutes that CI aims at. The loop bench alone runs 40 to 48 minutes a corner.
 
 3 Input bias regulator
 ======================
@@ -1626,6 +1626,25 @@ The model bench on the same scratch configuration read 48.64 dB without mismatch
 1.31 mV and trims to Q 150.7 at 249.387 MHz, and its worst tone (249.023 MHz) sits 2.6 dB below
 its next worst. The row would still miss by 0.22 dB with this schematic.
 
+The comparator was then redrawn to this schematic outside the product: 40 master cells at
+6.7 um (QMI and QML each as four ABBA groups with dummies) and a ballast above every unit, with
+emi and eml on their own metal3 tracks. Its own configuration ended SIGNOFF PASS (DRC, LVS with
+every unit extracted as its own device, the decision_delay row and the layout fault), at
+22,832 um2 against 12,963 um2. With it extracted, the offset bench read 0.375, -0.750, -0.750,
+-0.375, 0.375, -0.375, 1.500, 1.500, -3.000 and 0.000 mV over the 10 samples (1.29 mV sigma,
+the bare comparator 1.43 mV), so the row still misses. The decision delay at 5 mV rose to
+174.5, 194.5 and 157.5 ps (tt, slow_cold, fast_hot) and the DAC settling to 221.8, 266.3 and
+202.3 ps, because the master outputs now carry 16 collectors and 8 bases each on tracks about
+215 um long, while the loop delay stayed at 547.8, 557.0 and 540.3 ps and the hold margin at
+40.4, 43.6 and 35.0 ps. The model bench with this layout extracted (signoff sim at tt with 5 samples) read 49.63 dB
+without mismatch, against 48.58 dB with the drawn comparator, and 48.15, 48.88, 49.24, 47.97
+and 48.47 dB over the five samples, whose offsets were 0.375, -0.750, -0.750, -0.375 and
+0.375 mV. This third attempt meets sndr_mismatch on the trial layout. The schematic and this
+layout are still not taken into the product: the longer settling leaves slow_cold 34 ps under
+its limit, the offset row is still missed, and the loop, tails and model benches have not run
+with them at slow_cold and fast_hot. A shorter master row, with the units of each side folded
+into two rows about the emitter tracks, is the next step.
+
 12 Sign-off run time
 ====================
 
@@ -1652,3 +1671,10 @@ benches) gave the figures of the CI run: sndr 48.58 dB, samples 42.81 and 42.32 
 3.00 and -3.19 mV. The offset bench took both samples from the model bench's runs, and the
 model bench shared the start-point ramp of its held crossings, which runs at 27 C for every
 crossing.
+
+The clean-clone CI run of e50d8b0, with the shared runs and the loop bench's full-scale runs
+beside its trim search, took 77 minutes on 8 cores (4,623 s), while other jobs held up to five
+of the cores during its first hour: 3,639 s for the rows and 800 s for the planted faults,
+against 3,991 s and 1,809 s at 91a06c8. The Rcor fault's model runs took the offset ramps, the
+resistor and clock noise runs and Reff from the rows' runs, and every figure of the rows equals
+that of the run at 91a06c8.
