@@ -54,7 +54,7 @@ def run(deck, folder, name, allowed=()):
     else:
         memo = Path(memo)
         memo.mkdir(parents=True, exist_ok=True)
-        key = deck_key(deck)
+        key = deck_key(deck, folder)
         with open(memo / f"{key}.lock", "w") as lock:
             # a second bench with the same deck waits here for the first one's result
             fcntl.flock(lock, fcntl.LOCK_EX)
@@ -91,15 +91,16 @@ MEMO_VERSION = "1"
 OUTPUT = re.compile(r"(?i)^\s*(?:wrdata|write)\s+(\S+)")
 
 
-def deck_key(deck):
-    """Hash of a deck as ngspice reads it.
+def deck_key(deck, folder="."):
+    """Hash of a deck as ngspice reads it from folder.
 
-    Project includes are read in (the kit's model libraries stay as named), comments
+    Project includes are read in, a relative one from folder as ngspice does (the kit's
+    model libraries stay as named), comments
     and line continuations are dropped, and only the subcircuits that the deck places,
     directly or through others, are kept: a change to a cell that the deck does not
     use leaves the key as it was.
     """
-    lines = _logical_lines(_inlined(deck))
+    lines = _logical_lines(_inlined(deck, Path(folder)))
     top, bodies, uses = [], {}, {}
     current = None
     for line in lines:
@@ -117,8 +118,8 @@ def deck_key(deck):
                 uses[current].add(_placed(words))
         else:
             top.append(line)
-    circuit = top[:[line.lower() for line in top].index(".control")] if ".control" in \
-        [line.lower() for line in top] else top
+    lowered = [line.lower() for line in top]
+    circuit = top[:lowered.index(".control")] if ".control" in lowered else top
     wanted, queue = set(), [_placed(line.split()) for line in circuit if line[0] in "xX"]
     while queue:
         cell = queue.pop()
@@ -133,7 +134,7 @@ def _placed(words):
     return [w for w in words[1:] if "=" not in w][-1].lower()
 
 
-def _inlined(text, depth=0):
+def _inlined(text, folder, depth=0):
     """Text with every .include of a file outside the kit replaced by that file."""
     if depth > 8:
         raise SimulationError("includes nest deeper than 8")
@@ -142,10 +143,10 @@ def _inlined(text, depth=0):
     for line in text.splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith(kit):
-            path = Path(words[1].strip("'\""))
+            path = folder / words[1].strip("'\"")
             if not path.is_file():
                 raise SimulationError(f"include {path} names no file")
-            lines.append(_inlined(path.read_text(errors="replace"), depth + 1))
+            lines.append(_inlined(path.read_text(errors="replace"), folder, depth + 1))
         else:
             lines.append(line)
     return "\n".join(lines)

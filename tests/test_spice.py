@@ -84,6 +84,10 @@ def test_deck_key_follows_the_circuit_that_is_placed(tmp_path):
     assert spice.deck_key(_deck(first)) != spice.deck_key(_deck(second))
     with pytest.raises(spice.SimulationError):
         spice.deck_key(_deck(tmp_path / "missing.spice"))
+    # a relative include is read from the run folder, as ngspice reads it
+    assert spice.deck_key(_deck("b.spice"), tmp_path) == spice.deck_key(_deck(second))
+    with pytest.raises(spice.SimulationError):
+        spice.deck_key(_deck("b.spice"), tmp_path / "elsewhere")
 
 
 def test_run_reuses_a_kept_run_only_for_the_same_deck(tmp_path, monkeypatch):
