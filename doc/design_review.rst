@@ -85,7 +85,9 @@ The first review found the following cases.
        signal.
      - serious
      - At most 1 mV sigma; pair A of separate instances; the model takes the measured offset.
-     - row sndr_mismatch over five seeds: pending with the model bench.
+     - row sndr_mismatch over five seeds (model bench) and own row offset_sigma over ten
+       (offset bench). Both exist and are missed, listed in signoff/pending with three
+       recorded attempts (design notes, sections 11.9 to 11.12).
    * - F10
      - With vddl absent both level-shifter outputs rise and enables may turn on.
      - minor
