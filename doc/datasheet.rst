@@ -73,7 +73,8 @@ Coil                                     20 nH, Q = 5 at 250 MHz, centre tap at 
 =============
 
 The figures below come from the clean-clone CI run of the sign-off configuration
-(signoff/bpdsm.toml) at commit e50d8b0, which read the same values as the run at 91a06c8. Every bench simulates the comparator and the DAC as
+(signoff/bpdsm.toml) at commit 9289f19, which read the same values as the runs at 91a06c8
+and e50d8b0. Every bench simulates the comparator and the DAC as
 extracted from their layouts (capacitance only) and every other block as its xschem schematic
 with estimated wire loads. The model rows run the behavioural loop with parameters measured by
 the model bench at the same corner. The bench that made each figure is named beside it.

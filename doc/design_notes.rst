@@ -153,7 +153,7 @@ The points below are open. Sections 3 to 12 give the runs behind them.
   corner, and the 50 dB stretch row is not reached.
 * In mismatch samples the offset from the summer input to the decision (3 mV in the first two
   samples) takes the model SNDR to about 42 dB, so sndr_mismatch fails until the offset is cut.
-* The clean-clone CI run takes 77 minutes on 8 cores (section 12), well inside 120 but above
+* The clean-clone CI run takes 62 minutes on 8 cores (section 12), well inside 120 but above
   the 30 minutes that CI aims at. The loop bench alone runs 40 to 48 minutes a corner.
 
 3 Input bias regulator
@@ -1678,3 +1678,7 @@ of the cores during its first hour: 3,639 s for the rows and 800 s for the plant
 against 3,991 s and 1,809 s at 91a06c8. The Rcor fault's model runs took the offset ramps, the
 resistor and clock noise runs and Reff from the rows' runs, and every figure of the rows equals
 that of the run at 91a06c8.
+
+The clean-clone CI run of 9289f19, which reads a relative include of a deck from its run folder
+when it keys the deck, took 62 minutes (3,727 s) on 8 cores with no other job: 2,558 s for the
+rows and 936 s for the planted faults, with the same figures again.

@@ -42,7 +42,7 @@ must reach their bias before valid.
 
 ## Results
 
-The figures below are from the clean-clone CI run (`.ci/run`, commit e50d8b0, empty HOME) of
+The figures below are from the clean-clone CI run (`.ci/run`, commit 9289f19, empty HOME) of
 the benches in `signoff/bpdsm.toml`, with the comparator and the DAC simulated as extracted from
 their layouts and every other block as its xschem schematic with estimated wire loads. The model
 rows run the behavioural loop on parameters that the model bench measured at the same corner.
@@ -81,10 +81,9 @@ The datasheet (doc/datasheet.rst) gives the parameters and the plots.
 The resonator mismatch rows are met in all five samples at tt (Q 150.7 to 270.1, peaks 249.27 to
 249.39 MHz, ring ratio at most 0.044). The model's input noise and the clock receiver's jitter
 are estimates from .noise. The loop bench's whole-circuit transient takes about 25 CPU minutes a
-corner. The whole CI run took 77 minutes on 8 cores, while other jobs held up to five of them
-during its first hour: 61 minutes for the spec group and 13 for the four planted faults.
-Benches of one check share ngspice runs of the same deck (design notes, section 12), which cut
-the faults from 30 minutes in the run at 91a06c8. Every row not met is listed,
+corner. The whole CI run took 62 minutes on 8 cores: 43 minutes for the spec group and 16 for
+the four planted faults. Benches of one check share ngspice runs of the same deck (design
+notes, section 12), which cut the run from 102 minutes at 91a06c8. Every row not met is listed,
 with its best figure, in `signoff/pending`, which CI prints.
 
 ## Tools
