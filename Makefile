@@ -9,9 +9,15 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl sim sequencer flow pictures check test clean
+.PHONY: all deps netlists rtl sim sequencer flow pictures check test clean
 
 all: netlists rtl
+
+# -----------------------------------------------------------------------------
+# Python packages that the benches, model and tests import
+# -----------------------------------------------------------------------------
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # -----------------------------------------------------------------------------
 # Leaf-cell netlists
@@ -51,7 +57,7 @@ flow:
 SIM_RUN = build/signoff/bpdsm.sim.loop/spec/loop/tt
 SIM_LOG = build/sim_loop_tt.txt
 
-sim: all
+sim: deps all
 	@echo "make sim: trim search, full scale and the whole circuit from power-up at tt"
 	@echo "          (loop bench, one ngspice process, 30 to 40 minutes), then doc/plots"
 	-signoff sim signoff/bpdsm.toml loop --corner tt 2>&1 | tee $(SIM_LOG)
@@ -61,19 +67,14 @@ sim: all
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-# Benches of one check share ngspice runs of the same deck through build/memo (see
-# bpdsm/spice.py, deck_key). It starts empty, so nothing from an earlier check is reused.
-MEMO = $(CURDIR)/build/memo
-
-check: all test
-	rm -rf $(MEMO)
+check: deps all test
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
-	    BPDSM_MEMO=$(MEMO) signoff run $$config || exit 1; \
+	    signoff run $$config || exit 1; \
 	done
 
 clean:

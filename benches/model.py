@@ -100,6 +100,10 @@ def main():
     for variant, verdict in zip(variants, verdicts):
         print(f"stable with rcor x{variant.rcor / p.rcor:.1f}, ccor x{variant.ccor / p.ccor:.1f}: {verdict}")
     print(f"stable_rc20 = {int(all(verdicts))}")
+    rc_values, rc_worst = model.rc_sndr(p)
+    for name, value in rc_values.items():
+        print(f"sndr_{name.replace(' x', '_x').replace('.', 'p')}_db = {value:.2f}")
+    print(f"sndr_rc20_db = {rc_worst:.2f}")
 
     held = {}
     for name, (f_peak, q) in held_tanks(corner, result).items():

@@ -137,15 +137,18 @@ def resonance(freqs, impedance):
 
 
 def ring_ratio(times, signal, kick_window=20e-9, tail_window=100e-9, least_kick=5e-3):
-    """Amplitude in the last tail_window over the amplitude just after the kick."""
+    """Amplitude in the last tail_window over the amplitude just after the kick, each about its mean."""
     times = _vector(times, "times")
     signal = _vector(signal, "signal", times.size)
     if times[-1] - times[0] < kick_window + tail_window:
         raise MeasureError("ring-down too short")
-    start = np.abs(signal[times <= times[0] + kick_window]).max()
+    # each window's own mean is removed, so that a DC offset of the tank is not read as ringing
+    first = signal[times <= times[0] + kick_window]
+    last = signal[times >= times[-1] - tail_window]
+    start = np.abs(first - first.mean()).max()
     if start < least_kick:
         raise MeasureError(f"no kick: {start * 1e3:.2f} mV after the start")
-    tail = np.abs(signal[times >= times[-1] - tail_window]).max()
+    tail = np.abs(last - last.mean()).max()
     return float(tail / start)
 
 

@@ -359,9 +359,25 @@ def worst_sndr(p, tones=12, samples=2 ** 14, amplitude=0.5):
     return min(value for _, value in results), results
 
 
+# A loop in control keeps its tank within a few DAC1 steps (about 3 at the design values).
+# One that has lost it climbs to tens of steps while its tone can still look right.
+ENVELOPE_STEPS = 10
+
+
+def tank_step(p):
+    """Tank voltage step of one DAC1 pulse, differential."""
+    return p.dac1 * p.width / (2 * p.capacitance)
+
+
 def stable(p, tone=250.3e6, samples=4096, amplitude=0.5):
-    """A loop is stable when its tank stays bounded and the tone comes out near its level."""
-    bits = simulate(p, tone, amplitude, samples)
+    """A loop is stable when its tank stays bounded and the tone comes out near its level.
+
+    Bounded means that the tank envelope over the second half of the record stays
+    under ENVELOPE_STEPS DAC1 steps.
+    """
+    bits, envelope = simulate(p, tone, amplitude, samples, envelope=True)
+    if not np.all(np.isfinite(envelope)) or envelope[samples // 2:].max() > ENVELOPE_STEPS * tank_step(p):
+        return False
     t = np.arange(samples) * p.period
     level, _ = tone_fit(t[samples // 2:], bits[samples // 2:], tone)
     return abs(20 * np.log10(max(level, 1e-9) / amplitude)) < 3.0
@@ -371,3 +387,12 @@ def rc_variants(p, spread=0.2):
     """The four loops with Rcor or Ccor moved by +-spread."""
     return [replace(p, **{name: getattr(p, name) * factor})
             for name in ("rcor", "ccor") for factor in (1 + spread, 1 - spread)]
+
+
+def rc_sndr(p, spread=0.2, tones=12, samples=2 ** 14):
+    """Worst SNDR of each Rcor and Ccor case, by name, and the worst of the four."""
+    values = {}
+    for variant in rc_variants(p, spread):
+        name = ("rcor", variant.rcor / p.rcor) if variant.rcor != p.rcor else ("ccor", variant.ccor / p.ccor)
+        values[f"{name[0]} x{name[1]:.1f}"], _ = worst_sndr(variant, tones, samples)
+    return values, min(values.values())

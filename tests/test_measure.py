@@ -130,6 +130,16 @@ def test_ring_ratio_of_decaying_tone():
     assert measure.ring_ratio(t, growing) > 1
 
 
+def test_ring_ratio_ignores_a_dc_offset():
+    t = np.linspace(0, 2e-6, 400001)
+    tau = 0.2e-6
+    x = 0.015 * np.exp(-t / tau) * np.cos(2 * np.pi * 250e6 * t)
+    expected = np.exp(-1.9e-6 / tau)
+    # 0.5 mV of DC would read as 0.033 without the mean removed
+    assert measure.ring_ratio(t, x + 0.5e-3) == pytest.approx(expected, rel=0.05)
+    assert measure.ring_ratio(t, x - 0.5e-3) == pytest.approx(expected, rel=0.05)
+
+
 def test_ring_ratio_without_kick_fails():
     t = np.linspace(0, 2e-6, 20001)
     with pytest.raises(MeasureError):

@@ -240,6 +240,25 @@ def test_rc_variants_move_each_element_both_ways():
     assert sorted(round(v.ccor / DESIGN.ccor, 3) for v in variants) == [0.8, 1.0, 1.0, 1.2]
 
 
+def test_stable_bounds_the_tank_envelope():
+    assert model.stable(DESIGN)
+    # a pulse at 0.8 T loses control: its tank climbs to about 100 steps while the
+    # tone still comes out within 3 dB
+    late = replace(DESIGN, t_d=0.8e-9)
+    assert not model.stable(late)
+    _, envelope = model.simulate(late, 250.3e6, 0.5, 4096, envelope=True)
+    assert envelope[2048:].max() > 50 * model.tank_step(late)
+    # a DAC twice as strong keeps the same bound in its own steps
+    assert model.stable(replace(DESIGN, dac1=2 * DESIGN.dac1, dac2=2 * DESIGN.dac2))
+
+
+def test_rc_variant_sndr_reports_each_case_and_the_worst():
+    values, worst = model.rc_sndr(DESIGN, tones=3, samples=2 ** 12)
+    assert len(values) == 4 and worst == min(values.values())
+    names = sorted(values)
+    assert names == ["ccor x0.8", "ccor x1.2", "rcor x0.8", "rcor x1.2"]
+
+
 def test_json_round_trip(tmp_path):
     p = replace(DESIGN, f0=249.2e6, q=131.0, t_d2=0.51e-9, jitter=0.7e-12, compression=0.004)
     model.to_json(p, tmp_path / "loop.json")
