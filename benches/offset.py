@@ -1,9 +1,6 @@
 # =============================================================================
 # offset.py      offset from the summer input to the decision, and the comparator's
 # =============================================================================
-# Runs the slow input ramps of offset.sp at the corner (or mismatch sample) that
-# signoff hands it, through the same function as the model bench, and prints the
-# offsets and hysteresis of the summer path and of the bare comparator.
 import sys
 from pathlib import Path
 

@@ -6,11 +6,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bpdsm import bench, tank, trim  # noqa: E402
+from bpdsm import bench, measure, tank, trim  # noqa: E402
 
 import resonator  # noqa: E402
 
 TRIM_CONDITION, CROSSINGS = tank.TRIM_CONDITION, tank.HELD_CROSSINGS
+# The held ring ratio comes from the AC Q, over the span of the resonator bench's
+# ring-down between its kick and its last 100 ns. That bench keeps the one 2 us
+# ring-down of the trimmed tank as a transient.
+RING_SPAN = resonator.RING_TIME - 100e-9
 
 
 def describe(name):
@@ -33,8 +37,8 @@ def main():
 
     figures = {}
     for temp, vdd in CROSSINGS:
-        held, f_peak, q = tank.held(corner, result, temp, vdd)
-        _, ratio = resonator.ring_down(held, result.ctrim, result.gtrim)
+        _, f_peak, q = tank.held(corner, result, temp, vdd)
+        ratio = measure.ring_ratio_from_q(f_peak, q, RING_SPAN)
         name = crossing_name(temp, vdd)
         figures[name] = {"q": q, "ring_ratio": ratio,
                          "peak_error_pct": (f_peak / 1e6 / trim.TARGET_MHZ - 1) * 100}

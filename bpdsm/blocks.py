@@ -3,6 +3,7 @@
 # =============================================================================
 """Block benches that feed the behavioural loop, and the fits that read them."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -20,9 +21,16 @@ DAC_START = 40e-9
 NOISE_BAND = (248e6, 252e6)
 HIGHPASS_BAND = (1e6, 100e6)
 SUMMER_BAND = (10e6, 1e9)
-# the offset deck's ramps: up from -12 mV at 50 ns, turning at 114 ns, 63 decisions each way
+# Offset trials: +-16 mV at the summer input and +-24 mV at the bare comparator, halved
+# 12 times (8 uV and 12 uV). The first decision (edge at 0.75 ns) is read at 1.6 ns,
+# after the slave has taken it and closed.
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
-OFFSET_RAMP = (50e-9, 114e-9, 63)
+OFFSET_STEPS = 12
+OFFSET_SPAN = 32e-3
+BARE_SPAN = 48e-3
+OFFSET_READ = 1.6e-9
+# Rcor of the schematic, to size the test current; the level is read back
+OFFSET_RCOR = 1.94e3
 
 
 # -----------------------------------------------------------------------------
@@ -249,49 +257,65 @@ def dac_timing(corner, ctrim, gtrim):
     return figures
 
 
-def ramp_offsets(folder, ramp=OFFSET_RAMP):
-    """Offset and hysteresis of the summer path and of the bare comparator, in mV.
+def offset_control(steps=OFFSET_STEPS, summer_span=OFFSET_SPAN, bare_span=BARE_SPAN):
+    """Control lines that bisect both paths' flip points together.
 
-    Read from the offset deck's slow ramps: the mean of the up and down flip points is
-    the offset, their difference the hysteresis. The bare comparator's input ramps twice
-    as far as the summer's.
+    Each trial is a fresh operating point and one decision at the first sampling
+    edge, so no earlier decision sits in the latch. The summer path is set by the
+    test current through Rcor, and its level is read back at the summer input. The
+    bare comparator's source steps half the differential level each side.
     """
-    start, turn, decisions = ramp
-    data = spice.read_wrdata(Path(folder) / "offset_wave.txt", ["clk", "doutp", "doutn", "doutp2", "doutn2", "ramp"])
-    t = data["scale"]
-    up_edges, up_reads = loop.sample_instants(t, data["clk"], start, decisions)
-    down_edges, down_reads = loop.sample_instants(t, data["clk"], turn, decisions)
-    # the master samples at the rising edge, so that is where the input is read
-    up_levels = np.interp(up_edges, t, data["ramp"])
-    down_levels = np.interp(down_edges, t, data["ramp"])[::-1]
-    figures = {}
-    # the bare comparator sees twice the summer's ramp
-    for name, (positive, negative), scale in [("offset", ("doutp", "doutn"), 1.0),
-                                              ("offset_cmp", ("doutp2", "doutn2"), 2.0)]:
-        up_bits = measure.bits_from_cml(t, data[positive], data[negative], up_reads)
-        up = measure.flip_point(scale * up_levels, up_bits)
-        down_bits = measure.bits_from_cml(t, data[positive], data[negative], down_reads)[::-1]
-        down = measure.flip_point(scale * down_levels, down_bits)
-        figures[f"{name}_mv"] = 1e3 * (up + down) / 2
-        figures[f"{name}_hysteresis_mv"] = 1e3 * (up - down)
-    return figures
+    current = summer_span / (2 * OFFSET_RCOR)
+    lines = [f"let lo_s = {-current:g}", f"let hi_s = {current:g}",
+             f"let lo_c = {-bare_span / 2:g}", f"let hi_c = {bare_span / 2:g}",
+             "let k = 0", f"while k < {steps}",
+             "let mid_s = (lo_s + hi_s) / 2", "let mid_c = (lo_c + hi_c) / 2",
+             "alter itest dc = mid_s", "alter vcmp dc = mid_c",
+             f"tran 2p {OFFSET_READ:g} 0 5p",
+             "let last = length(time) - 1",
+             "let in_s = v(hp)[last] - v(hn)[last]",
+             "let out_s = v(doutp)[last] - v(doutn)[last]",
+             "let in_c = 2 * mid_c",
+             "let out_c = v(doutp2)[last] - v(doutn2)[last]",
+             "echo trial summer $&k $&in_s $&out_s",
+             "echo trial bare $&k $&in_c $&out_c",
+             "if out_s > 0", "let hi_s = mid_s", "else", "let lo_s = mid_s", "end",
+             "if out_c > 0", "let hi_c = mid_c", "else", "let lo_c = mid_c", "end",
+             "destroy all", "let k = k + 1", "end"]
+    return lines
 
 
-def offsets(corner):
-    """Offsets from the offset deck's ramps, retried at a tighter reltol where one stops.
-
-    At fast_hot the clock receiver's input pair stops the run with "timestep too
-    small" at reltol 1e-4, and runs through at 5e-5.
-    """
-    text = include(OFFSET_DECK).splitlines()
-    failures = []
-    for options in (DAC_OPTIONS, DAC_OPTIONS.replace("1e-4", "5e-5")):
+def trials(log):
+    """Trials of each path from an offset log: path -> (levels, decision outputs)."""
+    found = {}
+    for match in re.finditer(r"(?m)^trial (\w+) (\d+) (\S+) (\S+)\s*$", log):
         try:
-            spice.run("\n".join([text[0], *corner.header, options, *text[1:], ""]), corner.folder, "offset")
-            return ramp_offsets(corner.folder)
-        except spice.SimulationError as error:
-            failures.append(f"{options}: {error}")
-    raise spice.SimulationError(" | ".join(failures))
+            level, output = float(match.group(3)), float(match.group(4))
+        except ValueError:
+            raise measure.MeasureError(f"garbled trial line: {match.group(0)}") from None
+        found.setdefault(match.group(1), []).append((level, output))
+    return {path: (np.array([l for l, _ in rows]), np.array([o for _, o in rows]))
+            for path, rows in found.items()}
+
+
+def offsets(corner, steps=OFFSET_STEPS):
+    """Flip points of the summer path and of the bare comparator, in mV, by bisection."""
+    text = include(OFFSET_DECK).splitlines()
+    body = [text[0], *corner.header, DAC_OPTIONS, *text[1:]]
+    control = [".control", "set num_threads=1", *offset_control(steps), ".endc", ".end", ""]
+    log = spice.run("\n".join(body + control), corner.folder, "offset")
+    # an operating point that falls back to a transient start leaves the latches undefined
+    if re.search(r"(?i)transient op", log):
+        raise spice.SimulationError("an offset trial started from a transient operating point")
+    found = trials(log)
+    figures = {}
+    for name, path in (("offset", "summer"), ("offset_cmp", "bare")):
+        if path not in found or found[path][0].size != steps:
+            raise measure.MeasureError(f"offset log holds no {steps} trials of the {path} path")
+        flip, resolution = measure.bisected_flip(*found[path])
+        figures[f"{name}_mv"] = 1e3 * flip
+        figures[f"{name}_resolution_mv"] = 1e3 * resolution
+    return figures
 
 
 def in_band_rms(freqs, output_noise, gain):

@@ -152,6 +152,18 @@ def ring_ratio(times, signal, kick_window=20e-9, tail_window=100e-9, least_kick=
     return float(tail / start)
 
 
+def ring_ratio_from_q(frequency, q, span):
+    """Ring ratio that a tank of signed Q reaches after span, from its envelope.
+
+    A stable tank decays as exp(-pi f t / Q). A negative Q grows at the same rate,
+    so its ratio exceeds 1. The exponent is capped at 50 so that a tank at the
+    boundary still gives a number.
+    """
+    if not (np.isfinite(frequency) and np.isfinite(q) and frequency > 0 and q != 0 and span > 0):
+        raise MeasureError(f"no ring ratio for f {frequency:g}, Q {q:g}, span {span:g}")
+    return float(np.exp(min(50.0, -np.pi * frequency * span / q)))
+
+
 # -----------------------------------------------------------------------------
 # Settling and DAC timing
 # -----------------------------------------------------------------------------
@@ -277,6 +289,26 @@ def flip_point(levels, bits, end_fraction=0.1):
     last_low = np.nonzero(bits < 0)[0][-1]
     first_high = np.nonzero(bits > 0)[0][0]
     return float((levels[last_low] + levels[first_high]) / 2)
+
+
+def bisected_flip(levels, outputs, least_output=0.02):
+    """Flip point and its resolution from the trials of a bisection.
+
+    A trial decides +1 where its output is above least_output and -1 below its
+    negative. The flip lies between the highest level that decided -1 and the
+    lowest that decided +1, and every +1 must lie above every -1. A bisection that
+    never saw both decisions, or an undecided output, fails.
+    """
+    levels = _vector(levels, "levels")
+    outputs = _vector(outputs, "outputs", levels.size)
+    if np.any(np.abs(outputs) < least_output):
+        raise MeasureError("a trial left the latch undecided")
+    high, low = levels[outputs > 0], levels[outputs < 0]
+    if high.size == 0 or low.size == 0:
+        raise MeasureError("the trials never flipped: the offset lies outside the span")
+    if high.min() <= low.max():
+        raise MeasureError("decisions do not rise with the level")
+    return float((high.min() + low.max()) / 2), float(high.min() - low.max())
 
 
 # -----------------------------------------------------------------------------

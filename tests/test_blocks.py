@@ -154,50 +154,42 @@ def test_on_grid_carries_a_response_and_refuses_another_grid():
 
 
 # -----------------------------------------------------------------------------
-# Offset ramps
+# Offset bisection
 # -----------------------------------------------------------------------------
-def _ramp_wave(folder, offset, offset_cmp, hysteresis=0.8e-3):
-    """The offset deck's waves for a latch that flips at offset +- hysteresis / 2."""
-    t = np.arange(0, 180e-9, 5e-12)
-    clk = np.sin(2 * np.pi * 1e9 * t - np.pi / 2)
-    start, turn, _ = blocks.OFFSET_RAMP
-    ramp = np.interp(t, [0, start, turn, 178e-9], [-12e-3, -12e-3, 12e-3, -12e-3])
-    edges = measure.crossings(t, clk, rising=True)
-    columns = [clk]
-    for threshold, scale in ((offset, 1.0), (offset_cmp, 2.0)):
-        state, out = -1.0, np.empty_like(t)
-        for index, edge in enumerate(np.append(edges, t[-1] + 1)):
-            level = scale * np.interp(edge, t, ramp)
-            if level > threshold + hysteresis / 2:
-                state = 1.0
-            elif level < threshold - hysteresis / 2:
-                state = -1.0
-            following = edges[index + 1] if index + 1 < edges.size else t[-1] + 1
-            # the decision shows 100 ps after its edge and holds to the next one
-            out[(t >= edge + 100e-12) & (t < following + 100e-12)] = state
-        out[t < edges[0] + 100e-12] = -1.0
-        columns += [0.2 * out, -0.2 * out]
-    np.savetxt(folder / "offset_wave.txt", np.column_stack([t, *columns, ramp]))
+def _bisection_log(summer_flip, bare_flip, steps=blocks.OFFSET_STEPS):
+    """Trial lines of a latch that decides +1 above its flip, bisected as the deck does."""
+    lines = []
+    spans = {"summer": blocks.OFFSET_SPAN, "bare": blocks.BARE_SPAN}
+    flips = {"summer": summer_flip, "bare": bare_flip}
+    bounds = {path: [-span / 2, span / 2] for path, span in spans.items()}
+    for k in range(steps):
+        for path in ("summer", "bare"):
+            low, high = bounds[path]
+            mid = (low + high) / 2
+            output = 0.3 if mid > flips[path] else -0.3
+            lines.append(f"trial {path} {k} {mid:.9e} {output:g}")
+            bounds[path] = [low, mid] if output > 0 else [mid, high]
+    return "\n".join(lines) + "\n"
 
 
-def test_ramp_offsets_reads_each_path_with_its_sign(tmp_path):
-    _ramp_wave(tmp_path, 3e-3, -1.5e-3)
-    found = blocks.ramp_offsets(tmp_path)
-    # 0.375 mV a decision at the summer and 0.75 mV at the bare comparator
-    assert found["offset_mv"] == pytest.approx(3.0, abs=0.4)
-    assert found["offset_cmp_mv"] == pytest.approx(-1.5, abs=0.8)
-    assert found["offset_hysteresis_mv"] == pytest.approx(0.8, abs=0.8)
-    # the bare comparator's ramp spans +-24 mV
-    _ramp_wave(tmp_path, -1.5e-3, 18e-3)
-    found = blocks.ramp_offsets(tmp_path)
-    assert found["offset_mv"] == pytest.approx(-1.5, abs=0.4)
-    assert found["offset_cmp_mv"] == pytest.approx(18.0, abs=0.8)
+def test_trials_and_flip_of_each_path():
+    found = blocks.trials(_bisection_log(3.1e-3, -11.3e-3))
+    summer = measure.bisected_flip(*found["summer"])
+    bare = measure.bisected_flip(*found["bare"])
+    # 32 mV and 48 mV halved 12 times
+    assert summer[0] == pytest.approx(3.1e-3, abs=8e-6) and summer[1] == pytest.approx(32e-3 / 4096)
+    assert bare[0] == pytest.approx(-11.3e-3, abs=12e-6) and bare[1] == pytest.approx(48e-3 / 4096)
+    # the paths are not swapped
+    found = blocks.trials(_bisection_log(-11.3e-3, 3.1e-3))
+    assert measure.bisected_flip(*found["summer"])[0] == pytest.approx(-11.3e-3, abs=8e-6)
 
 
-def test_ramp_offsets_fails_without_a_flip_or_a_wave(tmp_path):
-    # an offset beyond the 12 mV ramp is never crossed
-    _ramp_wave(tmp_path, 20e-3, 0.0)
+def test_flip_outside_the_span_or_garbled_fails():
+    found = blocks.trials(_bisection_log(20e-3, 0.0))
     with pytest.raises(measure.MeasureError):
-        blocks.ramp_offsets(tmp_path)
-    with pytest.raises(spice.SimulationError):
-        blocks.ramp_offsets(tmp_path / "missing")
+        measure.bisected_flip(*found["summer"])
+    with pytest.raises(measure.MeasureError):
+        blocks.trials("trial summer 0 1.0e-3 abc\n")
+    assert blocks.trials("no trials here\n") == {}
+
+

@@ -140,6 +140,19 @@ def test_ring_ratio_ignores_a_dc_offset():
     assert measure.ring_ratio(t, x - 0.5e-3) == pytest.approx(expected, rel=0.05)
 
 
+def test_ring_ratio_from_q_matches_the_decaying_tone():
+    # Q = pi f tau, so the tone of the ring-down test above has Q = 785.4
+    q = np.pi * 250e6 * 1e-6
+    assert measure.ring_ratio_from_q(250e6, q, 1.9e-6) == pytest.approx(np.exp(-1.9), rel=1e-9)
+    assert measure.ring_ratio_from_q(250e6, -q, 1.9e-6) == pytest.approx(np.exp(1.9), rel=1e-9)
+    # Q 96, as at a held crossing, is quiet; Q 3000 is not
+    assert measure.ring_ratio_from_q(250e6, 96, 1.9e-6) < 1e-6
+    assert measure.ring_ratio_from_q(250e6, 3000, 1.9e-6) > 0.5
+    for bad in ((250e6, 0.0, 1.9e-6), (0.0, 100.0, 1.9e-6), (250e6, float("nan"), 1.9e-6)):
+        with pytest.raises(MeasureError):
+            measure.ring_ratio_from_q(*bad)
+
+
 def test_ring_ratio_without_kick_fails():
     t = np.linspace(0, 2e-6, 20001)
     with pytest.raises(MeasureError):
@@ -298,6 +311,28 @@ def test_worst_in_both_orders():
 # -----------------------------------------------------------------------------
 # Offset
 # -----------------------------------------------------------------------------
+def test_bisected_flip_between_the_closest_trials():
+    levels = np.array([0.0, 2e-3, 1e-3, 1.5e-3, 1.25e-3])
+    outputs = np.array([-0.3, 0.3, -0.3, 0.3, 0.3])
+    flip, resolution = measure.bisected_flip(levels, outputs)
+    assert flip == pytest.approx(1.125e-3) and resolution == pytest.approx(0.25e-3)
+    # the same trials in another order
+    order = [4, 2, 0, 3, 1]
+    assert measure.bisected_flip(levels[order], outputs[order]) == (flip, resolution)
+
+
+def test_bisected_flip_fails_on_one_sign_a_falling_latch_or_no_decision():
+    levels = np.array([0.0, 2e-3, 1e-3])
+    with pytest.raises(MeasureError):
+        measure.bisected_flip(levels, np.array([0.3, 0.3, 0.3]))
+    with pytest.raises(MeasureError):
+        measure.bisected_flip(levels, np.array([0.3, -0.3, 0.3]))
+    with pytest.raises(MeasureError):
+        measure.bisected_flip(levels, np.array([-0.3, 0.3, 0.001]))
+    with pytest.raises(MeasureError):
+        measure.bisected_flip(levels, np.array([-0.3, 0.3]))
+
+
 def test_flip_point_of_a_known_offset():
     levels = np.linspace(-5e-3, 5e-3, 201)
     bits = np.where(levels > 1.23e-3, 1.0, -1.0)
