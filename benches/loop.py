@@ -19,6 +19,10 @@ CLOCKS = 300
 PIN_TOLERANCE_DB = 0.1
 RAMP, ENABLE, SETTLE_WINDOW, STOP = loop.RAMP, loop.ENABLE, loop.SETTLE_WINDOW, loop.STOP
 BANK, WAVES = loop.BANK, loop.WAVES
+# The DAC pulses are timed with the resonator at middle codes (ctrim 8, gtrim 3), because
+# the trim search runs beside them. DAC1's collectors see the tank's capacitance but
+# hardly its codes.
+MID_CODES = (8, 3)
 
 
 # -----------------------------------------------------------------------------
@@ -92,7 +96,7 @@ def analyse(data, corner, full_scale):
     return figures, bits
 
 
-def model_tone(corner, trimmed, reff, pin_amplitude):
+def model_tone(corner, trimmed, dac, reff, pin_amplitude):
     """Tone of the behavioural loop at this corner's block figures and pin drive.
 
     The transistor loop is noiseless in transient and has no mismatch, so the model
@@ -102,7 +106,6 @@ def model_tone(corner, trimmed, reff, pin_amplitude):
     codes = (result.ctrim, result.gtrim)
     _, _, _, compression = resonator.swing(settled, *codes)
     paths = blocks.coupling_and_summer(settled, *codes)
-    dac = blocks.dac_timing(corner, *codes)
     p = blocks.loop_parameters(result.f_peak_mhz * 1e6, result.q_eff, paths, dac, reff, compression)
     bits = model.simulate(p, TONE, pin_amplitude / p.full_scale, 4096)
     t = np.arange(bits.size) * p.period
@@ -111,14 +114,16 @@ def model_tone(corner, trimmed, reff, pin_amplitude):
 
 def main():
     corner = bench.Corner()
-    # The full-scale runs take a second core beside the trim search: this bench is the
-    # longest of a check, and both must end before the whole circuit can start.
+    # The DAC and Reff runs take a second core beside the trim search: this bench is the
+    # longest of a check, and both must end before the whole circuit can start. The DAC
+    # pulses give both the full scale (held data) and the model's edges.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        full_scale_runs = pool.submit(lambda: (fullscale.input_reff(corner), fullscale.dac_current(corner)))
+        dac_runs = pool.submit(lambda: (fullscale.input_reff(corner), blocks.dac_timing(corner, *MID_CODES)))
         settled = tank.settled(corner)
         result = tank.trim_search(settled, log=lambda line: None)
-        (reff, divider), idac = full_scale_runs.result()
+        (reff, divider), dac = dac_runs.result()
     ctrim, gtrim, f_peak, q_eff = result
+    idac = dac["idac1"]
     full_scale = measure.full_scale(idac, reff)
     # -6 dBFS at the pins: half of full scale there, scaled back through the divider
     source = full_scale / 2 / divider
@@ -134,7 +139,7 @@ def main():
     if abs(figures["pin_dbfs"] + 6.02) > PIN_TOLERANCE_DB:
         raise measure.MeasureError(f"pin level {figures['pin_dbfs']:.3f} dBFS, not -6 dBFS")
     pin_amplitude = full_scale * 10 ** (figures["pin_dbfs"] / 20)
-    figures["model_tone_dbfs"] = model_tone(corner, (settled, result), reff, pin_amplitude)
+    figures["model_tone_dbfs"] = model_tone(corner, (settled, result), dac, reff, pin_amplitude)
     figures["model_gap_db"] = abs(figures["tone_dbfs"] - figures["model_tone_dbfs"])
     figures["cpu_s"] = cpu
     for name, value in figures.items():

@@ -4,11 +4,10 @@
 """Block benches that feed the behavioural loop, and the fits that read them."""
 
 import re
-from pathlib import Path
 
 import numpy as np
 
-from . import loop, measure, model, spice, tank
+from . import measure, model, spice, tank
 from .bench import PERIOD, ROOT, deck, include, trim_parameters
 
 CLOCK_JITTER_PINS = 0.5e-12
@@ -31,6 +30,9 @@ BARE_SPAN = 48e-3
 OFFSET_READ = 1.6e-9
 # Rcor of the schematic, to size the test current; the level is read back
 OFFSET_RCOR = 1.94e3
+# start-up transient for the trials' first guess, and the change that counts as moving
+OFFSET_START = 50e-9
+OFFSET_MOVING = 1e-3
 
 
 # -----------------------------------------------------------------------------
@@ -132,6 +134,22 @@ def pulses(times, current, sampling_edges, period):
     if len(found) < 8:
         raise measure.MeasureError(f"only {len(found)} DAC pulses to measure")
     return np.array(found)
+
+
+def held_average(charges, period, least=3):
+    """Average DAC current over a period with the data held, from signed pulse charges.
+
+    A pulse whose sign is that of the pulse before it follows a held data value. In
+    the return-to-zero half both outputs take equal halves, so the pulse's charge is
+    the whole period's charge of (ip - in).
+    """
+    charges = measure._vector(charges, "charges")
+    if period <= 0:
+        raise measure.MeasureError("period must be positive")
+    held = charges[1:][np.sign(charges[1:]) == np.sign(charges[:-1])]
+    if held.size < least:
+        raise measure.MeasureError(f"only {held.size} pulses after a held data value")
+    return float(np.abs(held).mean() / period)
 
 
 def crossing_slope(times, signal):
@@ -252,6 +270,7 @@ def dac_timing(corner, ctrim, gtrim):
         delay, width, charge = found[:, 0].mean(), found[:, 1].mean(), np.abs(found[:, 2]).mean()
         figures[f"t_d{name}"], figures[f"width{name}"] = float(delay), float(width)
         figures[f"dac{name}"] = float(charge / width)
+        figures[f"idac{name}"] = held_average(found[:, 2], PERIOD)
     late = t > DAC_START
     figures["clock_slope"] = crossing_slope(t[late], data["ck"][late])
     return figures
@@ -298,15 +317,44 @@ def trials(log):
             for path, rows in found.items()}
 
 
+def _offset_start(corner, text):
+    """.nodeset lines from a start-up transient of the offset deck, supplies ramped.
+
+    Nodes still moving at its end (the clocked ones) are left out.
+    """
+    ramped = tank.ramped("\n".join(text[1:]), ("vdda", "vbsup", "vcm"))
+    control = [".control", "set num_threads=1", f"tran 10p {OFFSET_START:g} {OFFSET_START - 10e-9:g} 10p",
+               "set filetype=ascii", "write offset_start.raw", ".endc", ".end", ""]
+    spice.run("\n".join([text[0], *corner.header, DAC_OPTIONS, ".param t_ramp=10n", ramped, *control]),
+              corner.folder, "offset_start")
+    return tank.nodesets(corner.folder / "offset_start.raw", OFFSET_MOVING)
+
+
 def offsets(corner, steps=OFFSET_STEPS):
-    """Flip points of the summer path and of the bare comparator, in mV, by bisection."""
+    """Flip points of the summer path and of the bare comparator, in mV, by bisection.
+
+    Where a trial's operating point fails, or falls back to a transient start, the
+    trials run again from the nodes of a start-up transient.
+    """
     text = include(OFFSET_DECK).splitlines()
-    body = [text[0], *corner.header, DAC_OPTIONS, *text[1:]]
     control = [".control", "set num_threads=1", *offset_control(steps), ".endc", ".end", ""]
-    log = spice.run("\n".join(body + control), corner.folder, "offset")
-    # an operating point that falls back to a transient start leaves the latches undefined
-    if re.search(r"(?i)transient op", log):
-        raise spice.SimulationError("an offset trial started from a transient operating point")
+    failure = None
+    for start in ("operating point", "start-up transient"):
+        nodes = [] if start == "operating point" else _offset_start(corner, text)
+        try:
+            log = spice.run("\n".join([text[0], *corner.header, DAC_OPTIONS, *text[1:], *nodes, *control]),
+                            corner.folder, "offset")
+        except spice.SimulationError as error:
+            failure = error
+            continue
+        # an operating point that falls back to a transient start leaves the latches undefined
+        if re.search(r"(?i)transient op", log):
+            failure = spice.SimulationError("an offset trial started from a transient operating point")
+            continue
+        break
+    else:
+        raise failure
+    print(f"offset trials from: {start}")
     found = trials(log)
     figures = {}
     for name, path in (("offset", "summer"), ("offset_cmp", "bare")):

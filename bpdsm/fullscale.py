@@ -1,15 +1,12 @@
 # =============================================================================
-# fullscale.py      input_gm Reff and DAC1 current, block benches
+# fullscale.py      input_gm Reff at the pins, block bench
 # =============================================================================
-"""Full scale at one corner: Reff of the input stage and the average DAC1 current."""
+"""Reff of the input stage, which with the average DAC1 current sets the full scale."""
 
-from . import measure, spice
-from .bench import PERIOD, ROOT, deck, include
+from . import spice
+from .bench import ROOT, deck, include
 
 BIAS_BLOCK = [include(ROOT / "benches" / "bias_static.inc")]
-# the options and time step of the dac bench, which carry the clock receiver through
-# every corner
-DAC_OPTIONS = ".option method=gear reltol=1e-4"
 
 
 def input_reff(corner, frequency=251e6):
@@ -39,18 +36,3 @@ def input_reff(corner, frequency=251e6):
     if not 0 < values["divider"] <= 1:
         raise spice.SimulationError(f"input divider {values['divider']:g} out of range")
     return values["reff"], values["divider"]
-
-
-def dac_current(corner):
-    """Average of DAC1 (ip - in) over one period with the data held high.
-
-    The comparator holds its decision on a fixed input and drives the DAC, on the same
-    clock, loads and supply ramp as the dac bench.
-    """
-    held = {"cmp_dc": 0.02, "cmp_amp": 0.0, "c3": 1, "g0": 1, "g1": 1}
-    body = [include(ROOT / "benches" / "dac_parts.inc")]
-    control = ["save i(vs1p) i(vs1n)", "tran 1p 60n 0 2p", "set wr_singlescale",
-               "wrdata idac.txt i(vs1p) i(vs1n)"]
-    spice.run(deck(corner, "DAC1 average", body, control, held, DAC_OPTIONS), corner.folder, "idac")
-    data = spice.read_wrdata(corner.folder / "idac.txt", ["ip", "in"])
-    return measure.dac_average(data["scale"], data["ip"], data["in"], PERIOD)

@@ -314,16 +314,6 @@ def bisected_flip(levels, outputs, least_output=0.02):
 # -----------------------------------------------------------------------------
 # Full scale and stress
 # -----------------------------------------------------------------------------
-def dac_average(times, current_p, current_n, period):
-    """Average of (ip - in) over the last whole period of a held data value."""
-    times = _vector(times, "times")
-    difference = _vector(current_p, "current_p", times.size) - _vector(current_n, "current_n", times.size)
-    if times[-1] - times[0] < period:
-        raise MeasureError("less than one period of DAC current")
-    inside = times >= times[-1] - period
-    return float(np.trapezoid(difference[inside], times[inside]) / (times[inside][-1] - times[inside][0]))
-
-
 def full_scale(dac_current, effective_resistance):
     """Peak differential full-scale input: Idac times Reff, both in (ip - in) units."""
     if dac_current == 0 or effective_resistance <= 0:

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bpdsm import blocks, measure, spice
+from bpdsm import blocks, measure
 from bpdsm.measure import MeasureError
 
 FREQS = np.logspace(6, np.log10(3e9), 200)
@@ -192,4 +192,15 @@ def test_flip_outside_the_span_or_garbled_fails():
         blocks.trials("trial summer 0 1.0e-3 abc\n")
     assert blocks.trials("no trials here\n") == {}
 
+
+def test_held_average_takes_pulses_after_equal_data():
+    # 1 mA for half a period is 0.5 mA average; the pulses after a change carry 10% less
+    full, changed = 0.5e-12, 0.45e-12
+    charges = [full, full, full, -changed, -full, -full, changed, full]
+    assert blocks.held_average(charges, 1e-9) == pytest.approx(0.5e-3)
+    assert blocks.held_average([-c for c in charges], 1e-9) == pytest.approx(0.5e-3)
+    with pytest.raises(measure.MeasureError):
+        blocks.held_average([full, -full, full, -full, full], 1e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.held_average(charges, 0.0)
 

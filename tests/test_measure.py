@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bpdsm import measure
+from bpdsm import blocks, measure
 from bpdsm.measure import MeasureError
 
 
@@ -284,15 +284,12 @@ def test_hold_margins_and_loop_delays():
 # Full scale and worst pick
 # -----------------------------------------------------------------------------
 def test_full_scale_of_rz_dac():
-    t = np.linspace(0, 2e-9, 2001)
-    low_half = (t % 1e-9) >= 0.5e-9
-    ip = np.where(low_half, 1e-3, 0.5e-3)
-    i_n = np.where(low_half, 0.0, 0.5e-3)
-    idac = measure.dac_average(t, ip, i_n, 1e-9)
+    # 1 mA for half of each period, held, averages 0.5 mA in (ip - in)
+    idac = blocks.held_average([0.5e-12] * 4, 1e-9)
     assert idac == pytest.approx(0.5e-3, rel=0.01)
     # Reff of 440 ohm in (ip - in) units gives 0.22 V, not the 0.44 V of a per-side count
     assert measure.full_scale(idac, 440.0) == pytest.approx(0.22, rel=0.01)
-    assert measure.dac_average(t, i_n, ip, 1e-9) == pytest.approx(-0.5e-3, rel=0.01)
+    assert measure.full_scale(-idac, 440.0) == pytest.approx(0.22, rel=0.01)
     with pytest.raises(MeasureError):
         measure.full_scale(0.0, 440.0)
 
