@@ -39,10 +39,12 @@ def whole_circuit(corner, ctrim, gtrim, source_amplitude):
     text = netlist_text(corner)
     counts = stress.census(text, "bpdsm_core")
     probes, labels, found = stress.probes(text, "bpdsm_core", "xcore", bench.CORE_PINS)
-    stress.check_counts(found, stress.totals(counts, text, "bpdsm_core"))
+    total = stress.totals(counts, text, "bpdsm_core")
+    stress.check_counts(found, total)
     for cell, models in sorted(counts.items()):
         if models:
             print(f"devices {cell}: " + ", ".join(f"{m} {n}" for m, n in sorted(models.items())))
+    print(f"instances = {stress.transistors(total)}")
 
     # only the probed nodes and the analysed waves are kept
     nodes = sorted({word[2:-1] for line in probes for word in line.split() if word.startswith("v(")})

@@ -20,16 +20,17 @@ rcoil_p vdda tankp 3.14
 rcoil_n vdda tankn 3.14
 
 * -----------------------------------------------------------------------------
-* 1 GHz clock, 400 mVpp differential, 50 ps edges, 50 ohm and 2 pF coupling
+* 1 GHz clock, 400 mVpp differential, 50 ps edges, 50 ohm, DC coupled
 * -----------------------------------------------------------------------------
-* The sources sit at their mean in the operating point and fall at 0.25 ns, so the
-* first sampling edge comes at 0.75 ns with the couplers already centred.
-vck_p ck_src_p 0 pwl(0 0 0.2n 0 0.25n -0.1 0.7n -0.1 0.75n 0.1 1.2n 0.1 1.25n -0.1 r=0.25n)
-vck_n ck_src_n 0 pwl(0 0 0.2n 0 0.25n 0.1 0.7n 0.1 0.75n -0.1 1.2n -0.1 1.25n 0.1 r=0.25n)
-rck_p ck_src_p ck_ac_p 50
-rck_n ck_src_n ck_ac_n 50
-cck_p ck_ac_p  ckp 2p
-cck_n ck_ac_n  ckn 2p
+* The clock pins are driven at their bias level, so the operating point has the clock
+* low with the master tracking, and the first sampling edge comes at 0.45 ns. With
+* the application's AC coupling the operating point holds the receiver balanced,
+* where it does not converge at fast_hot.
+vck_cm ck_cm 0 {vdd - 0.5}
+vck_p ck_cm ckp_src pulse(0.1 -0.1 0.45n 50p 50p 450p 1n)
+vck_n ck_cm ckn_src pulse(-0.1 0.1 0.45n 50p 50p 450p 1n)
+rck_p ckp_src ckp 50
+rck_n ckn_src ckn 50
 xclk  ckp ckn latp latn dacp dacn ib_clk vdda vdda 0 clock_rx
 
 * -----------------------------------------------------------------------------

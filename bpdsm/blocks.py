@@ -16,18 +16,23 @@ CLOCK_JITTER_PINS = 0.5e-12
 # +-20% cases alone.
 CCOR_DESIGN = 1.366e-12
 DAC_OPTIONS = ".option method=gear reltol=1e-4"
+# DAC pulses read from 40 ns (after the run enable at 30 ns) to 51 ns, ten pulses, with
+# a 5 ps step ceiling: against 60 ns at 2 ps the edges moved by less than 1 ps and the
+# peaks by less than 0.3%, at a quarter of the CPU time (tt)
 DAC_START = 40e-9
+DAC_STOP = 51e-9
+DAC_STEP = 5e-12
 NOISE_BAND = (248e6, 252e6)
 HIGHPASS_BAND = (1e6, 100e6)
 SUMMER_BAND = (10e6, 1e9)
 # Offset trials: +-16 mV at the summer input and +-24 mV at the bare comparator, halved
-# 12 times (8 uV and 12 uV). The first decision (edge at 0.75 ns) is read at 1.6 ns,
-# after the slave has taken it and closed.
+# 12 times (8 uV and 12 uV). The first decision (edge at 0.475 ns) is read at 1.3 ns,
+# after the slave has taken it and closed, before the next edge.
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
 OFFSET_STEPS = 12
 OFFSET_SPAN = 32e-3
 BARE_SPAN = 48e-3
-OFFSET_READ = 1.6e-9
+OFFSET_READ = 1.3e-9
 # Rcor of the schematic, to size the test current; the level is read back
 OFFSET_RCOR = 1.94e3
 # start-up transient for the trials' first guess, and the change that counts as moving
@@ -254,7 +259,7 @@ def dac_timing(corner, ctrim, gtrim):
     """
     params = {"cmp_dc": 0.0, "cmp_amp": 0.02, **trim_parameters(ctrim, gtrim)}
     control = ["save v(ckp) v(ckn) v(latp) v(latn) i(vs1p) i(vs1n) i(vs2p) i(vs2n)",
-               "tran 1p 60n 0 2p", "let lat = v(latp) - v(latn)", "let ck = v(ckp) - v(ckn)",
+               f"tran 1p {DAC_STOP:g} 0 {DAC_STEP:g}", "let lat = v(latp) - v(latn)", "let ck = v(ckp) - v(ckn)",
                "let i1 = i(vs1p) - i(vs1n)", "let i2 = i(vs2p) - i(vs2n)", "set wr_singlescale",
                "wrdata dac_wave.txt lat ck i1 i2"]
     body = [include(ROOT / "benches" / "dac_parts.inc")]
@@ -318,12 +323,17 @@ def trials(log):
 
 
 def _offset_start(corner, text):
-    """.nodeset lines from a start-up transient of the offset deck, supplies ramped.
+    """.nodeset lines from a start-up transient of the offset deck.
 
-    Nodes still moving at its end (the clocked ones) are left out.
+    The supplies ramp and the clock sources stay at their first level, which is where
+    the trials' operating point has them, so the run ends on that operating point.
+    Nodes still moving at its end are left out.
     """
-    ramped = tank.ramped("\n".join(text[1:]), ("vdda", "vbsup", "vcm"))
-    control = [".control", "set num_threads=1", f"tran 10p {OFFSET_START:g} {OFFSET_START - 10e-9:g} 10p",
+    ramped = tank.ramped("\n".join(text[1:]), ("vdda", "vbsup", "vcm", "vck_cm"))
+    ramped, count = re.subn(r"(?m)^(vck_[pn]\s+\S+\s+\S+\s+)pulse\((\S+) .*$", r"\g<1>\g<2>", ramped)
+    if count != 2:
+        raise spice.SimulationError(f"offset deck: {count} clock sources, expected two")
+    control = [".control", "set num_threads=1", f"tran 0.1n {OFFSET_START:g} {OFFSET_START - 5e-9:g} 0.1n",
                "set filetype=ascii", "write offset_start.raw", ".endc", ".end", ""]
     spice.run("\n".join([text[0], *corner.header, DAC_OPTIONS, ".param t_ramp=10n", ramped, *control]),
               corner.folder, "offset_start")
@@ -333,28 +343,16 @@ def _offset_start(corner, text):
 def offsets(corner, steps=OFFSET_STEPS):
     """Flip points of the summer path and of the bare comparator, in mV, by bisection.
 
-    Where a trial's operating point fails, or falls back to a transient start, the
-    trials run again from the nodes of a start-up transient.
+    Every trial's operating point starts from the nodes of a start-up transient.
     """
     text = include(OFFSET_DECK).splitlines()
     control = [".control", "set num_threads=1", *offset_control(steps), ".endc", ".end", ""]
-    failure = None
-    for start in ("operating point", "start-up transient"):
-        nodes = [] if start == "operating point" else _offset_start(corner, text)
-        try:
-            log = spice.run("\n".join([text[0], *corner.header, DAC_OPTIONS, *text[1:], *nodes, *control]),
-                            corner.folder, "offset")
-        except spice.SimulationError as error:
-            failure = error
-            continue
-        # an operating point that falls back to a transient start leaves the latches undefined
-        if re.search(r"(?i)transient op", log):
-            failure = spice.SimulationError("an offset trial started from a transient operating point")
-            continue
-        break
-    else:
-        raise failure
-    print(f"offset trials from: {start}")
+    nodes = _offset_start(corner, text)
+    log = spice.run("\n".join([text[0], *corner.header, DAC_OPTIONS, *text[1:], *nodes, *control]),
+                    corner.folder, "offset")
+    # an operating point that falls back to a transient start leaves the latches undefined
+    if re.search(r"(?i)transient op", log):
+        raise spice.SimulationError("an offset trial started from a transient operating point")
     found = trials(log)
     figures = {}
     for name, path in (("offset", "summer"), ("offset_cmp", "bare")):

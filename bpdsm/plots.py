@@ -3,6 +3,7 @@
 # =============================================================================
 """python3 -m bpdsm.plots loop|resonator|dac RUN_FOLDER OUT_FOLDER"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -13,6 +14,38 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import loop, measure, spice, trim  # noqa: E402
+
+
+def view(deck_path):
+    """How a deck's cells were simulated: the extracted cells that it places, or schematic.
+
+    Extracted cells are those that the sign-off's netlist marks "extracted by Magic".
+    """
+    deck_path = Path(deck_path)
+    if not deck_path.is_file():
+        raise SystemExit(f"{deck_path}: no deck to read the view from")
+    text = deck_path.read_text(errors="replace")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).is_file():
+            text += "\n" + Path(words[1]).read_text(errors="replace")
+    extracted = set(re.findall(r"(?m)^\* (\w+), extracted by Magic", text))
+    subckts = spice.parse_subckts(text)
+    placed, queue, depth = set(), [], 0
+    for line in spice._logical_lines(text):
+        keyword = line.split()[0].lower()
+        depth += keyword == ".subckt"
+        depth -= keyword == ".ends"
+        if depth == 0 and keyword.startswith("x"):
+            queue.append([w for w in line.split()[1:] if "=" not in w][-1].lower())
+    while queue:
+        cell = queue.pop()
+        if cell in subckts and cell not in placed:
+            placed.add(cell)
+            queue.extend([w for w in words[1:] if "=" not in w][-1].lower()
+                         for words in subckts[cell][1] if words[0].lower().startswith("x"))
+    shown = sorted(cell for cell in extracted if cell in placed)
+    return f"extracted {' and '.join(shown)}" if shown else "schematic"
 
 
 def loop_plots(run_folder, out_folder):
@@ -30,7 +63,8 @@ def loop_plots(run_folder, out_folder):
     axes[2].plot(t * 1e9, data["idda"] * 1e3, linewidth=0.5)
     axes[2].set_ylabel("vdda current (mA)")
     axes[2].set_xlabel("time (ns)")
-    figure.suptitle(f"Power-up, enable at {loop.ENABLE * 1e9:.0f} ns, typical corner (schematic)")
+    shown = view(run_folder / "loop.sp")
+    figure.suptitle(f"Power-up, enable at {loop.ENABLE * 1e9:.0f} ns, typical corner ({shown})")
     figure.tight_layout()
     figure.savefig(out_folder / "wakeup_tt.png", dpi=90)
 
@@ -46,7 +80,7 @@ def loop_plots(run_folder, out_folder):
     axis.plot(freqs / 1e6, 20 * np.log10(spectrum + 1e-12), linewidth=0.7)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("bitstream (dBFS)")
-    axis.set_title(f"Output spectrum, {bits.size} clocks after valid, 251 MHz at -6 dBFS (schematic, tt)")
+    axis.set_title(f"Output spectrum, {bits.size} clocks after valid, 251 MHz at -6 dBFS ({shown}, tt)")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(out_folder / "spectrum_tt.png", dpi=90)
@@ -68,7 +102,7 @@ def resonator_plot(run_folder, out_folder):
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("|Z| differential (ohm)")
     axis.set_yscale("log")
-    axis.set_title("Tank impedance over the gtrim codes, typical corner (schematic)")
+    axis.set_title(f"Tank impedance over the gtrim codes, typical corner ({view(sweeps[0].with_name('gtrim_g0.sp'))})")
     axis.legend(fontsize=7, ncol=2)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -98,7 +132,7 @@ def dac_plot(run_folder, out_folder):
     axes[1].legend(fontsize=7)
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    figure.suptitle("One DAC pulse, typical corner (extracted comparator and DAC)")
+    figure.suptitle(f"One DAC pulse, typical corner ({view(next(run_folder.glob('*.sp')))})")
     figure.tight_layout()
     figure.savefig(out_folder / "dac_pulse.png", dpi=90)
 

@@ -10,7 +10,8 @@ from .measure import MeasureError, worst
 
 NPN = ("npn13g2",)
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
-KIT = NPN + LV + ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "cap_cmim")
+HV = ("sg13_hv_nmos", "sg13_hv_pmos")
+KIT = NPN + LV + HV + ("rppd", "rsil", "cap_cmim")
 
 
 # -----------------------------------------------------------------------------
@@ -102,6 +103,11 @@ def probes(text, top, instance, port_nodes, start=0.0):
     if not any(found[m] for m in LV):
         raise spice.SimulationError(f"no sg13_lv device found in {top}")
     return lines, labels, found
+
+
+def transistors(total):
+    """npn13G2 and MOS instances of a census total, the devices that set a run's cost."""
+    return sum(count for model, count in total.items() if model in NPN + LV + HV)
 
 
 def check_counts(found, total):

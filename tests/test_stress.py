@@ -1,6 +1,8 @@
 # =============================================================================
 # test_stress.py      device census and stress probes
 # =============================================================================
+from collections import Counter
+
 import pytest
 
 from bpdsm import spice, stress
@@ -85,3 +87,11 @@ def test_figures_fail_on_a_missing_measure():
         stress.figures({"s0_max": 1.0, "s1_max": 0.5}, labels)
     with pytest.raises(MeasureError):
         stress.figures({"s0_max": 1.0}, {"s0": ("xq1", "vce")})
+
+
+def test_transistors_count_npn_and_mos_only():
+    total = Counter({"npn13g2": 106, "sg13_hv_nmos": 300, "sg13_lv_pmos": 40, "sg13_lv_nmos": 33,
+                     "rppd": 90, "cap_cmim": 20})
+    assert stress.transistors(total) == 479
+    assert stress.transistors(Counter()) == 0
+
