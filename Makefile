@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlists rtl sim sequencer flow pictures check test clean
+.PHONY: all deps netlists rtl sim sequencer flow pictures check test costs clean
 
 all: netlists rtl
 
@@ -76,6 +76,10 @@ check: deps all test
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# CPU time of the command benches' ngspice runs in the last check
+costs:
+	$(PYTHON) -m bpdsm.costs build/signoff
 
 clean:
 	rm -rf build

@@ -53,11 +53,16 @@ def run(deck, folder, name, allowed=()):
 
 
 def _ngspice(folder, name):
+    """Run one deck and note its CPU time, user plus system, in the folder's cpu.txt."""
     with open(folder / f"{name}.log", "w") as log:
         # d_cosim waits on a terminal, so stdin is closed
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    return result.returncode
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(folder / "cpu.txt", "a") as cpu:
+        cpu.write(f"{name} {usage.ru_utime + usage.ru_stime:.1f}\n")
+    return process.returncode
 
 
 def measures(log):
