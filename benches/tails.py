@@ -26,7 +26,7 @@ PARAMETERS = {"cmp_dc": 0.0, "cmp_amp": 0.02, "c0": 0, "c1": 0, "c2": 0, "c3": 1
 # tails are read over the last 15 clocks of 70 ns.
 STOP = 70e-9
 WINDOW = (55e-9, STOP)
-INPUT_LEVEL = (r"(?m)^(vgm_ref\s+gm_ref\s+0\s+pwl\(0 0 10n )\{vdd\}\)", r"\g<1>{vdd - 0.85})")
+INPUT_LEVEL = (r"(?m)^(vgm_ref\s+gm_ref\s+0\s+pwl\(0 0 \S+ )\{vdd\}\)", r"\g<1>{vdd - 0.85})")
 ENABLE = 15e-9
 # Without KLU and with 2 ps steps, as the dac bench: a 5 ps step lost the clock
 # receiver's input pair at fast_hot (timestep too small).

@@ -16,12 +16,12 @@ CLOCK_JITTER_PINS = 0.5e-12
 # +-20% cases alone.
 CCOR_DESIGN = 1.366e-12
 DAC_OPTIONS = ".option method=gear reltol=1e-4"
-# DAC pulses read from 40 ns (after the run enable at 30 ns) to 51 ns, ten pulses, with
-# a 5 ps step ceiling: against 60 ns at 2 ps the edges moved by less than 1 ps and the
-# peaks by less than 0.3%, at a quarter of the CPU time (tt)
+# DAC pulses read from 40 ns to 50 ns, nine pulses, with the dac bench's 4 ps step
+# ceiling. A 5 ps ceiling and 51 ns moved the edges by less than 1 ps and the peaks
+# by less than 0.3% against 60 ns at 2 ps (tt), at a quarter of the CPU time.
 DAC_START = 40e-9
-DAC_STOP = 51e-9
-DAC_STEP = 5e-12
+DAC_STOP = 50e-9
+DAC_STEP = 4e-12
 NOISE_BAND = (248e6, 252e6)
 HIGHPASS_BAND = (1e6, 100e6)
 SUMMER_BAND = (10e6, 1e9)
