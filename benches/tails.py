@@ -21,12 +21,10 @@ RESISTORS = ("rppd", "rsil")
 MODELS = (NMOS, "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", NPN, *RESISTORS)
 MID_GTRIM = {"g0": 1, "g1": 1, "g2": 0}
 PARAMETERS = {"cmp_dc": 0.0, "cmp_amp": 0.02, "c0": 0, "c1": 0, "c2": 0, "c3": 1, **MID_GTRIM}
-# The input source sits at the pins' bias level, so the 20 pF couplings start with
-# their working charge and the input stage's tails settle with the bias lines. The
-# tails are read over the last 15 clocks of 70 ns.
-STOP = 70e-9
-WINDOW = (55e-9, STOP)
-INPUT_LEVEL = (r"(?m)^(vgm_ref\s+gm_ref\s+0\s+pwl\(0 0 \S+ )\{vdd\}\)", r"\g<1>{vdd - 0.85})")
+# The input stage's bias takes up to 85 ns after enable to pull its 20 pF
+# couplings down, so the tails are read over the last 15 clocks of 115 ns.
+STOP = 115e-9
+WINDOW = (100e-9, STOP)
 ENABLE = 15e-9
 # Without KLU and with 2 ps steps, as the dac bench: a 5 ps step lost the clock
 # receiver's input pair at fast_hot (timestep too small).
@@ -327,9 +325,7 @@ def block_figures(plan, values, supply):
 # -----------------------------------------------------------------------------
 def main():
     corner = bench.Corner()
-    parts, count = re.subn(*INPUT_LEVEL, bench.include(PARTS))
-    if count != 1:
-        raise spice.SimulationError(f"{count} input reference lines in {PARTS.name}, expected one")
+    parts = bench.include(PARTS)
     netlist = "\n".join(Path(line.split()[1]).read_text()
                         for line in corner.header if line.startswith(".include"))
     instances = bench_instances(parts, BLOCKS)
