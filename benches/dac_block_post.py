@@ -11,11 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bpdsm import bench, measure, spice  # noqa: E402
 
-START = 40e-9      # five pulses after the reset is released
+START = 36e-9      # the tails settle about 34 ns after enable at tt
 HALF = 1e-9        # the deck clocks at 500 MHz
-PULSES = 8
-# pulse heights: five and two and a half times the 200 uA PTAT line
-PEAK = {"i1": 1e-3, "i2": 0.5e-3}
+PULSES = 4         # two of each sign
+# pulse heights: ten and two and a half times the 200 uA PTAT line
+PEAK = {"i1": 2e-3, "i2": 0.5e-3}
 
 # The switches follow the clock slope, so the current moves before the clock
 # crossing. Each window therefore opens LEAD ahead of its crossing, which keeps
