@@ -5,7 +5,8 @@ bpdsm DAC block settling: drawn cell behind the clock receiver, into the tank an
 * The clock reaches the cell through the clock receiver, and its line comes from
 * the bias block. The data sources stand for the comparator's slave outputs
 * (400 ohm, 0.2 V, 81 fF) and turn every two clocks, so each DAC gives pulses of
-* both signs, each after a pulse of the same and of the other sign.
+* both signs, each after a pulse of the same and of the other sign. The 4 ps
+* largest step reads within 1.5 ps of 2 ps steps at tt and slow_cold.
 .param data_swing = 0.2
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/clock_rx.spice
@@ -109,7 +110,7 @@ cw_kln latn  0 15f
 .control
 set num_threads=1
 save v(ckp) v(ckn) i(vs1p) i(vs1n) i(vs2p) i(vs2n)
-tran 1p 46n 0 2p
+tran 1p 46n 0 4p
 let ck = v(ckp) - v(ckn)
 let i1 = i(vs1p) - i(vs1n)
 let i2 = i(vs2p) - i(vs2n)

@@ -10,11 +10,12 @@
 * Supplies ramp from zero, enables follow
 * -----------------------------------------------------------------------------
 * The cold operating point of these blocks does not converge, so the run starts
-* with the supplies off.
-vdda  vdda  0 pwl(0 0 10n {vdd})
-vbsup vbsup 0 pwl(0 0 10n {vdd})
-von   on    0 pwl(0 0 15n 0 15.1n {vdd})
-vrun  run   0 pwl(0 0 30n 0 30.1n {vdd})
+* with the supplies off. Enable follows the ramp at once, because the DAC tails
+* take about 34 ns to wake at tt.
+vdda  vdda  0 pwl(0 0 5n {vdd})
+vbsup vbsup 0 pwl(0 0 5n {vdd})
+von   on    0 pwl(0 0 6n 0 6.1n {vdd})
+vrun  run   0 pwl(0 0 20n 0 20.1n {vdd})
 
 * -----------------------------------------------------------------------------
 * PTAT current into the bias block
@@ -36,7 +37,7 @@ xclk  ckp ckn latp latn dacp dacn ib_clk on vdda 0 clock_rx
 * -----------------------------------------------------------------------------
 * Comparator, driven from the summer's output level and load resistance
 * -----------------------------------------------------------------------------
-vin_cm  in_cm  0     pwl(0 0 10n {vdd - 0.15})
+vin_cm  in_cm  0     pwl(0 0 5n {vdd - 0.15})
 vin_p   src_p  in_cm sin({cmp_dc / 2}  {cmp_amp / 2}  125meg 0.5n 0 0)
 vin_n   src_n  in_cm sin({-cmp_dc / 2} {-cmp_amp / 2} 125meg 0.5n 0 0)
 rin_p   src_p  cmpp  188
@@ -64,20 +65,20 @@ rcoil_n coil_n  tankn  3.14
 
 * A quiet input source at the power-down level of the pins, so the couplings
 * start empty as in the macro's application.
-vgm_ref gm_ref  0      pwl(0 0 10n {vdd})
+vgm_ref gm_ref  0      pwl(0 0 5n {vdd})
 rgm_p   gm_ref  gm_ac_p 50
 rgm_n   gm_ref  gm_ac_n 50
 cgm_p   gm_ac_p gmp    20p
 cgm_n   gm_ac_n gmn    20p
 xgm     gmp gmn tankp tankn ib_gm on vdda 0 input_gm
 
-vct0 ct0 0 pwl(0 0 10n {c0 * vdd})
-vct1 ct1 0 pwl(0 0 10n {c1 * vdd})
-vct2 ct2 0 pwl(0 0 10n {c2 * vdd})
-vct3 ct3 0 pwl(0 0 10n {c3 * vdd})
-vgt0 gt0 0 pwl(0 0 10n {g0 * vdd})
-vgt1 gt1 0 pwl(0 0 10n {g1 * vdd})
-vgt2 gt2 0 pwl(0 0 10n {g2 * vdd})
+vct0 ct0 0 pwl(0 0 5n {c0 * vdd})
+vct1 ct1 0 pwl(0 0 5n {c1 * vdd})
+vct2 ct2 0 pwl(0 0 5n {c2 * vdd})
+vct3 ct3 0 pwl(0 0 5n {c3 * vdd})
+vgt0 gt0 0 pwl(0 0 5n {g0 * vdd})
+vgt1 gt1 0 pwl(0 0 5n {g1 * vdd})
+vgt2 gt2 0 pwl(0 0 5n {g2 * vdd})
 xres tankp tankn ib_res on ct0 ct1 ct2 ct3 gt0 gt1 gt2 vdda 0 resonator
 xhpf tankp tankn hp hn vb_sum 0 coupling_hpf
 

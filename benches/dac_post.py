@@ -11,12 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bpdsm import bench, measure, spice  # noqa: E402
 
-START = 40e-9      # ten pulses after the reset is released
+START = 40e-9      # the tails settle about 34 ns after enable at tt
 PERIOD = bench.PERIOD
 HALF = PERIOD / 2
 WAVES = ["ck", "lat", "dck", "q", "i1", "i2"]
-# pulse heights: five and two and a half times the 200 uA PTAT line
-PEAK = {"i1": 1e-3, "i2": 0.5e-3}
+# pulse heights: ten and two and a half times the 200 uA PTAT line
+PEAK = {"i1": 2e-3, "i2": 0.5e-3}
 
 
 def ptat_peaks(temp_c):

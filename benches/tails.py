@@ -22,12 +22,12 @@ MODELS = (NMOS, "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", NPN, *RESISTORS)
 MID_GTRIM = {"g0": 1, "g1": 1, "g2": 0}
 PARAMETERS = {"cmp_dc": 0.0, "cmp_amp": 0.02, "c0": 0, "c1": 0, "c2": 0, "c3": 1, **MID_GTRIM}
 # The input stage's bias takes up to 85 ns after enable to pull its 20 pF
-# couplings down, so the tails are read over the last 15 clocks of 115 ns.
-STOP = 115e-9
-WINDOW = (100e-9, STOP)
-ENABLE = 15e-9
-# Without KLU and with 2 ps steps, as the dac bench: a 5 ps step lost the clock
-# receiver's input pair at fast_hot (timestep too small).
+# couplings down, so the tails are read over the last 15 clocks of 106 ns.
+STOP = 106e-9
+WINDOW = (91e-9, STOP)
+ENABLE = 6e-9
+# Without KLU and with 2 ps steps: a 5 ps step lost the clock receiver's input
+# pair at fast_hot (timestep too small).
 OPTIONS = ".option method=gear reltol=1e-4"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 

@@ -74,7 +74,7 @@ C {lab_pin.sym} 1020 -620 0 0 {name=l32 lab=vss}
 T {100 uA more while running, half the diode} 1040 -640 0 0 0.2 0.2 {}
 
 T {---- clock delay ----} 700 -560 0 0 0.25 0.25 {}
-T {The DAC clock reaches the clock pairs through RDP, CDP and RDN, CDN. Both pulses then end 28 to 36 ps after the latch clock edge, so DAC2 still drives the summer while the master samples.} 700 -620 0 0 0.2 0.2 {}
+T {The DAC clock reaches the clock pairs through RDP, CDP and RDN, CDN. Both pulses then end 38 to 48 ps after the latch clock edge, so DAC2 still drives the summer while the master samples.} 700 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -560 0 0 {name=RDP w=1e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -590 0 0 {name=l98 lab=clkp}
 C {lab_pin.sym} 1300 -530 0 0 {name=l99 lab=ckdp}
