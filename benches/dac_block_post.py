@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bpdsm import bench, measure, spice  # noqa: E402
 
-START = 36e-9      # the tails settle about 34 ns after enable at tt
+START = 36e-9      # 30 ns after enable, the tails within 2% of final at tt
 HALF = 1e-9        # the deck clocks at 500 MHz
 PULSES = 4         # two of each sign
 # pulse heights: ten and two and a half times the 200 uA PTAT line

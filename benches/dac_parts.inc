@@ -11,7 +11,7 @@
 * -----------------------------------------------------------------------------
 * The cold operating point of these blocks does not converge, so the run starts
 * with the supplies off. Enable follows the ramp at once, because the DAC tails
-* take about 34 ns to wake at tt.
+* take 33 ns (tt) to 38 ns (slow_cold) to reach 1% of their final current.
 vdda  vdda  0 pwl(0 0 5n {vdd})
 vbsup vbsup 0 pwl(0 0 5n {vdd})
 von   on    0 pwl(0 0 6n 0 6.1n {vdd})

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bpdsm import bench, measure, spice  # noqa: E402
 
-START = 40e-9      # the tails settle about 34 ns after enable at tt
+START = 40e-9      # 34 ns after enable, the tails within 1% of final at tt
 PERIOD = bench.PERIOD
 HALF = PERIOD / 2
 WAVES = ["ck", "lat", "dck", "q", "i1", "i2"]
