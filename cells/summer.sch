@@ -36,15 +36,14 @@ C {lab_pin.sym} 200 -330 0 0 {name=l3 lab=vdda}
 C {lab_pin.sym} 200 -270 0 0 {name=l4 lab=outn}
 T {Large for matching, 0.1 mV offset.
 Larger adds cap at the outputs.} 220 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 -300 0 0 {name=RTP w=4e-6 l=19.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 -300 0 0 {name=RTP w=4e-6 l=38.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l5 lab=vdda}
 C {lab_pin.sym} 400 -270 0 0 {name=l6 lab=bp}
-T {36 ohm, 18 mV per DAC2 pulse} 420 -340 0 0 0.2 0.2 {}
+T {72 ohm, 36 mV per DAC2 pulse, twice the first cut to hold k with DAC1 at 2 mA} 420 -340 0 0 0.2 0.2 {}
 T {With pair B, sets the direct path at the decision
 (k near -0.17 of one DAC1 pulse step). bp sits
-9 mV below vdda, so pair B's base-collector is forward by
-at most 0.16 V.} 420 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 -300 0 0 {name=RTN w=4e-6 l=19.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+18 mV below vdda in DC.} 420 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 -300 0 0 {name=RTN w=4e-6 l=38.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -330 0 0 {name=l7 lab=vdda}
 C {lab_pin.sym} 600 -270 0 0 {name=l8 lab=bn}
 T {same as RTP} 620 -340 0 0 0.2 0.2 {}

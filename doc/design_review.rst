@@ -280,3 +280,133 @@ supply. The findings below name the test or run that covers each and whether it 
      - serious
      - No figure for such a loop; own rows for loop gain and common mode.
      - stability bench at every corner. Exists.
+
+5 Review of the drawn comparator and DAC
+========================================
+
+The second cut, with the comparator and DAC drawn and extracted, was reviewed on a clean-clone
+CI run of bc653a2 by reading its netlists, layouts, benches, measurement code and run folders,
+and by short runs of the kit's npn13G2 mismatch and of the comparator with and without its
+extracted couplings. The findings below name the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R21
+     - Benches took each other's ngspice runs through a run store (build/memo), so rows were
+       judged on runs of other benches and a planted fault's rows reused unchanged decks.
+     - blocking
+     - The store and the deck key are removed. Every bench simulates what it prints, and the
+       offset bench runs its own bisection.
+     - tests/test_spice.py holds no store test and bpdsm/spice.py has no store. Every ngspice
+       run notes its CPU time in its own folder (cpu.txt), which make costs reads. Exists.
+   * - R22
+     - stable() passed a loop that had lost control (DAC1 pulse at 0.8 T, tank at 1.29 V).
+     - serious
+     - A stable loop must also keep its tank envelope under 10 DAC1 steps.
+     - tests/test_model.py test_stable_bounds_the_tank_envelope (0.8 T unstable, design values
+       and a doubled DAC stable). Exists.
+   * - R23
+     - The SNDR with Rcor and Ccor moved by 20% was not reported.
+     - serious
+     - The model bench prints the SNDR of the four cases and their worst, sndr_rc20_db.
+     - own row sndr_rc20 (at least 46 dB, tt) and test_rc_variant_sndr_reports_each_case_and_the_worst.
+       The Rcor fault now aims at this row, one model run at tt. Exists.
+   * - R24
+     - The offset budget could not reach 1 mV as planned: the kit draws one area factor per
+       npn13G2 instance, and the extractor merges parallel units.
+     - blocking
+     - DAC1 doubled to 2 mA (the same offset costs less SNDR), the comparator's master pairs as
+       eight ballasted units a side, the direct path's termination doubled to keep k.
+     - offset_sigma over 10 samples and sndr_mismatch over 5, with the comparator extracted;
+       the budget table and the model sweep at 2.6 times the expected sigma in the design
+       notes. See the design notes for the state of each row.
+   * - R25
+     - The comparator's dout tracks ran unshielded beside ts and each other, which took the
+       decision delay from 45.7 ps to 98.9 ps.
+     - serious
+     - Comparator redrawn with dout shielded by vss and ts and tm kept away.
+     - comparator.toml (decision_delay at three corners); dac bench at slow_cold.
+   * - R26
+     - The offset and DAC-block benches drove blocks from ideal sources and loads.
+     - serious
+     - The offset bench drives the summer through Rcor of coupling_hpf and the bare comparator
+       through 188 ohm, with each DAC on its next stage. The DAC-block bench takes its clocks
+       from clock_rx and its line from the bias block.
+     - offset bench and dac_block bench at every corner. Exist.
+   * - R27
+     - measure.ring_ratio read the tank's DC offset as ringing.
+     - serious
+     - Each window's mean is removed.
+     - tests/test_measure.py test_ring_ratio_ignores_a_dc_offset (0.5 mV either sign). Exists.
+   * - R28
+     - The datasheet's trim section and the plots' view did not match the code and the run.
+     - minor
+     - Section 5 rewritten from trim.py and the run; each plot takes its view from the deck
+       that made it.
+     - tests/test_plots.py (view of a deck); read against the run. Exists.
+   * - R29
+     - The check cost 10.8 CPU hours.
+     - blocking
+     - Offset by bisection, shorter DAC timing runs, one DAC run in the loop bench, held ring
+       ratios from the AC Q, fewer extracted MOS.
+     - .ci/run prints its CPU hours, wall time and load; make costs prints every command
+       bench's CPU time; the cost table in the design notes. Exists.
+   * - R30
+     - input_gm's input common mode followed the resistor corner (-74.1 mV at ff MOS with wcs
+       passives, 85 C, 2.75 V).
+     - minor
+     - The reference's PTAT part comes from a Widlar cell on the PTAT line, so every term is a
+       ratio of like resistors.
+     - stability bench rows input_common_mode_crossed and bias_loop_stability_crossed at
+       fast_hot and slow_cold with the opposite passives. Exist.
+
+6 Review of the closing plan
+============================
+
+The offset and CPU budgets of the plan and their work orders went to one more reviewer with the
+requirements, the limits and the CI run of bc653a2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - An offset of 0.8 mV by added npn13G2 units alone would take the loop deck to about 650
+       instances and past 4 CPU hours.
+     - blocking
+     - Instance budget of 600 for the loop deck; sndr_mismatch met mainly by tolerance (DAC1
+       step) with few added units; the Rcor fault on an own model row at tt.
+     - own row loop_instances (at most 600); .ci/run prints CPU hours, wall time and load.
+       Exist.
+   * - P2
+     - Drawing the summer would merge pair A into one draw a side.
+     - blocking
+     - Every pair A unit keeps its own emitter node when the summer is drawn.
+     - The summer is still a schematic; the check comes with its layout.
+   * - P3
+     - Drawn unit arrays multiply the simulated instances (Magic extracts every finger).
+     - serious
+     - Tails and mirrors of the redrawn comparator and DAC as few, wide fingers.
+     - loop_instances row and the census that the loop bench prints. Exists.
+   * - P4
+     - At 0.8 mV expected sigma the fixed draws still decide the rows.
+     - serious
+     - The loop must hold 46 dB at 2.6 times the expected sigma at the lowest sample Q.
+     - the recorded model sweep (make model-offset) in the design notes.
+   * - P5
+     - The CPU figure was thought to depend on the machine's load.
+     - minor
+     - Costs measured on an idle machine with the load average printed, and recorded per run.
+     - .ci/run's closing lines; the loop bench's cpu_s. Exist.
