@@ -343,16 +343,27 @@ def _offset_start(corner, text):
 def offsets(corner, steps=OFFSET_STEPS):
     """Flip points of the summer path and of the bare comparator, in mV, by bisection.
 
-    Every trial's operating point starts from the nodes of a start-up transient.
+    Where a trial's operating point fails, or falls back to a transient start, the
+    trials run again with the nodes of a start-up transient as their first guess.
     """
     text = include(OFFSET_DECK).splitlines()
     control = [".control", "set num_threads=1", *offset_control(steps), ".endc", ".end", ""]
-    nodes = _offset_start(corner, text)
-    log = spice.run("\n".join([text[0], *corner.header, DAC_OPTIONS, *text[1:], *nodes, *control]),
-                    corner.folder, "offset")
-    # an operating point that falls back to a transient start leaves the latches undefined
-    if re.search(r"(?i)transient op", log):
-        raise spice.SimulationError("an offset trial started from a transient operating point")
+    failures = []
+    for start in ("the operating point alone", "a start-up transient's nodes"):
+        nodes = _offset_start(corner, text) if failures else []
+        try:
+            log = spice.run("\n".join([text[0], *corner.header, DAC_OPTIONS, *text[1:], *nodes, *control]),
+                            corner.folder, "offset")
+        except spice.SimulationError as error:
+            failures.append(str(error))
+            continue
+        # an operating point that falls back to a transient start leaves the latches undefined
+        if not re.search(r"(?i)transient op", log):
+            break
+        failures.append("an offset trial started from a transient operating point")
+    else:
+        raise spice.SimulationError(" | ".join(failures))
+    print(f"offset trials from {start}")
     found = trials(log)
     figures = {}
     for name, path in (("offset", "summer"), ("offset_cmp", "bare")):

@@ -155,16 +155,20 @@ shown in section 8.
 The trims are static pins, set once per part at 27 C and 2.5 V and then held. ctrim switches a
 4-bit cap_cmim bank on the tank (about 0.8% of frequency a step), and gtrim sets the tail of the
 negative-resistance pair in 8 steps of about 2% of the tank loss. The search runs on the tank
-with its real neighbours and takes three passes:
+bench, which holds input_gm, the resonator, the coupling high-pass and the summer as
+schematics and puts estimates in place of the DAC's collectors (30 fF per side) and the
+comparator's input (50 fF per side). It takes three passes:
 
 1. ctrim: the code whose impedance peak is nearest 250 MHz, at gtrim 3.
-2. gtrim: the code whose net conductance (1/Q) is nearest that of Q = 170, at that ctrim.
+2. gtrim: the code whose net conductance (1/Q) is nearest that of Q = 200, at that ctrim.
 3. ctrim again at the final gtrim, because the peak moves with the net conductance.
 
-The Q target sits above the middle of the 80 to 400 window because every held temperature and
-supply crossing measured lowers Q and none raises it. The resonator bench prints the codes, the
-peak and Q, and the held-trim bench prints the figures of those codes at the four crossings of
--40 and 85 C with 2.25 and 2.75 V. Figure 1 shows the tank impedance over the gtrim codes.
+Q = 200 is the high end of the targets that the measured held drift allows, chosen because the
+loop's SNDR prefers a high Q. The held crossings move Q both ways. At tt the codes found at
+27 C and 2.5 V (ctrim 7, gtrim 5, Q 285.6) read Q 306.6 at 85 C and 2.75 V and less at the
+other three crossings. The resonator bench prints the codes, the peak and Q, and the held-trim
+bench prints the figures of those codes at the four crossings of -40 and 85 C with 2.25 and
+2.75 V. Figure 1 shows the tank impedance over the gtrim codes.
 
 .. figure:: plots/resonator_gtrim.png
 

@@ -1576,8 +1576,9 @@ become one instance with nx = 2. Drawing more units in parallel therefore does n
 simulated offset. Units that are not in parallel, each with its own emitter ballast resistor,
 stay separate draws, as they are separate devices in silicon. With the comparator at about
 6 mV sigma at its own input and the summer gain of 1.97, the comparator sets about 3 mV of the
-3.6 mV at the summer input, so both master pairs need about 30 units a side to meet 1 mV, or
-a preamplifier ahead of the master latch.
+3.6 mV at the summer input. An earlier version of this section concluded that about 30 units a
+side would meet 1 mV. By the rule of section 13.1 they would not: the summer's own 0.92 to
+1.05 mV remains, and 30 comparator units a side would still leave 1.07 to 1.19 mV in all.
 
 11.11 Stretch row
 -----------------
