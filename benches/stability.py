@@ -56,8 +56,8 @@ def bias_block(on):
     ]
 
 
-def deck(corner, title, body, control):
-    lines = [f"* {title}", *corner.header, bench.OPTIONS, *body,
+def deck(corner, title, body, control, header=None):
+    lines = [f"* {title}", *(header or corner.header), bench.OPTIONS, *body,
              ".control", "set num_threads=1", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -114,10 +114,10 @@ def broken_copy(netlist, cell, instance, net):
 # -----------------------------------------------------------------------------
 # Operating point and loop gain
 # -----------------------------------------------------------------------------
-def operating_point_and_loop(corner, netlist, loop, coupling):
+def operating_point_and_loop(corner, netlist, loop, coupling, header=None, prefix=""):
     name, cell, instance, net = loop
     subckt, lines = broken_copy(netlist, cell, instance, net)
-    name = f"{name}_{coupling[0]}"
+    name = f"{prefix}{name}_{coupling[0]}"
     body = [*lines, *supplies("{vdd}"), *bias_block("vdda"), *loads("vdda", coupling[1]),
             f"xgm inp inn tankp tankn ib_gm vdda vdda 0 {net} {net}_load {subckt}",
             f"vinj {net}_load {net} dc 0 ac 1", f"iinj 0 {net} dc 0 ac 0"]
@@ -134,7 +134,8 @@ def operating_point_and_loop(corner, netlist, loop, coupling):
         f"ac {SWEEP}",
         f"wrdata {name}_current.txt i(vinj)",
     ]
-    log = spice.run(deck(corner, f"{name} loop, double injection", body, control), corner.folder, name)
+    log = spice.run(deck(corner, f"{name} loop, double injection", body, control, header),
+                    corner.folder, name)
     values = spice.measures(log)
     missing = {"cm_error_mv", "tail_ua", "vbc_swing_v"} - set(values)
     if missing:
@@ -176,24 +177,19 @@ def start_up(corner):
 
 
 # -----------------------------------------------------------------------------
-# Bench
+# Loop figures at one header
 # -----------------------------------------------------------------------------
-def main():
-    corner = bench.Corner()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    ptat = (corner.temp + 273.15) / 300.15
-
-    margins, gains = {}, {}
+def loop_figures(corner, netlist, header=None, prefix=""):
+    """Operating point of the first break, and the phase margin and low-frequency gain
+    of every loop and coupling. A loop that never reaches 0 dB gets None as margin."""
+    operating_point, margins, gains = None, {}, {}
     for loop in LOOPS:
         for coupling in COUPLINGS:
-            name = f"{loop[0]}_{coupling[0]}"
-            values, freqs, loop_gain = operating_point_and_loop(corner, netlist, loop, coupling)
-            if name == "input_bias_c20p":
+            name = f"{prefix}{loop[0]}_{coupling[0]}"
+            values, freqs, loop_gain = operating_point_and_loop(corner, netlist, loop, coupling,
+                                                                header, prefix)
+            if operating_point is None:
                 operating_point = values
-                print(f"cm_error_mv = {values['cm_error_mv']:.1f}")
-                print(f"tail_error_pct = {(values['tail_ua'] / (600 * ptat) - 1) * 100:.2f}")
-                print(f"vbc_swing_v = {values['vbc_swing_v']:.3f}")
-                print(f"reff_ohm = {fullscale.input_reff(corner)[0]:.1f}")
             try:
                 found = stability.margins(freqs, loop_gain)
             except stability.NoCrossing as error:
@@ -213,16 +209,57 @@ def main():
             print(f"{name}_loop_gain_lf_db = {found['low_frequency_db']:.1f}")
             margins[name] = found["phase_margin_deg"]
             gains[name] = found["low_frequency_db"]
+    return operating_point, margins, gains
 
-    name, gain = measure.worst(gains, larger_is_worse=False)
-    print(f"loop_gain_lf_db = {gain:.1f}")
+
+def print_worst(margins, gains, suffix=""):
+    _, gain = measure.worst(gains, larger_is_worse=False)
+    print(f"loop_gain_lf{suffix}_db = {gain:.1f}")
     idle = [name for name, margin in margins.items() if margin is None]
     if idle:
-        print(f"no phase_margin_deg: {', '.join(idle)} never reaches 0 dB")
-    else:
-        name, margin = measure.worst(margins, larger_is_worse=False)
-        print(f"phase_margin_deg = {margin:.1f}")
-        print(f"worst loop and coupling: {name}")
+        print(f"no phase_margin{suffix}_deg: {', '.join(idle)} never reaches 0 dB")
+        return
+    name, margin = measure.worst(margins, larger_is_worse=False)
+    print(f"phase_margin{suffix}_deg = {margin:.1f}")
+    print(f"worst loop and coupling{suffix.replace('_', ' ')}: {name}")
+
+
+# -----------------------------------------------------------------------------
+# Crossed passives
+# -----------------------------------------------------------------------------
+def crossing(corner, netlist):
+    """Input bias with the corner's resistors, capacitors and HBTs moved to the opposite
+    extreme, MOS, supply and temperature kept. The typical corner has no crossing."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    extreme = stability.passive_corner(text)
+    if extreme == "typ":
+        print("crossing: the typical corner has no opposite passive corner, not run")
+        return
+    path = corner.folder / "crossed_header.spice"
+    path.write_text(stability.crossed_header(text))
+    header = [f".include {path}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    print(f"crossing: {corner.name} with {stability.OPPOSITE[extreme]} resistors, "
+          f"capacitors and HBTs")
+    values, margins, gains = loop_figures(corner, netlist, header, "crossed_")
+    print(f"cm_error_crossed_mv = {values['cm_error_mv']:.1f}")
+    print(f"vbc_swing_crossed_v = {values['vbc_swing_v']:.3f}")
+    print_worst(margins, gains, "_crossed")
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def main():
+    corner = bench.Corner()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    ptat = (corner.temp + 273.15) / 300.15
+
+    operating_point, margins, gains = loop_figures(corner, netlist)
+    print(f"cm_error_mv = {operating_point['cm_error_mv']:.1f}")
+    print(f"tail_error_pct = {(operating_point['tail_ua'] / (600 * ptat) - 1) * 100:.2f}")
+    print(f"vbc_swing_v = {operating_point['vbc_swing_v']:.3f}")
+    print(f"reff_ohm = {fullscale.input_reff(corner)[0]:.1f}")
+    print_worst(margins, gains)
 
     # both transients must end on the operating point found above
     wake_ns, wake_error = wake_up(corner)
@@ -236,6 +273,9 @@ def main():
             raise measure.MeasureError(f"{label} ends {error:.1f} mV from design, the operating "
                                        f"point is at {operating_point['cm_error_mv']:.1f} mV")
         print(f"{label} reaches the operating point within {SETTLE_BAND * 1e3:g} mV")
+
+    crossing(corner, netlist)
+
 
 if __name__ == "__main__":
     bench.run_bench(main, "stability")

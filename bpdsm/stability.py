@@ -168,3 +168,54 @@ def settled_after(times, signal, start, tolerance, final_window):
     y0, y1 = abs(signal[last] - final), abs(signal[last + 1] - final)
     fraction = (y0 - tolerance) / (y0 - y1) if y0 != y1 else 0.0
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
+# -----------------------------------------------------------------------------
+# Crossed corner headers
+# -----------------------------------------------------------------------------
+PASSIVE_LIBRARIES = {"cornerres.lib": "res", "cornercap.lib": "cap", "cornerhbt.lib": "hbt"}
+OPPOSITE = {"bcs": "wcs", "wcs": "bcs"}
+
+
+def _passive_lines(text):
+    """Index, file, prefix and extreme of the resistor, capacitor and HBT .lib lines."""
+    found = {}
+    for index, line in enumerate(text.splitlines()):
+        words = line.split()
+        if len(words) != 3 or words[0].lower() != ".lib":
+            continue
+        kind = PASSIVE_LIBRARIES.get(words[1].replace("\\", "/").rsplit("/", 1)[-1].lower())
+        if kind is None:
+            continue
+        if kind in found:
+            raise MeasureError(f"the header selects the {kind} library twice")
+        parts = words[2].lower().split("_")
+        if parts[0] != kind or len(parts) not in (2, 3) or parts[1] not in ("typ", "bcs", "wcs") \
+                or parts[2:] not in ([], ["mismatch"]):
+            raise MeasureError(f"unknown {kind} section {words[2]!r} in the header")
+        found[kind] = (index, words[1], parts)
+    missing = sorted(set(PASSIVE_LIBRARIES.values()) - set(found))
+    if missing:
+        raise MeasureError(f"the header selects no {', '.join(missing)} library")
+    return found
+
+
+def passive_corner(text):
+    """The extreme (typ, bcs or wcs) shared by a header's resistors, capacitors and HBTs."""
+    extremes = {parts[1] for _, _, parts in _passive_lines(text).values()}
+    if len(extremes) != 1:
+        raise MeasureError(f"the header mixes passive corners: {', '.join(sorted(extremes))}")
+    return extremes.pop()
+
+
+def crossed_header(text):
+    """A corner header with its resistor, capacitor and HBT sections moved to the
+    opposite extreme (bcs to wcs and back), MOS, supply and temperature kept."""
+    extreme = passive_corner(text)
+    if extreme not in OPPOSITE:
+        raise MeasureError(f"a {extreme} header has no opposite passive corner")
+    lines = text.splitlines()
+    for kind, (index, path, parts) in _passive_lines(text).items():
+        section = "_".join([kind, OPPOSITE[extreme], *parts[2:]])
+        lines[index] = f".lib {path} {section}"
+    return "\n".join(lines) + "\n"

@@ -97,33 +97,72 @@ C {lab_pin.sym} 1320 160 0 0 {name=l46 lab=vss}
 T {minimum inverter} 1340 200 0 0 0.2 0.2 {}
 
 T {input bias reference, vdda - 0.85 V} 640 -1000 0 0 0.3 0.3 {}
-T {R7 carries the PTAT current and R8/R9 take 0.73 of the Vbe of Q5, so the two slopes
-cancel and vref sits within 10 mV of vdda - 0.85 V at every corner. R7 is the only
-absolute resistor, worth 0.27 V.} 640 -970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -840 0 0 {name=R7 w=1e-6 l=10.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Q6 and Q7 form a Widlar cell on the PTAT line. Q7 carries VT ln 32 / R12, which
+drops 0.22 V across R7. Through R7, R8 and R9 the follower Q5 adds 0.84 of its Vbe, and
+the two slopes cancel. Both parts are ratios of rppd. R12 enters alone only through the
+logarithm of the Widlar's current ratio, which cuts the rppd spread about 4.5 times.} 640 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -840 0 0 {name=R7 w=1e-6 l=68.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -870 0 0 {name=l47 lab=vdda}
 C {lab_pin.sym} 700 -810 0 0 {name=l48 lab=n1}
-T {2.7 kohm, the PTAT part} 720 -840 0 0 0.2 0.2 {}
+T {17.8 kohm, 0.22 V PTAT and half of Q5's Vbe} 720 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 -720 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 320 -750 0 0 {name=l124 lab=n1}
+C {lab_pin.sym} 280 -720 0 0 {name=l125 lab=wb}
+C {lab_pin.sym} 320 -690 0 0 {name=l126 lab=wr}
+C {lab_pin.sym} 320 -720 0 0 {name=l127 lab=vss}
+T {eight emitters at a quarter of Q6's current, 32 times less dense} 340 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 -720 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 120 -750 0 0 {name=l128 lab=wb}
+C {lab_pin.sym} 80 -720 0 0 {name=l129 lab=wb}
+C {lab_pin.sym} 120 -690 0 0 {name=l130 lab=we}
+C {lab_pin.sym} 120 -720 0 0 {name=l131 lab=vss}
+T {diode, four times the current of Q7} 140 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=R12 w=1e-6 l=28.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -630 0 0 {name=l132 lab=wr}
+C {lab_pin.sym} 300 -570 0 0 {name=l133 lab=we}
+T {7.5 kohm takes VT ln 32, 12 uA} 320 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -840 0 0 {name=R13 w=1e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -870 0 0 {name=l134 lab=vdda}
+C {lab_pin.sym} 100 -810 0 0 {name=l135 lab=wb}
+T {14.6 kohm, holds Q7's base near n1} 120 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -560 0 0 {name=M9 l=1.5u w=6u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -590 0 0 {name=l136 lab=we}
+C {lab_pin.sym} 80 -560 0 0 {name=l137 lab=tail}
+C {lab_pin.sym} 120 -530 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 120 -560 0 0 {name=l139 lab=vss}
+T {3 units, 60 uA PTAT} 140 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -560 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -590 0 0 {name=l142 lab=vdda}
+C {lab_pin.sym} -120 -560 0 0 {name=l143 lab=on}
+C {lab_pin.sym} -80 -530 0 0 {name=l144 lab=we}
+C {lab_pin.sym} -80 -560 0 0 {name=l145 lab=vdda}
+T {holds we at vdda when off. Left floating between two
+emitters, it stopped a mismatch sample's power-down operating point.} -60 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 -720 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 720 -750 0 0 {name=l49 lab=n1}
+C {lab_pin.sym} 720 -750 0 0 {name=l49 lab=vdda}
 C {lab_pin.sym} 680 -720 0 0 {name=l50 lab=n1}
 C {lab_pin.sym} 720 -690 0 0 {name=l51 lab=n2}
 C {lab_pin.sym} 720 -720 0 0 {name=l52 lab=vss}
-T {one emitter, about 80 uA} 740 -780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -760 0 0 {name=R8 w=1e-6 l=110e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {follower, 19 uA. Its base current in R7 is the one absolute term} 740 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -760 0 0 {name=R8 w=1e-6 l=47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -790 0 0 {name=l53 lab=n1}
 C {lab_pin.sym} 900 -730 0 0 {name=l54 lab=vref}
-T {28.6 kohm, 0.73 of Vbe above vref} 920 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -640 0 0 {name=R9 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {12.2 kohm, sets the 0.84 with R7 and R9} 920 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -640 0 0 {name=R9 w=1e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -670 0 0 {name=l55 lab=vref}
 C {lab_pin.sym} 900 -610 0 0 {name=l56 lab=n2}
-T {10.4 kohm, 20 uA across Q5} 920 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -560 0 0 {name=M8 l=1.5u w=6u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
+T {23.4 kohm, 21 uA across Q5} 920 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -560 0 0 {name=M8 l=1.5u w=6u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -590 0 0 {name=l57 lab=n2}
 C {lab_pin.sym} 680 -560 0 0 {name=l58 lab=tail}
 C {lab_pin.sym} 720 -530 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 720 -560 0 0 {name=l60 lab=vss}
-T {5 units, 100 uA PTAT} 740 -520 0 0 0.2 0.2 {}
+T {2 units, 40 uA PTAT} 740 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -760 0 0 {name=C4 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -790 0 0 {name=l140 lab=vdda}
+C {lab_pin.sym} 1100 -730 0 0 {name=l141 lab=vref}
+T {0.3 pF to vdda. vref sits behind 13 kohm, and without it the gate of M15 took
+6 degrees of phase margin. 1 pF slowed the wake-up from 48 to 114 ns.} 1120 -760 0 0 0.2 0.2 {}
 
 T {error amplifier} 1300 -1000 0 0 0.3 0.3 {}
 T {vb enters on an nmos gate. An npn input would saturate with vb at vdda after

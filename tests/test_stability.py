@@ -216,3 +216,68 @@ def test_break_fails_on_a_wrong_instance_or_net():
         bench.broken_copy(NETLIST, "input_gm", "xm12", "vb")
     with pytest.raises(SimulationError):
         bench.broken_copy(NETLIST, "summer", "xm14", "vb")
+
+
+# -----------------------------------------------------------------------------
+# Crossed corner headers
+# -----------------------------------------------------------------------------
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def corner_header(mos, res, cap, hbt, suffix=""):
+    return "\n".join([
+        "* corner",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{mos}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
+        f".lib {MODELS}/cornerRES.lib res_{res}{suffix}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}{suffix}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}{suffix}",
+        f".lib {MODELS}/cornerDIO.lib dio_{mos}",
+        ".temp 85",
+        ".param vdd=2.75",
+        "",
+    ])
+
+
+def test_crossed_header_swaps_the_passives_both_ways():
+    fast = corner_header("ff", "bcs", "bcs", "bcs")
+    assert stability.passive_corner(fast) == "bcs"
+    crossed = stability.crossed_header(fast)
+    assert crossed == corner_header("ff", "wcs", "wcs", "wcs")
+    assert stability.passive_corner(crossed) == "wcs"
+    slow = corner_header("ss", "wcs", "wcs", "wcs")
+    assert stability.crossed_header(slow) == corner_header("ss", "bcs", "bcs", "bcs")
+
+
+def test_crossed_header_keeps_mos_supply_temperature_and_mismatch():
+    crossed = stability.crossed_header(corner_header("ff", "wcs", "wcs", "wcs", "_mismatch"))
+    assert f".lib {MODELS}/cornerMOShv.lib mos_ff" in crossed
+    assert f".lib {MODELS}/cornerDIO.lib dio_ff" in crossed
+    assert f".lib {MODELS}/cornerRES.lib res_bcs_mismatch" in crossed
+    assert f".lib {MODELS}/cornerHBT.lib hbt_bcs_mismatch" in crossed
+    assert ".temp 85" in crossed and ".param vdd=2.75" in crossed
+
+
+def test_typical_header_has_no_crossing():
+    typical = corner_header("tt", "typ", "typ", "typ")
+    assert stability.passive_corner(typical) == "typ"
+    with pytest.raises(MeasureError):
+        stability.crossed_header(typical)
+
+
+def test_crossed_header_rejects_missing_mixed_and_garbled_sections():
+    full = corner_header("ff", "bcs", "bcs", "bcs")
+    without_hbt = "\n".join(line for line in full.splitlines() if "cornerHBT" not in line)
+    with pytest.raises(MeasureError):
+        stability.crossed_header(without_hbt)
+    with pytest.raises(MeasureError):
+        stability.crossed_header(corner_header("ff", "bcs", "wcs", "bcs"))
+    with pytest.raises(MeasureError):
+        stability.crossed_header(full.replace("res_bcs", "res_fast"))
+    with pytest.raises(MeasureError):
+        stability.crossed_header(full.replace("cap_bcs", "res_bcs"))
+    twice = full + f".lib {MODELS}/cornerRES.lib res_bcs\n"
+    with pytest.raises(MeasureError):
+        stability.crossed_header(twice)
+    with pytest.raises(MeasureError):
+        stability.crossed_header("")
