@@ -121,10 +121,10 @@ C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=R12 w=1e-6 l=28.7e-6 model=rppd body=v
 C {lab_pin.sym} 300 -630 0 0 {name=l132 lab=wr}
 C {lab_pin.sym} 300 -570 0 0 {name=l133 lab=we}
 T {7.5 kohm takes VT ln 32, 12 uA} 320 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -840 0 0 {name=R13 w=1e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -840 0 0 {name=R13 w=1e-6 l=33.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -870 0 0 {name=l134 lab=vdda}
 C {lab_pin.sym} 100 -810 0 0 {name=l135 lab=wb}
-T {14.6 kohm, holds Q7's base near n1} 120 -840 0 0 0.2 0.2 {}
+T {8.8 kohm, holds wb near n1 with the currents of Q6 and Q5} 120 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -560 0 0 {name=M9 l=1.5u w=6u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -590 0 0 {name=l136 lab=we}
 C {lab_pin.sym} 80 -560 0 0 {name=l137 lab=tail}
@@ -139,11 +139,12 @@ C {lab_pin.sym} -80 -560 0 0 {name=l145 lab=vdda}
 T {holds we at vdda when off. Left floating between two
 emitters, it stopped a mismatch sample's power-down operating point.} -60 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 -720 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 720 -750 0 0 {name=l49 lab=vdda}
+C {lab_pin.sym} 720 -750 0 0 {name=l49 lab=wb}
 C {lab_pin.sym} 680 -720 0 0 {name=l50 lab=n1}
 C {lab_pin.sym} 720 -690 0 0 {name=l51 lab=n2}
 C {lab_pin.sym} 720 -720 0 0 {name=l52 lab=vss}
-T {follower, 19 uA. Its base current in R7 is the one absolute term} 740 -780 0 0 0.2 0.2 {}
+T {follower, 19 uA. Its collector on wb keeps it near one Vbe, against 1.34 V
+from vdda at tt. Its base current in R7 is the one absolute term.} 740 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -760 0 0 {name=R8 w=1e-6 l=47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -790 0 0 {name=l53 lab=n1}
 C {lab_pin.sym} 900 -730 0 0 {name=l54 lab=vref}
