@@ -159,9 +159,16 @@ The points below are open. Sections 3 to 12 give the runs behind them.
 3 Input bias regulator
 ======================
 
-The inputs of input_gm are biased at vdda - 0.85 V by a shunt regulator. A reference string
-fed with 100 uA PTAT from M8 sets vref: R7 carries the PTAT current and R8 with R9 take 0.73 of
-the Vbe of Q5, so the two temperature slopes cancel, and R7 is the only absolute resistor in it.
+The inputs of input_gm are biased at vdda - 0.85 V by a shunt regulator. Its reference vref is
+a PTAT drop plus 0.84 of a Vbe, both set by ratios of rppd resistors. Q6 (one emitter) and Q7
+(eight emitters) form a Widlar cell fed with 60 uA from the PTAT line by M9. Q6 carries about
+four times the current of Q7, so R12 takes VT ln 32, and Q7 sinks about 12 uA through R7, which
+drops 0.22 V. The follower Q5, biased with 40 uA by M8, places its Vbe across R8 and R9. Their
+current also flows in R7, so vref lies 0.84 of that Vbe below the PTAT drop and the two slopes
+cancel. R12 enters alone only through the logarithm of the Widlar's current ratio, which
+reduces the rppd spread about 4.5 times, and Q5's base current in R7 is the only other absolute
+term. R13 holds wb near n1, and Q5's collector returns to wb. C4 (0.3 pF) ties vref to vdda. In
+power-down M10 holds the Widlar's emitters at vdda.
 An nmos error amplifier (M13 to M21) compares vb with vref and drives the sink M12 against the
 pull-up R3. R10 and C2 set the dominant pole with a lead zero near 90 MHz. R11 and C3 give vb a
 damped pole and zero of its own, so that the loop does not depend on the size of the input
@@ -179,19 +186,28 @@ schematic. The loop is broken at the gate of M14 by double injection (Middlebroo
 ============================================  =======  =========  ========
 Figure                                        tt       slow_cold  fast_hot
 ============================================  =======  =========  ========
-Phase margin with 20 pF couplers (deg)        75.3     78.9       70.3
-Unity-gain crossing with 20 pF (MHz)          40.57    38.74      40.91
-Phase margin with 5 pF couplers (deg)         65.3     69.8       59.3
-Phase margin with 0.5 pF couplers (deg)       70.8     68.9       71.2
-Gain margin, smallest (dB)                    14.6     13.9       15.3
-Low-frequency loop gain (dB)                  49.3     49.9       47.9
-Input common mode less design (mV)            -5.8     -2.4       7.5
-Pair tail less PTAT design value (%)          0.00     -3.60      2.48
-Q1 base-collector with 50 mV swing (V)        0.019    0.079      -0.022
+Phase margin with 20 pF couplers (deg)        73.7     77.6       68.5
+Unity-gain crossing with 20 pF (MHz)          38.13    36.56      38.54
+Phase margin with 5 pF couplers (deg)         65.0     69.8       58.7
+Phase margin with 0.5 pF couplers (deg)       77.9     75.3       77.6
+Gain margin, smallest (dB)                    12.9     12.1       13.8
+Low-frequency loop gain (dB)                  49.3     49.9       47.8
+Input common mode less design (mV)            2.4      -4.1       16.4
+Pair tail less PTAT design value (%)          0.05     -3.61      2.52
+Q1 base-collector with 50 mV swing (V)        0.027    0.078      -0.013
 Reff at 251 MHz (ohm)                         445.0    410.1      449.8
-Wake-up from power-down to 10 mV (ns)         48.5     60.8       40.8
-Start-up after the 20 ns supply ramp (ns)     32.3     43.6       25.0
+Wake-up from power-down to 10 mV (ns)         48.4     60.7       40.5
+Start-up after the 20 ns supply ramp (ns)     36.2     48.4       27.8
+Crossed passives: common mode (mV)                     24.5       -18.4
+Crossed passives: phase margin (deg)                   57.9       70.5
+Crossed passives: loop gain (dB)                       49.1       48.5
 ============================================  =======  =========  ========
+
+The crossed columns keep the corner's MOS, supply and temperature and take the resistors,
+capacitors and HBTs of the opposite extreme (bcs at slow_cold, wcs at fast_hot). The bench
+writes those model lines itself, and the own rows input_common_mode_crossed and
+bias_loop_stability_crossed judge them. The smallest gain margin is about 1.7 dB below that of
+the first reference (14.6, 13.9 and 15.3 dB) and is not a row.
 
 Reff of the first cut, from the same AC deck as the bench, was 443.5, 409.6 and 447.9 ohm, so it
 moved by 0.1% to 0.4%. The resonator bench at tt (``signoff sim signoff/bpdsm.toml resonator
@@ -260,6 +276,45 @@ with six sizes of C3, failed 6 times in 144 with 6.6 kohm and never with 5.3 or 
 R11 at 800 ohm. R10 is now 5.3 kohm, and the same 24 operating points passed at slow_cold and
 fast_hot. The failure looks numerical, so the tank bench's convergence should be watched when
 input_gm changes again.
+
+3.6 Input common mode against the resistor corner
+-------------------------------------------------
+
+The first reference took its PTAT part as R7 (2.7 kohm) times a 100 uA PTAT copy. With ff MOS
+against wcs resistors, capacitors and HBTs at 85 C and 2.75 V, the stability bench read
+-74.1 mV from design. With ss MOS against bcs ones at -40 C and 2.25 V it read +48.7 mV
+(schematic). With the Widlar cell, the same crossings read -18.4 and +24.5 mV. Operating-point
+runs of input_gm and the bias block at fast_hot moved the resistors alone to wcs (-17.7 mV) and
+the HBTs alone (-16.2 mV), so about half the remainder is the Widlar logarithm and Q5's base
+current, and half is Q5's Vbe through the HBT saturation current. The first sizing (R7
+22.5 kohm, R8 10.4 kohm, R9 34.6 kohm) read 24.7 mV at tt and fell from 44.9 mV at -40 C to
+8.7 mV at 85 C. R7, R8 and R9 were resized for 0.22 V of PTAT drop and 0.84 of a Vbe, which gave
+5.5, 2.4 and 3.0 mV at -40, 27 and 85 C (tt).
+
+3.7 Phase margin lost at vref
+-----------------------------
+
+vref now sits behind about 13 kohm. Without a capacitor there, the worst phase margins were
+58.6, 63.3 and 52.8 deg at tt, slow_cold and fast_hot. 1 pF to vdda gave 66.4, 70.9 and
+60.4 deg but lengthened the wake-up to 114.5, 141.2 and 94.0 ns, because vref settles through
+the same 13 kohm. C4 is 0.3 pF (14 x 14 um).
+
+3.8 Follower at 1.34 V
+----------------------
+
+With its collector on vdda, Q5 read 1.3374 V collector-emitter in the loop bench at tt (the
+worst npn13G2), and the operating points gave up to about 1.45 V when cold. Its collector now
+returns to wb, and R13 (8.8 kohm) holds wb near n1. Q5 reads 0.44 to 1.02 V, and Q5 and Q7 stay
+within -0.26 to +0.26 V of zero base-collector bias over the corners and crossings. The loop
+bench at tt then read 1.1874 V, in clock_rx.
+
+3.9 Floating Widlar emitters in power-down
+------------------------------------------
+
+In a 5-sample mismatch run of the stability bench at tt, sample 1 stopped in the wake-up deck's
+transient operating point ("timestep too small" at Q3), because node we had no DC path with M9
+off. M10 now holds we at vdda. A 3 us transient of input_gm and the bias block, both disabled,
+at fast_hot read 1.61 nA, against 1.60 nA for the first reference.
 
 4 Tails, latch swing and DAC timing
 ===================================
@@ -1094,7 +1149,8 @@ the crossings as corners: ss at -40 C and 2.25 V with bcs resistors, capacitors 
 met dac_settling (at most 153.5 ps) and hold_margin (at least 27.1 ps), the powerdown bench read
 at most 0.141 uA and stayed static, and the stability bench met bias_loop_stability (at least
 58 deg) and bias_loop_gain (at least 47.6 dB) at all four. input_common_mode missed at ff with
-wcs passives, -74.1 mV from design, and is listed. The tails bench could not run at the
+wcs passives, -74.1 mV from design. The Widlar reference of section 3 reads -18.4 mV there, and
+the own row input_common_mode_crossed now covers that crossing (section 3.6). The tails bench could not run at the
 crossings, because it did not yet find the resonator's cascoded line diode (section 8.9); it was
 not run again there. The resonator crossings are in section 5.6.
 
