@@ -89,6 +89,8 @@ def main():
     corner = bench.Corner()
     p, result = parameters(corner)
     model.to_json(p, corner.folder / "parameters.json")
+    print("parameters: " + ", ".join(f"{k}={v:.4g}" for k, v in asdict(p).items()
+                                     if isinstance(v, float)))
 
     worst, tones = model.worst_sndr(p)
     for tone, value in tones:
@@ -105,6 +107,10 @@ def main():
         print(f"sndr_{name.replace(' x', '_x').replace('.', 'p')}_db = {value:.2f}")
     print(f"sndr_rc20_db = {rc_worst:.2f}")
 
+    # the held crossings' row is judged at the corners alone
+    if corner.sample:
+        print("held crossings not run in a mismatch sample")
+        return
     held = {}
     for name, (f_peak, q) in held_tanks(corner, result).items():
         held[name], _ = model.worst_sndr(replace(p, f0=f_peak, q=q))
@@ -112,8 +118,6 @@ def main():
     name, value = measure.worst(held, larger_is_worse=False)
     print(f"sndr_held_db = {value:.2f}")
     print(f"worst held crossing: {name}")
-    print("parameters: " + ", ".join(f"{k}={v:.4g}" for k, v in asdict(p).items()
-                                     if isinstance(v, float)))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,9 @@ bpdsm analog supply current with the logic supply absent
 * =============================================================================
 .include spice/bpdsm_core.spice
 .include benches/parts.inc
-.param vin_amp = 0.1 fin = 251e6 t_en = 1 ck_amp = 0.1 t_ramp = 20n on_start = 0 logic = 0
+* The clock and the input stay quiet: without vddl nothing may turn on, and the clock
+* receiver is off, so its edges would only cost time steps.
+.param vin_amp = 0 fin = 251e6 t_en = 1 ck_amp = 0 t_ramp = 20n on_start = 0 logic = 0
 .param c0 = 1 c1 = 1 c2 = 1 c3 = 1 g0 = 1 g1 = 1 g2 = 1
 
 * sequencer outputs held low, as they are without vddl

@@ -66,8 +66,11 @@ def main():
     print(f"kick_mv = {kick * 1e3:.2f}")
     print(f"ring_ratio = {ratio:.4f}")
 
-    # an oscillating tank has no 50 mV figures, and their rows then fail as missing
-    if result.q_eff > 0 and ratio < 0.5:
+    # An oscillating tank has no 50 mV figures, and their rows then fail as missing. The
+    # compression row is judged at the corners alone, so a mismatch sample skips it.
+    if corner.sample:
+        print("50 mV ring-down not run in a mismatch sample")
+    elif result.q_eff > 0 and ratio < 0.5:
         _, q_level, q_small, drop = swing(corner, result.ctrim, result.gtrim)
         print(f"q_small_ring = {q_small:.1f}")
         print(f"q_50mv = {q_level:.1f}")

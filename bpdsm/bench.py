@@ -32,6 +32,8 @@ class Corner:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.vddl = float(os.environ["SIGNOFF_VDDL"])
             self.folder = Path(os.environ["SIGNOFF_DIR"])
+            # set only in a fixed-seed mismatch sample
+            self.sample = os.environ.get("SIGNOFF_SEED", "") != ""
         except (KeyError, ValueError) as error:
             raise spice.SimulationError(f"corner environment incomplete: {error}") from None
         self.header = spice.header_lines()

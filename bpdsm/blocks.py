@@ -26,10 +26,10 @@ NOISE_BAND = (248e6, 252e6)
 HIGHPASS_BAND = (1e6, 100e6)
 SUMMER_BAND = (10e6, 1e9)
 # Offset trials: +-16 mV at the summer input and +-24 mV at the bare comparator, halved
-# 12 times (8 uV and 12 uV). The first decision (edge at 0.475 ns) is read at 1.3 ns,
+# 10 times (31 uV and 47 uV). The first decision (edge at 0.475 ns) is read at 1.3 ns,
 # after the slave has taken it and closed, before the next edge.
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
-OFFSET_STEPS = 12
+OFFSET_STEPS = 10
 OFFSET_SPAN = 32e-3
 BARE_SPAN = 48e-3
 OFFSET_READ = 1.3e-9

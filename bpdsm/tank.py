@@ -134,6 +134,7 @@ class HeldCorner:
     def __init__(self, corner, temp, vdd):
         self.name = f"{corner.name}_{self.label(temp, vdd)}"
         self.temp, self.vdd, self.vddl = float(temp), float(vdd), corner.vddl
+        self.sample = getattr(corner, "sample", False)
         self.folder = Path(corner.folder) / self.name
         self.folder.mkdir(parents=True, exist_ok=True)
         header_path = Path(corner.header[0].split(None, 1)[1])

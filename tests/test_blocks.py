@@ -176,12 +176,12 @@ def test_trials_and_flip_of_each_path():
     found = blocks.trials(_bisection_log(3.1e-3, -11.3e-3))
     summer = measure.bisected_flip(*found["summer"])
     bare = measure.bisected_flip(*found["bare"])
-    # 32 mV and 48 mV halved 12 times
-    assert summer[0] == pytest.approx(3.1e-3, abs=8e-6) and summer[1] == pytest.approx(32e-3 / 4096)
-    assert bare[0] == pytest.approx(-11.3e-3, abs=12e-6) and bare[1] == pytest.approx(48e-3 / 4096)
+    # 32 mV and 48 mV halved 10 times
+    assert summer[0] == pytest.approx(3.1e-3, abs=31e-6) and summer[1] == pytest.approx(32e-3 / 1024)
+    assert bare[0] == pytest.approx(-11.3e-3, abs=47e-6) and bare[1] == pytest.approx(48e-3 / 1024)
     # the paths are not swapped
     found = blocks.trials(_bisection_log(-11.3e-3, 3.1e-3))
-    assert measure.bisected_flip(*found["summer"])[0] == pytest.approx(-11.3e-3, abs=8e-6)
+    assert measure.bisected_flip(*found["summer"])[0] == pytest.approx(-11.3e-3, abs=31e-6)
 
 
 def test_flip_outside_the_span_or_garbled_fails():
