@@ -45,10 +45,11 @@ proc device {name pcell args} {
 
 gds readonly true
 device comparator_npn   npn13G2
-device comparator_tail  nmosHV  w=10u  l=2u    ng=2
+device comparator_tail  nmosHV  w=20u  l=2u    ng=1
 device comparator_nsw   nmosHV  w=1u   l=0.45u ng=1
 device comparator_psw   pmosHV  w=1u   l=0.45u ng=1
 device comparator_rm    rppd    w=2u   l=1.28u b=0
+device comparator_rb    rppd    w=2u   l=0.5u  b=0
 device comparator_rs    rppd    w=2u   l=2.82u b=0
 device comparator_rc    rppd    w=1u   l=5.5u  b=0
 device comparator_cq    cmim    w=7.3u l=7.3u
@@ -103,22 +104,21 @@ proc pin {x y net {from 1} {shape h}} {
 }
 
 # -----------------------------------------------------------------------------
-# Channel of metal3 tracks between the two bipolar rows
+# Channel of metal3 tracks between the bipolar rows
 # -----------------------------------------------------------------------------
-# The p and n tracks of each differential net lie side by side between two
-# vss shields, so both see the same neighbours. Without the shields mp ran
-# 170 um beside cksn, and the slave clock's edge pushed the master the wrong
-# way with 10 mV at its input. The tracks are painted last, each only as long
-# as its drops need.
+# Each differential net of the latch path has a vss shield on both sides and
+# between its p and n tracks, because coupling between p and n loads the
+# differential mode twice. The tracks are painted last, each only as long as
+# its drops need.
 set nets {
-    vss 1.0  ib 0.3  tm 0.3  ts 0.3  shield 0.3  emi 0.3  eml 0.3  shield 0.3
-    esi 0.3  esl 0.3  shield 0.3  inp 0.3  inn 0.3  shield 0.3  clkp 0.3  clkn 0.3
-    shield 0.3  cksp 0.3  cksn 0.3  shield 0.3  mp 0.3  mn 0.3  shield 0.3
-    qp 0.3  qn 0.3  shield 0.3  doutp 0.3  doutn 0.3  shield 0.3  on 0.3  onb 0.3
-    vdda 1.0
+    vss 1.0  ib 0.3  shield 0.3  tm 0.3  shield 0.3  ts 0.3  shield 0.3
+    esi 0.3  esl 0.3  shield 0.3
+    cksp 0.3  cksn 0.3  shield 0.3  qp 0.3  shield 0.3  qn 0.3  shield 0.3
+    doutp 0.3  shield 0.3  doutn 0.3  shield 0.3  on 0.3  onb 0.3  shield 0.3
+    emi 0.3  eml 0.3  shield 0.3  inp 0.3  inn 0.3  shield 0.3  clkp 0.3  clkn 0.3
+    shield 0.3  mp 0.3  shield 0.3  mn 0.3  shield 0.3  vdda 1.0
 }
-set left  -8.0
-set right 170.0
+set left -8.0
 set y 0.0
 set shields {}
 foreach {net width} $nets {
@@ -130,17 +130,62 @@ set top_a    [expr {$y + 0.3}]
 set bottom_b -0.6
 
 # -----------------------------------------------------------------------------
+# Placement grid
+# -----------------------------------------------------------------------------
+# npn13G2 cells abut at 6.7 um. Each of the three master rows is shifted by a
+# quarter pitch and the slave row by three quarters, so the metal4 drops of
+# the four rows never share an x. Resistors, capacitors and switches outside
+# the rows keep their drops on the slot of a row that is absent there.
+set pitch 6.7
+set slot  1.675
+set x0    10.0
+
+proc grid {column offset} {
+    global pitch slot x0
+    return [expr {$x0 + $column * $pitch + $offset * $slot}]
+}
+
+# -----------------------------------------------------------------------------
 # Devices by role
 # -----------------------------------------------------------------------------
-# npn pins sit on the cell's collector bar, emitter pad and base bar. Each
-# gets its own drop, offset in x so that the three never touch.
-proc npn {x row c b e} {
-    global top_a bottom_b
-    if {$row eq "a"} {set y [expr {$top_a + 3.33}]} else {set y [expr {$bottom_b - 3.78}]}
+# npn pins sit on the cell's collector bar, emitter pad and base bar
+proc npn {x y c b e} {
     place comparator_npn $x $y
     pin [expr {$x - 0.55}] [expr {$y + 1.13}] $c
     pin $x $y $e 2
     pin [expr {$x + 0.55}] [expr {$y - 1.14}] $b
+}
+
+# Master unit: the emitter runs down on metal2 to its own 100 ohm ballast,
+# whose lower end joins its row's emitter bus. The ballast keeps the unit a
+# device of its own after extraction, so each unit is its own mismatch draw.
+# The buses run along the row below the ballasts (emi on metal2, eml on
+# metal3), because 32 emitter drops beside the collector and base drops put
+# about 60 fF from emi and eml onto each master output.
+proc unit {x y c b tail} {
+    place comparator_npn $x $y
+    pin [expr {$x - 0.55}] [expr {$y + 1.13}] $c
+    pin [expr {$x + 0.55}] [expr {$y - 1.14}] $b
+    set yb [expr {$y - 4.8}]
+    place comparator_rb [expr {$x - 1.0}] $yb
+    rect metal2 [expr {$x - 0.3}] [expr {$yb + 0.65}] [expr {$x - 0.1}] [expr {$y - 0.7}]
+    rect metal2 [expr {$x - 0.48}] [expr {$yb + 0.65}] [expr {$x + 0.08}] [expr {$yb + 0.91}]
+    rect via1 [expr {$x - 0.3}] [expr {$yb + 0.68}] [expr {$x - 0.1}] [expr {$yb + 0.88}]
+    set ybus [bus_y $yb $tail]
+    rect via1 [expr {$x - 0.1}] [expr {$yb - 0.38}] [expr {$x + 0.1}] [expr {$yb - 0.18}]
+    rect metal2 [expr {$x - 0.28}] [expr {$yb - 0.41}] [expr {$x + 0.28}] [expr {$yb - 0.15}]
+    if {$tail eq "emi"} {
+        rect metal2 [expr {$x - 0.13}] [expr {$ybus - 0.15}] [expr {$x + 0.13}] [expr {$yb - 0.15}]
+    } else {
+        rect via2 [expr {$x - 0.1}] [expr {$yb - 0.38}] [expr {$x + 0.1}] [expr {$yb - 0.18}]
+        rect metal3 [expr {$x - 0.28}] [expr {$yb - 0.41}] [expr {$x + 0.28}] [expr {$yb - 0.15}]
+        rect metal3 [expr {$x - 0.13}] [expr {$ybus - 0.15}] [expr {$x + 0.13}] [expr {$yb - 0.15}]
+    }
+}
+
+# Emitter buses of a row, below its ballasts
+proc bus_y {yb net} {
+    return [expr {$net eq "emi" ? $yb - 1.0 : $yb - 1.6}]
 }
 
 proc resistor {cell x row width length plus minus} {
@@ -165,35 +210,65 @@ proc switch {cell x left gate right} {
 }
 
 # -----------------------------------------------------------------------------
-# Master latch, above the channel
+# Master latch, three rows above the channel
 # -----------------------------------------------------------------------------
-# Each pair is ABBA with two emitters a side, so both sides share one centroid.
-# The dummies (all terminals on vss) give the outer cells the same neighbours
-# as the inner ones.
-set pitch 6.7
-set row_a {
-    dummy {vss vss vss}
-    qmi1  {mn inp emi}   qmi2 {mp inn emi}   qmi2 {mp inn emi}   qmi1 {mn inp emi}
-    dummy {vss vss vss}
-    qml1  {mn mp eml}    qml2 {mp mn eml}    qml2 {mp mn eml}    qml1 {mn mp eml}
-    dummy {vss vss vss}
-    qmc1  {emi clkn tm}  qmc2 {eml clkp tm}  qmc2 {eml clkp tm}  qmc1 {emi clkn tm}
-    dummy {vss vss vss}
+# The outer rows are equal and mirror-symmetric, and the QML units of the
+# middle row are symmetric about their own centre, so the two sides of QMI
+# (A, B) and of QML (C, D) share a centroid. The clock pair (E, F) sits at
+# the right end of the middle row, near the slave clock resistors, so that
+# clkp and clkn stay short: their wiring set about 23 ps of the decision
+# delay in a first placement. Dummies (all terminals on vss) end every row.
+set roles {
+    A {unit mn inp emi}   B {unit mp inn emi}
+    C {unit mn mp eml}    D {unit mp mn eml}
+    E {npn emi clkn tm}   F {npn eml clkp tm}
+    - {npn vss vss vss}
+}
+set master {
+    {- A B B A C D D C A B B A -}
+    {- C D D C C D D C E F E F -}
+    {- A B B A C D D C A B B A -}
+}
+set row_step 9.55
+set master_y [expr {$top_a + 2.3 + 4.8}]
+set bus_left  6.0
+set bus_right [expr {[grid 13 2] + 3.35}]
+set riser_bus {emi 6.2 eml 6.7}
+set row 0
+foreach pattern $master {
+    set y [expr {$master_y + $row * $row_step}]
+    set column 0
+    foreach letter $pattern {
+        lassign [dict get $roles $letter] kind c b e
+        $kind [grid $column $row] $y $c $b $e
+        incr column
+    }
+
+    # emitter buses, joined to the channel at the left end
+    set yb [expr {$y - 4.8}]
+    foreach {net layer} {emi metal2 eml metal3} {
+        set ybus [bus_y $yb $net]
+        set xr [dict get $riser_bus $net]
+        rect $layer $bus_left [expr {$ybus - 0.15}] $bus_right [expr {$ybus + 0.15}]
+        if {$net eq "emi"} {
+            rect via2 [expr {$xr - 0.1}] [expr {$ybus - 0.1}] [expr {$xr + 0.1}] [expr {$ybus + 0.1}]
+            rect metal3 [expr {$xr - 0.28}] [expr {$ybus - 0.13}] [expr {$xr + 0.28}] [expr {$ybus + 0.13}]
+        }
+        rect via3 [expr {$xr - 0.1}] [expr {$ybus - 0.1}] [expr {$xr + 0.1}] [expr {$ybus + 0.1}]
+        if {$row == [llength $master] - 1} {drop $xr $ybus $net}
+    }
+    incr row
 }
 
-# Master loads side by side in one orientation, pins facing the channel
+# Master loads, left of the rows
 resistor comparator_rm 0.5 a 2.0 1.28 vdda mp
 resistor comparator_rm 3.5 a 2.0 1.28 vdda mn
 
-set x 10.0
-foreach {name terminals} $row_a {
-    npn $x a {*}$terminals
-    set x [expr {$x + $pitch}]
-}
-
-# Slave clock resistors, then the two q capacitors at the end of the row
-resistor comparator_rc [expr {$x - 2.0}] a 1.0 5.5 clkp cksp
-resistor comparator_rc [expr {$x + 0.5}] a 1.0 5.5 clkn cksn
+# Slave clock resistors and the q capacitors, right of the rows. The slave
+# clock resistors stay near the slave clock pair, because cksp and cksn are
+# driven through 1.5 kohm.
+resistor comparator_rc [expr {[grid 15 1] - 0.5}] a 1.0 5.5 clkp cksp
+resistor comparator_rc [expr {[grid 16 1] - 0.5}] a 1.0 5.5 clkn cksn
 
 # The top plate (qp, qn) leaves on topmetal1 to a via pad clear of the
 # metal5 bottom plate (vss).
@@ -211,46 +286,42 @@ proc capacitor {x plate} {
     rect via4 [expr {$x + 9.3}] [expr {$y + 3.55}] [expr {$x + 9.5}] [expr {$y + 3.75}]
     drop [expr {$x + 9.4}] [expr {$y + 3.65}] $plate
 }
-set caps_x [expr {$x + 4.0}]
-capacitor $caps_x qp
-capacitor [expr {$caps_x + 12.0}] qn
+capacitor [expr {[grid 17 0] + 2.0 - 3.65}] qp
+capacitor [expr {[grid 19 0] + 2.0 - 3.65}] qn
 
 # -----------------------------------------------------------------------------
 # Slave latch and followers, below the channel
 # -----------------------------------------------------------------------------
-# Same ABBA pattern as the master. The neutralizers sit beside the slave input
-# pair, whose kick they cancel.
+# The followers sit at the left end, near the dout risers, so that dout stays
+# short. The neutralizers sit beside the slave input pair, whose kick they
+# cancel.
 set row_b {
-    dummy {vss vss vss}
-    qsi1  {qn mp esi}    qsi2 {qp mn esi}    qsi2 {qp mn esi}    qsi1 {qn mp esi}
-    qx1   {qp mp mp}     qx2  {qn mn mn}     qx2  {qn mn mn}     qx1  {qp mp mp}
-    dummy {vss vss vss}
-    qsl1  {qn qp esl}    qsl2 {qp qn esl}    qsl2 {qp qn esl}    qsl1 {qn qp esl}
-    qsc1  {esi cksp ts}  qsc2 {esl cksn ts}  qsc2 {esl cksn ts}  qsc1 {esi cksp ts}
-    dummy {vss vss vss}
     qop   {vdda qp doutp}
     qon   {vdda qn doutn}
+    qsi1  {qn mp esi}    qsi2 {qp mn esi}    qsi2 {qp mn esi}    qsi1 {qn mp esi}
+    qx1   {qp mp mp}     qx2  {qn mn mn}     qx2  {qn mn mn}     qx1  {qp mp mp}
+    qsl1  {qn qp esl}    qsl2 {qp qn esl}    qsl2 {qp qn esl}    qsl1 {qn qp esl}
+    qsc1  {esi cksp ts}  qsc2 {esl cksn ts}  qsc2 {esl cksn ts}  qsc1 {esi cksp ts}
 }
-# Half a pitch along from the master row, so that no drop from above meets
-# one from below.
-set x [expr {10.0 + $pitch / 2}]
+set column 0
 foreach {name terminals} $row_b {
-    npn $x b {*}$terminals
-    set x [expr {$x + $pitch}]
+    npn [grid $column -1] [expr {$bottom_b - 3.78}] {*}$terminals
+    incr column
 }
 
-resistor comparator_rs [expr {$x - 2.5}] b 2.0 2.82 vdda qp
-resistor comparator_rs [expr {$x + 0.5}] b 2.0 2.82 vdda qn
+resistor comparator_rs [expr {[grid 18 -1] - 1.0}] b 2.0 2.82 vdda qp
+resistor comparator_rs [expr {[grid 19 -1] - 1.0}] b 2.0 2.82 vdda qn
 
 # Power-down switch and its static inverter
-set x [expr {$x + 4.5}]
+set x [expr {[grid 20 0] + 4.4}]
 switch comparator_nsw $x ib onb vss
-switch comparator_nsw [expr {$x + 3.0}] onb on vss
-set xp [expr {$x + 6.0}]
+switch comparator_nsw [expr {$x + $pitch}] onb on vss
+set xp [expr {$x + 2 * $pitch}]
 switch comparator_psw $xp onb on vdda
 place comparator_ntap [expr {$xp + 2.4}] [expr {$bottom_b - 2.2}]
 rect nwell [expr {$xp + 1.0}] [expr {$bottom_b - 2.82}] [expr {$xp + 3.64}] [expr {$bottom_b - 0.58}]
 pin [expr {$xp + 2.9}] [expr {$bottom_b - 1.7}] vdda
+set right [expr {$xp + 5.0}]
 
 # -----------------------------------------------------------------------------
 # Substrate ties under the vss track
@@ -266,22 +337,20 @@ for {set x [expr {$left + 2.0}]} {$x < $right - 1.0} {set x [expr {$x + 7.0}]} {
 # -----------------------------------------------------------------------------
 # Tail mirror array, below the slave row
 # -----------------------------------------------------------------------------
-# 54 units of 10u/2u in three rows of 18, with a dummy at each row end. Each
-# group (t tm, s ts, p doutp, n doutn, d the ib diode) is placed point-symmetric
-# about the array centre, so every tail shares the diode's centroid and the
-# follower tails doutp and doutn match each other.
-set groups {d ib t tm s ts p doutp n doutn}
-set array {
-    tsptntdtsptntsptnt
-    tpnstnpsddspntsnpt
-    tntpstntpstdtntpst
-}
-set unit_pitch 6.5
-set row_pitch  11.6
-set array_top  -17.5
-set array_x    10.0
-set local {ib tm ts doutp doutn}
-set riser_x {vss -1.0 ib -1.6 tm -2.2 ts -2.8 doutp -3.4 doutn -4.0}
+# One row of 27 fingers of 20u/2u at 100 uA each and a dummy at each end
+# (p doutp, n doutn, t tm, s ts, d the ib diode). The follower tails sit
+# under the followers and the dout risers at the left, the tm fingers under
+# the master clock pair and the ts fingers under the slave clock pair, each
+# group with its own riser, so that dout, tm and ts stay short. Local
+# tracks carry a vss shield between every two nets.
+set groups  {d ib t tm s ts p doutp n doutn}
+set pattern pnnppnnppntttttdtttttdsssss
+set unit_pitch 4.1
+set units      [expr {[string length $pattern] + 2}]
+set y0         [expr {$bottom_b - 35.0}]
+set array_x    $x0
+set x_end      [expr {$array_x + $units * $unit_pitch}]
+set riser_x    [list vss -1.0 ib -1.6 tm [grid 10 1] ts [grid 14 1] doutp -3.4 doutn -4.0]
 
 proc riser {net y} {
     global riser_x track reach
@@ -293,60 +362,65 @@ proc riser {net y} {
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-set row 0
-foreach pattern $array {
-    set y0 [expr {$array_top - $row * $row_pitch}]
-    set x_end [expr {$array_x + 20 * $unit_pitch}]
+# vss bus over a ptap under every unit
+rect metal1 -1.5 [expr {$y0 - 2.0}] $x_end [expr {$y0 - 1.0}]
+stack -1.0 [expr {$y0 - 1.5}]
+riser vss [expr {$y0 - 1.5}]
 
-    # vss bus over a ptap under every unit
-    rect metal1 -1.5 [expr {$y0 - 2.0}] $x_end [expr {$y0 - 1.0}]
-    stack -1.0 [expr {$y0 - 1.5}]
-    riser vss [expr {$y0 - 1.5}]
-
-    # local tracks, joined to the channel by the risers
-    set k 0
-    foreach net $local {
-        set yt [expr {$y0 + 6.45 + 0.6 * $k}]
+# local tracks, shields between them
+set k 0
+foreach net {ib shield tm shield ts shield doutp shield doutn shield} {
+    set yt [expr {$y0 + 21.5 + 0.6 * $k}]
+    if {$net eq "shield"} {
+        rect metal3 -1.2 [expr {$yt - 0.15}] $x_end [expr {$yt + 0.15}]
+        rect via3 -1.1 [expr {$yt - 0.1}] -0.9 [expr {$yt + 0.1}]
+    } else {
         set local_y($net) $yt
-        rect metal3 [expr {[dict get $riser_x $net] - 0.2}] [expr {$yt - 0.15}] $x_end [expr {$yt + 0.15}]
         riser $net $yt
-        incr k
     }
+    incr k
+}
 
-    for {set column 0} {$column < 20} {incr column} {
-        set x [expr {$array_x + $column * $unit_pitch}]
-        place comparator_tail $x $y0
-        place comparator_ptap [expr {$x + 2.14}] [expr {$y0 - 1.89}]
-        foreach source {0.07 4.83} {
-            rect metal1 [expr {$x + $source}] [expr {$y0 - 1.0}] [expr {$x + $source + 0.16}] $y0
-        }
-        foreach gate {0.34 2.72} {
-            rect poly [expr {$x + $gate}] [expr {$y0 + 5.0}] [expr {$x + $gate + 2.0}] [expr {$y0 + 5.8}]
-            rect pc [expr {$x + $gate + 0.6}] [expr {$y0 + 5.52}] [expr {$x + $gate + 1.4}] [expr {$y0 + 5.68}]
-        }
-        if {$column == 0 || $column == 19} {
-            # dummy: gate, source and drain all on vss
-            rect metal1 [expr {$x + 0.07}] [expr {$y0 + 5.45}] [expr {$x + 4.99}] [expr {$y0 + 5.75}]
-            rect metal1 [expr {$x + 0.07}] [expr {$y0 + 5.0}] [expr {$x + 0.23}] [expr {$y0 + 5.45}]
-            rect metal1 [expr {$x + 2.45}] [expr {$y0 - 0.5}] [expr {$x + 2.61}] [expr {$y0 + 0.0}]
-            rect metal1 [expr {$x + 0.07}] [expr {$y0 - 0.5}] [expr {$x + 4.99}] [expr {$y0 - 0.34}]
-            continue
-        }
-        rect metal1 [expr {$x - 0.72}] [expr {$y0 + 5.45}] [expr {$x + 5.78}] [expr {$y0 + 5.75}]
-        set net [dict get $groups [string index $pattern [expr {$column - 1}]]]
-        set yd [expr {$y0 + 4.3}]
-        rect metal1 [expr {$x + 2.41}] [expr {$yd - 0.28}] [expr {$x + 2.65}] [expr {$yd + 0.28}]
-        rect via1 [expr {$x + 2.43}] [expr {$yd - 0.1}] [expr {$x + 2.63}] [expr {$yd + 0.1}]
-        rect metal2 [expr {$x + 2.4}] [expr {$yd - 0.28}] [expr {$x + 2.66}] [expr {$local_y($net) + 0.15}]
-        rect via2 [expr {$x + 2.43}] [expr {$local_y($net) - 0.1}] [expr {$x + 2.63}] [expr {$local_y($net) + 0.1}]
+for {set column 0} {$column < $units} {incr column} {
+    set x [expr {$array_x + $column * $unit_pitch}]
+    place comparator_tail $x $y0
+    place comparator_ptap [expr {$x + 0.95}] [expr {$y0 - 1.89}]
+    rect metal1 [expr {$x + 0.07}] [expr {$y0 - 1.0}] [expr {$x + 0.23}] $y0
+    rect poly [expr {$x + 0.34}] [expr {$y0 + 20.0}] [expr {$x + 2.34}] [expr {$y0 + 20.8}]
+    rect pc [expr {$x + 0.94}] [expr {$y0 + 20.52}] [expr {$x + 1.74}] [expr {$y0 + 20.68}]
+    if {$column == 0 || $column == $units - 1} {
+        # dummy: gate, source and drain all on vss
+        rect metal1 [expr {$x + 0.07}] [expr {$y0 + 20.45}] [expr {$x + 2.61}] [expr {$y0 + 20.75}]
+        rect metal1 [expr {$x + 0.07}] [expr {$y0 + 20.0}] [expr {$x + 0.23}] [expr {$y0 + 20.45}]
+        rect metal1 [expr {$x + 2.45}] [expr {$y0 - 0.5}] [expr {$x + 2.61}] [expr {$y0 + 0.0}]
+        rect metal1 [expr {$x + 0.07}] [expr {$y0 - 0.5}] [expr {$x + 2.61}] [expr {$y0 - 0.34}]
+        continue
     }
+    set net [dict get $groups [string index $pattern [expr {$column - 1}]]]
+    lappend reach_local($net) $x
+    set yd [expr {$y0 + 19.5}]
+    rect metal1 [expr {$x + 2.41}] [expr {$yd - 0.28}] [expr {$x + 2.65}] [expr {$yd + 0.28}]
+    rect via1 [expr {$x + 2.43}] [expr {$yd - 0.1}] [expr {$x + 2.63}] [expr {$yd + 0.1}]
+    rect metal2 [expr {$x + 2.4}] [expr {$yd - 0.28}] [expr {$x + 2.66}] [expr {$local_y($net) + 0.15}]
+    rect via2 [expr {$x + 2.43}] [expr {$local_y($net) - 0.1}] [expr {$x + 2.63}] [expr {$local_y($net) + 0.1}]
+}
 
-    # gate bus to the local ib track, in the gap after the first live unit
-    set xg [expr {$array_x + 2 * $unit_pitch - 0.72}]
-    rect via1 [expr {$xg - 0.1}] [expr {$y0 + 5.5}] [expr {$xg + 0.1}] [expr {$y0 + 5.7}]
-    rect metal2 [expr {$xg - 0.13}] [expr {$y0 + 5.45}] [expr {$xg + 0.13}] [expr {$local_y(ib) + 0.15}]
-    rect via2 [expr {$xg - 0.1}] [expr {$local_y(ib) - 0.1}] [expr {$xg + 0.1}] [expr {$local_y(ib) + 0.1}]
-    incr row
+# gate strap over the live units, tied to the local ib track after the first one
+set first [expr {$array_x + $unit_pitch}]
+set last  [expr {$array_x + ($units - 2) * $unit_pitch}]
+rect metal1 [expr {$first + 0.07}] [expr {$y0 + 20.45}] [expr {$last + 2.61}] [expr {$y0 + 20.75}]
+set xg [expr {$first + 3.4}]
+lappend reach_local(ib) $xg
+rect via1 [expr {$xg - 0.1}] [expr {$y0 + 20.5}] [expr {$xg + 0.1}] [expr {$y0 + 20.7}]
+rect metal2 [expr {$xg - 0.13}] [expr {$y0 + 20.45}] [expr {$xg + 0.13}] [expr {$local_y(ib) + 0.15}]
+rect via2 [expr {$xg - 0.1}] [expr {$local_y(ib) - 0.1}] [expr {$xg + 0.1}] [expr {$local_y(ib) + 0.1}]
+
+foreach net {ib tm ts doutp doutn} {
+    set yt $local_y($net)
+    set xr [dict get $riser_x $net]
+    set start_x [expr {min($xr - 0.2, [tcl::mathfunc::min {*}$reach_local($net)])}]
+    set end [expr {[tcl::mathfunc::max {*}$reach_local($net)] + 3.0}]
+    rect metal3 $start_x [expr {$yt - 0.15}] $end [expr {$yt + 0.15}]
 }
 
 # -----------------------------------------------------------------------------
@@ -361,7 +435,6 @@ foreach net [array names track] {
 }
 
 # shields tied to the vss track by a metal4 strap at the left end
-set yv [lindex $track(vss) 0]
 set strap [expr {$left + 0.4}]
 foreach center $shields {
     rect metal3 $left [expr {$center - 0.15}] $right [expr {$center + 0.15}]
