@@ -90,8 +90,9 @@ with its best figure, in `signoff/pending`, which CI prints.
 
 The project needs ngspice 45, xschem, Magic, KLayout with its Python module, Icarus Verilog,
 OpenROAD with Yosys and the OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with
-numpy, scipy, matplotlib and pytest, the SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command of the chip machine (`signoff help`). Only a run whose last line is SIGNOFF
+the packages in requirements.txt (numpy, scipy, matplotlib and pytest, which `make sim` and
+`make check` install with pip), the SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+command of the chip machine (`signoff help`). Only a run whose last line is SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
@@ -103,6 +104,7 @@ make datasheet-runs   # the four benches behind those plots at tt alone (then PL
 make pictures         # PNG pictures of the drawn cells in layout/
 make sequencer flow   # wake_seq's Icarus benches, and its OpenROAD flow
 make check            # unit tests, then signoff run on every configuration in signoff/
+make costs            # CPU time of the command benches' ngspice runs in the last check
 make model-q80 model-offset model-delay   # model sweeps, design values or MODEL_ARGS
 make model-plots MODEL_JSON=FILE          # model spectrum and SNDR against level in doc/plots
 ```
