@@ -3,11 +3,10 @@
 # =============================================================================
 """Block benches that feed the behavioural loop, and the fits that read them."""
 
-import re
 
 import numpy as np
 
-from . import measure, model, spice, tank
+from . import loop, measure, model, spice, tank
 from .bench import PERIOD, ROOT, deck, include, trim_parameters
 
 CLOCK_JITTER_PINS = 0.5e-12
@@ -25,19 +24,11 @@ DAC_STEP = 4e-12
 NOISE_BAND = (248e6, 252e6)
 HIGHPASS_BAND = (1e6, 100e6)
 SUMMER_BAND = (10e6, 1e9)
-# Offset trials: +-16 mV at the summer input and +-24 mV at the bare comparator, halved
-# 10 times (31 uV and 47 uV). The first decision (edge at 0.475 ns) is read at 1.3 ns,
-# after the slave has taken it and closed, before the next edge.
+# The offset deck's servo reaches its final step of 0.25 mV a clock by about 60 ns, and
+# its level is read over the 50 clocks from 66 ns.
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
-OFFSET_STEPS = 10
-OFFSET_SPAN = 32e-3
-BARE_SPAN = 48e-3
-OFFSET_READ = 1.3e-9
-# Rcor of the schematic, to size the test current; the level is read back
-OFFSET_RCOR = 1.94e3
-# start-up transient for the trials' first guess, and the change that counts as moving
-OFFSET_START = 50e-9
-OFFSET_MOVING = 1e-3
+SERVO_WINDOW = (66e-9, 50)
+SERVO_DRIFT = 0.2e-3
 
 
 # -----------------------------------------------------------------------------
@@ -281,98 +272,41 @@ def dac_timing(corner, ctrim, gtrim):
     return figures
 
 
-def offset_control(steps=OFFSET_STEPS, summer_span=OFFSET_SPAN, bare_span=BARE_SPAN):
-    """Control lines that bisect both paths' flip points together.
+def servo_offset(times, clock, level, output, start=SERVO_WINDOW[0], count=SERVO_WINDOW[1],
+                 drift=SERVO_DRIFT):
+    """Offset of a path held at its flip point by the offset deck's servo.
 
-    Each trial is a fresh operating point and one decision at the first sampling
-    edge, so no earlier decision sits in the latch. The summer path is set by the
-    test current through Rcor, and its level is read back at the summer input. The
-    bare comparator's source steps half the differential level each side.
+    The level is read at each rising clock edge after start, the decision at the slave
+    output 0.75 T later. The servo turns the level at each change of the decision, so
+    the level runs a limit cycle across the hysteresis, widened by the delay of the
+    summer input, about the offset. The offset is the mean level over the whole cycles
+    in the window, from one change of the decision to the last change of the same sense.
+    At least two cycles are needed, and the means of the first and the last may differ by
+    at most drift.
     """
-    current = summer_span / (2 * OFFSET_RCOR)
-    lines = [f"let lo_s = {-current:g}", f"let hi_s = {current:g}",
-             f"let lo_c = {-bare_span / 2:g}", f"let hi_c = {bare_span / 2:g}",
-             "let k = 0", f"while k < {steps}",
-             "let mid_s = (lo_s + hi_s) / 2", "let mid_c = (lo_c + hi_c) / 2",
-             "alter itest dc = mid_s", "alter vcmp dc = mid_c",
-             f"tran 2p {OFFSET_READ:g} 0 5p",
-             "let last = length(time) - 1",
-             "let in_s = v(hp)[last] - v(hn)[last]",
-             "let out_s = v(doutp)[last] - v(doutn)[last]",
-             "let in_c = 2 * mid_c",
-             "let out_c = v(doutp2)[last] - v(doutn2)[last]",
-             "echo trial summer $&k $&in_s $&out_s",
-             "echo trial bare $&k $&in_c $&out_c",
-             "if out_s > 0", "let hi_s = mid_s", "else", "let lo_s = mid_s", "end",
-             "if out_c > 0", "let hi_c = mid_c", "else", "let lo_c = mid_c", "end",
-             "destroy all", "let k = k + 1", "end"]
-    return lines
+    times = measure._vector(times, "times")
+    edges, reads = loop.sample_instants(times, clock, start, count)
+    levels = np.interp(edges, times, measure._vector(level, "level", times.size))
+    decisions = np.sign(np.interp(reads, times, measure._vector(output, "output", times.size)))
+    starts = (np.nonzero(np.diff(decisions))[0] + 1)[::2]
+    if starts.size < 3:
+        raise measure.MeasureError(f"the servo ran {max(starts.size - 1, 0)} whole cycles in {count} "
+                                   "clocks: no flip point inside its range")
+    first = levels[starts[0]:starts[1]].mean()
+    last = levels[starts[-2]:starts[-1]].mean()
+    if abs(first - last) > drift:
+        raise measure.MeasureError("the servo level still moves over the reading window")
+    return float(levels[starts[0]:starts[-1]].mean())
 
 
-def trials(log):
-    """Trials of each path from an offset log: path -> (levels, decision outputs)."""
-    found = {}
-    for match in re.finditer(r"(?m)^trial (\w+) (\d+) (\S+) (\S+)\s*$", log):
-        try:
-            level, output = float(match.group(3)), float(match.group(4))
-        except ValueError:
-            raise measure.MeasureError(f"garbled trial line: {match.group(0)}") from None
-        found.setdefault(match.group(1), []).append((level, output))
-    return {path: (np.array([l for l, _ in rows]), np.array([o for _, o in rows]))
-            for path, rows in found.items()}
-
-
-def _offset_start(corner, text):
-    """.nodeset lines from a start-up transient of the offset deck.
-
-    The supplies ramp and the clock sources stay at their first level, which is where
-    the trials' operating point has them, so the run ends on that operating point.
-    Nodes still moving at its end are left out.
-    """
-    ramped = tank.ramped("\n".join(text[1:]), ("vdda", "vbsup", "vcm", "vck_cm"))
-    ramped, count = re.subn(r"(?m)^(vck_[pn]\s+\S+\s+\S+\s+)pulse\((\S+) .*$", r"\g<1>\g<2>", ramped)
-    if count != 2:
-        raise spice.SimulationError(f"offset deck: {count} clock sources, expected two")
-    control = [".control", "set num_threads=1", f"tran 0.1n {OFFSET_START:g} {OFFSET_START - 5e-9:g} 0.1n",
-               "set filetype=ascii", "write offset_start.raw", ".endc", ".end", ""]
-    spice.run("\n".join([text[0], *corner.header, DAC_OPTIONS, ".param t_ramp=10n", ramped, *control]),
-              corner.folder, "offset_start")
-    return tank.nodesets(corner.folder / "offset_start.raw", OFFSET_MOVING)
-
-
-def offsets(corner, steps=OFFSET_STEPS):
-    """Flip points of the summer path and of the bare comparator, in mV, by bisection.
-
-    Where a trial's operating point fails, or falls back to a transient start, the
-    trials run again with the nodes of a start-up transient as their first guess.
-    """
+def offsets(corner):
+    """Offsets of the summer path and of the bare comparator, in mV, from the servo deck."""
     text = include(OFFSET_DECK).splitlines()
-    control = [".control", "set num_threads=1", *offset_control(steps), ".endc", ".end", ""]
-    failures = []
-    for start in ("the operating point alone", "a start-up transient's nodes"):
-        nodes = _offset_start(corner, text) if failures else []
-        try:
-            log = spice.run("\n".join([text[0], *corner.header, DAC_OPTIONS, *text[1:], *nodes, *control]),
-                            corner.folder, "offset")
-        except spice.SimulationError as error:
-            failures.append(str(error))
-            continue
-        # an operating point that falls back to a transient start leaves the latches undefined
-        if not re.search(r"(?i)transient op", log):
-            break
-        failures.append("an offset trial started from a transient operating point")
-    else:
-        raise spice.SimulationError(" | ".join(failures))
-    print(f"offset trials from {start}")
-    found = trials(log)
-    figures = {}
-    for name, path in (("offset", "summer"), ("offset_cmp", "bare")):
-        if path not in found or found[path][0].size != steps:
-            raise measure.MeasureError(f"offset log holds no {steps} trials of the {path} path")
-        flip, resolution = measure.bisected_flip(*found[path])
-        figures[f"{name}_mv"] = 1e3 * flip
-        figures[f"{name}_resolution_mv"] = 1e3 * resolution
-    return figures
+    spice.run("\n".join([text[0], *corner.header, DAC_OPTIONS, *text[1:], ""]), corner.folder, "offset")
+    data = spice.read_wrdata(corner.folder / "offset_wave.txt", ["clk", "in_s", "out_s", "in_c", "out_c"])
+    t = data["scale"]
+    return {"offset_mv": 1e3 * servo_offset(t, data["clk"], data["in_s"], data["out_s"]),
+            "offset_cmp_mv": 1e3 * servo_offset(t, data["clk"], data["in_c"], data["out_c"])}
 
 
 def in_band_rms(freqs, output_noise, gain):

@@ -291,26 +291,6 @@ def flip_point(levels, bits, end_fraction=0.1):
     return float((levels[last_low] + levels[first_high]) / 2)
 
 
-def bisected_flip(levels, outputs, least_output=0.02):
-    """Flip point and its resolution from the trials of a bisection.
-
-    A trial decides +1 where its output is above least_output and -1 below its
-    negative. The flip lies between the highest level that decided -1 and the
-    lowest that decided +1, and every +1 must lie above every -1. A bisection that
-    never saw both decisions, or an undecided output, fails.
-    """
-    levels = _vector(levels, "levels")
-    outputs = _vector(outputs, "outputs", levels.size)
-    if np.any(np.abs(outputs) < least_output):
-        raise MeasureError("a trial left the latch undecided")
-    high, low = levels[outputs > 0], levels[outputs < 0]
-    if high.size == 0 or low.size == 0:
-        raise MeasureError("the trials never flipped: the offset lies outside the span")
-    if high.min() <= low.max():
-        raise MeasureError("decisions do not rise with the level")
-    return float((high.min() + low.max()) / 2), float(high.min() - low.max())
-
-
 # -----------------------------------------------------------------------------
 # Full scale and stress
 # -----------------------------------------------------------------------------

@@ -154,43 +154,54 @@ def test_on_grid_carries_a_response_and_refuses_another_grid():
 
 
 # -----------------------------------------------------------------------------
-# Offset bisection
+# Offset servo
 # -----------------------------------------------------------------------------
-def _bisection_log(summer_flip, bare_flip, steps=blocks.OFFSET_STEPS):
-    """Trial lines of a latch that decides +1 above its flip, bisected as the deck does."""
-    lines = []
-    spans = {"summer": blocks.OFFSET_SPAN, "bare": blocks.BARE_SPAN}
-    flips = {"summer": summer_flip, "bare": bare_flip}
-    bounds = {path: [-span / 2, span / 2] for path, span in spans.items()}
-    for k in range(steps):
-        for path in ("summer", "bare"):
-            low, high = bounds[path]
-            mid = (low + high) / 2
-            output = 0.3 if mid > flips[path] else -0.3
-            lines.append(f"trial {path} {k} {mid:.9e} {output:g}")
-            bounds[path] = [low, mid] if output > 0 else [mid, high]
-    return "\n".join(lines) + "\n"
+def _servo(offset, hysteresis=0.8e-3, step=0.25e-3, delay=3, clocks=118):
+    """The deck's servo about a latch that flips at offset +- hysteresis / 2 and sees the
+    servo's level delay clocks late, as the summer input lags the test current."""
+    t = np.arange(0, clocks * 1e-9, 5e-12)
+    clock = np.sin(2 * np.pi * 1e9 * t - np.pi / 2)
+    edges = measure.crossings(t, clock, rising=True)
+    servo, history, state = 0.0, [0.0] * delay, -1.0
+    seen_levels, states = [], []
+    for edge in edges:
+        seen = history[-delay]
+        if seen > offset + hysteresis / 2:
+            state = 1.0
+        elif seen < offset - hysteresis / 2:
+            state = -1.0
+        seen_levels.append(seen)
+        states.append(state)
+        servo -= (0.5e-3 if edge < 56e-9 else step) * state
+        history.append(servo)
+    level = np.zeros_like(t)
+    output = np.zeros_like(t)
+    for index, edge in enumerate(edges):
+        following = edges[index + 1] if index + 1 < edges.size else t[-1] + 1
+        level[(t >= edge - 0.5e-9) & (t < following - 0.5e-9)] = seen_levels[index]
+        output[(t >= edge + 0.1e-9) & (t < following + 0.1e-9)] = 0.2 * states[index]
+    return t, clock, level, output
 
 
-def test_trials_and_flip_of_each_path():
-    found = blocks.trials(_bisection_log(3.1e-3, -11.3e-3))
-    summer = measure.bisected_flip(*found["summer"])
-    bare = measure.bisected_flip(*found["bare"])
-    # 32 mV and 48 mV halved 10 times
-    assert summer[0] == pytest.approx(3.1e-3, abs=31e-6) and summer[1] == pytest.approx(32e-3 / 1024)
-    assert bare[0] == pytest.approx(-11.3e-3, abs=47e-6) and bare[1] == pytest.approx(48e-3 / 1024)
-    # the paths are not swapped
-    found = blocks.trials(_bisection_log(-11.3e-3, 3.1e-3))
-    assert measure.bisected_flip(*found["summer"])[0] == pytest.approx(-11.3e-3, abs=31e-6)
+def test_servo_offset_reads_the_flip_point():
+    for offset in (3.1e-3, -1.7e-3):
+        for hysteresis in (0.4e-3, 0.8e-3):
+            t, clock, level, output = _servo(offset, hysteresis)
+            assert blocks.servo_offset(t, clock, level, output) == pytest.approx(offset, abs=0.15e-3)
 
 
-def test_flip_outside_the_span_or_garbled_fails():
-    found = blocks.trials(_bisection_log(20e-3, 0.0))
+def test_servo_offset_fails_without_a_flip_or_with_a_moving_level():
+    # an offset beyond what the servo reaches leaves one decision
+    t, clock, level, output = _servo(40e-3)
     with pytest.raises(measure.MeasureError):
-        measure.bisected_flip(*found["summer"])
+        blocks.servo_offset(t, clock, level, output)
+    # a level still ramping through the window
+    t, clock, level, output = _servo(1e-3)
+    ramp = level + 1e-4 * (t / 1e-9)
     with pytest.raises(measure.MeasureError):
-        blocks.trials("trial summer 0 1.0e-3 abc\n")
-    assert blocks.trials("no trials here\n") == {}
+        blocks.servo_offset(t, clock, ramp, output)
+    with pytest.raises(measure.MeasureError):
+        blocks.servo_offset(t, clock, level[:-10], output)
 
 
 def test_held_average_takes_pulses_after_equal_data():

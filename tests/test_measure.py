@@ -308,28 +308,6 @@ def test_worst_in_both_orders():
 # -----------------------------------------------------------------------------
 # Offset
 # -----------------------------------------------------------------------------
-def test_bisected_flip_between_the_closest_trials():
-    levels = np.array([0.0, 2e-3, 1e-3, 1.5e-3, 1.25e-3])
-    outputs = np.array([-0.3, 0.3, -0.3, 0.3, 0.3])
-    flip, resolution = measure.bisected_flip(levels, outputs)
-    assert flip == pytest.approx(1.125e-3) and resolution == pytest.approx(0.25e-3)
-    # the same trials in another order
-    order = [4, 2, 0, 3, 1]
-    assert measure.bisected_flip(levels[order], outputs[order]) == (flip, resolution)
-
-
-def test_bisected_flip_fails_on_one_sign_a_falling_latch_or_no_decision():
-    levels = np.array([0.0, 2e-3, 1e-3])
-    with pytest.raises(MeasureError):
-        measure.bisected_flip(levels, np.array([0.3, 0.3, 0.3]))
-    with pytest.raises(MeasureError):
-        measure.bisected_flip(levels, np.array([0.3, -0.3, 0.3]))
-    with pytest.raises(MeasureError):
-        measure.bisected_flip(levels, np.array([-0.3, 0.3, 0.001]))
-    with pytest.raises(MeasureError):
-        measure.bisected_flip(levels, np.array([-0.3, 0.3]))
-
-
 def test_flip_point_of_a_known_offset():
     levels = np.linspace(-5e-3, 5e-3, 201)
     bits = np.where(levels > 1.23e-3, 1.0, -1.0)
