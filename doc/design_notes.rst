@@ -1702,40 +1702,83 @@ its limit, the offset row is still missed, and the loop, tails and model benches
 with them at slow_cold and fast_hot. A shorter master row, with the units of each side folded
 into two rows about the emitter tracks, is the next step.
 
-12 Sign-off run time
-====================
+12 Sign-off cost
+================
 
-The clean-clone CI run of 91a06c8 took 102 minutes on 8 cores: 66 minutes for the rows, 30 for
-the planted faults and the rest for the tests and the two drawn cells. The rows are CPU-bound:
-their runs add up to about 8 hours of one core, of which the loop bench takes 2.4 (48 minutes a
-corner) and the model bench 2.1 (eight runs of 14 to 20 minutes). The Rcor fault reruns the
-model bench at three corners, two at a time, and sets the faults' 30 minutes.
+The check's cost is the CPU time of every ngspice run at every corner and sample, and under
+the planted faults. Every ngspice run of a command bench notes its CPU time (user plus system)
+in cpu.txt in its own folder, ``make costs`` prints them by bench after a check, and .ci/run
+prints the CPU hours, wall time and load average of the whole run. Deck benches (dac,
+powerdown, no_vddl, comparator, dac_block) run inside signoff and appear only in the total.
 
-Several benches simulated the same deck. The model and loop benches both time the DACs at each
-corner, the model bench runs the offset ramps of the first five mismatch samples that the
-offset bench runs again, and the resonator, resonator_held and loop benches repeat the model
-bench's trim search and held crossings. Within one check the command benches now share such
-runs: bpdsm/spice.py keys each deck by its text as ngspice reads it (project includes read in,
-comments dropped, and only the subcircuits that the deck places), and a second bench with the
-same key waits for the first run and takes its log and output files. A deck that a planted
-fault changes has a new key and runs again, and so does any deck at another corner or seed.
-make check empties the store (build/memo) before it starts, so nothing carries over from an
-earlier check. The offset bench became a command bench through the model bench's offset
-function to share those runs.
+12.1 History
+------------
 
-A check of the store at tt with two mismatch samples (signoff sim of the model and offset
-benches) gave the figures of the CI run: sndr 48.58 dB, samples 42.81 and 42.32 dB, offsets
-3.00 and -3.19 mV. The offset bench took both samples from the model bench's runs, and the
-model bench shared the start-point ramp of its held crossings, which runs at 27 C for every
-crossing.
+The clean-clone CI run of 91a06c8 took 102 minutes on 8 cores. From e50d8b0 to bc653a2 the
+benches of one check shared ngspice runs of the same deck through a store under build/memo,
+which cut the wall time to 62 minutes but let rows be judged on other benches' runs and let a
+planted fault's rows reuse unchanged decks. The clean-clone run of bc653a2 took 10.8 CPU hours
+with the store and its rows took about 2.1 more from other benches' runs. The store and its
+deck key are removed, and every bench simulates what it prints.
 
-The clean-clone CI run of e50d8b0, with the shared runs and the loop bench's full-scale runs
-beside its trim search, took 77 minutes on 8 cores (4,623 s), while other jobs held up to five
-of the cores during its first hour: 3,639 s for the rows and 800 s for the planted faults,
-against 3,991 s and 1,809 s at 91a06c8. The Rcor fault's model runs took the offset ramps, the
-resistor and clock noise runs and Reff from the rows' runs, and every figure of the rows equals
-that of the run at 91a06c8.
+12.2 Changes
+------------
 
-The clean-clone CI run of 9289f19, which reads a relative include of a deck from its run folder
-when it keys the deck, took 62 minutes (3,727 s) on 8 cores with no other job: 2,558 s for the
-rows and 936 s for the planted faults, with the same figures again.
+The runs were made cheaper instead, by simulating less.
+
+* Offset: the slow ramps (about 180 ns with two comparators, about 650 s a run) became one
+  117 ns transient whose clock starts at 30 ns, with a servo on each path (section 13.2),
+  199 s at tt.
+* DAC timing: the model and loop benches read ten pulses from 40 ns to 50 ns at a 4 ps step
+  ceiling instead of 60 ns at 2 ps (113 s at tt against about 650 s). The loop bench takes
+  its full scale from the held pulses of the same run, so it runs one DAC transient instead
+  of two. The dac bench itself runs 50 ns at 4 ps (about 105 s a corner against 294 s).
+* Held crossings: the ring ratio at each crossing comes from the held AC peak and Q as
+  exp(-pi f t / Q) over the 1.9 us of the resonator bench's ring-down, which stays the one
+  2 us transient. Four ring-downs a corner are gone.
+* Mismatch samples skip figures whose rows are judged at the corners alone (the 50 mV
+  ring-down of the resonator bench, the held crossings of the model bench).
+* Extraction: the redrawn comparator extracts 32 MOS instead of 123, the DAC 17 instead of
+  77. The loop deck fell from 479 to 359 npn13G2 and MOS instances, and its whole-circuit
+  transient from 2,348 CPU s (tt, bc653a2) to 1,011 s and 1,070 s at slow_cold and fast_hot,
+  about 5 ms per instance per simulated ns against 8 ms.
+* The no_vddl deck runs with the clock and input quiet, because the clock receiver is off
+  without vddl. It read 0.175 uA and 0.045 uA between its windows at fast_hot.
+
+Three levers were tried and not taken.
+
+* reltol 1e-3 for the loop: at fast_hot the self-heating node of summer pair B (xqbp[7]) read
+  NaN at 171 ns and the run stopped with "timestep too small" (signoff sim with the loop deck
+  of a scratch bench, comparator and DAC of bc653a2). The loop stays at 1e-4.
+* An earlier enable: the power-down vdda current of the whole core at fast_hot averaged
+  9.8 uA from 50 to 100 ns and 0.77 uA from 100 to 150 ns, so the settle check (2 uA between
+  two 10 ns windows) needs about 100 ns. Enable stays at 120 ns.
+* A shorter tails window: with the input source at the pins' bias level the input stage
+  settled in 43 ns, but the resonator's line still read 177.8 uA of 200 uA at 70 ns, so the
+  bench keeps its 106 ns.
+
+Offset trials from a fresh operating point per bisection step were tried before the servo.
+They cost 8.5 s a trial at tt, but the operating point needed gmin stepping at every trial,
+failed at fast_hot with the clock receiver balanced, and in mismatch samples it fell back to a
+transient operating point in all nine samples that reached a trial. In one of them the nodes of
+a start-up transient as a first guess did not help either.
+
+12.3 Cost by bench
+------------------
+
+The table below gives the cost of one run of each bench before (CI run of bc653a2, from the
+review) and after (runs of this design, as noted in their cpu.txt or printed as cpu_s). The
+whole check's figure is printed by .ci/run and given in the README.
+
+====================  ======  =====================  ==========================================
+Bench                 Runs    CPU s a run, before    CPU s a run, after
+====================  ======  =====================  ==========================================
+model                 3 + 5   1,480 to 1,790         about 480 at tt (offset 199, DAC 113,
+                                                     ring-down 69, trim search 60)
+loop                  3       2,880 to 2,960         about 1,350 (transient 1,011 to 1,264)
+offset                3 + 10  615 to 680             194 to 237
+dac                   3       510 to 530             104 to 113
+resonator             3 + 5   140 to 170 own         about 230 (samples about 160)
+resonator_held        3       530 to 570             about 100
+====================  ======  =====================  ==========================================
+
