@@ -11,7 +11,7 @@ import numpy as np
 
 from . import measure, model
 
-OFFSETS = [0.0, 1e-3, 2e-3, 2.5e-3, 3e-3, 3.5e-3, 4e-3, 5e-3]
+OFFSETS = [-5e-3, -4e-3, -3.5e-3, -3e-3, -2.5e-3, -2e-3, -1e-3, 0.0, 1e-3, 2e-3, 2.5e-3, 3e-3, 3.5e-3, 4e-3, 5e-3]
 DELAYS = [0.50, 0.55, 0.60, 0.65]
 DIRECT_PATHS = [0.0, -0.05, -0.1, -0.15, -0.2, -0.3, -0.4, -0.5]
 LEVELS = np.arange(-60.0, 0.1, 3.0)
@@ -72,7 +72,7 @@ def offset(p):
     print(f"({describe(p)})")
     print(f"{'Offset (mV)':>11}  {'SNDR (dB)':>9}")
     for value in OFFSETS:
-        print(f"{value * 1e3:>11.1f}  {model.worst_sndr(replace(p, offset=value))[0]:>9.2f}")
+        print(f"{value * 1e3:>+11.1f}  {model.worst_sndr(replace(p, offset=value))[0]:>9.2f}")
 
 
 def delay(p):

@@ -1782,3 +1782,87 @@ resonator             3 + 5   140 to 170 own         about 230 (samples about 16
 resonator_held        3       530 to 570             about 100
 ====================  ======  =====================  ==========================================
 
+13 Offset budget
+================
+
+The signal at the summer input is about 35 mV peak with DAC1 at 1 mA, so the first plan put
+the offset from the summer input to the decision under 1 mV sigma. The loop now meets
+sndr_mismatch mainly by tolerance: DAC1 was doubled to 2 mA, which doubles the tank's step and
+the signal at the summer input (tank swing 68.7 mV at tt, 92 to 93 mV at slow_cold and
+fast_hot in the loop bench), and the comparator's master pairs became ballasted units so that
+they average in the extracted netlist. The summer's DAC2 termination doubled to 72 ohm with
+it, which keeps k at -0.167 to -0.170.
+
+13.1 Budget by the kit's rule
+-----------------------------
+
+The kit draws one emitter-area factor (10% sigma) per npn13G2 instance, whatever its Nx, so a
+pair's input-referred sigma is about sqrt(2) x 0.1 x (VT + Ic RE) / sqrt(N) with N separate
+instances a side, RE being the unit's own emitter resistance (28.5 ohm for one emitter). The
+table below gives each block's share at the summer input and what was measured. Pair B's share
+is referred through its gain (about 0.23) over pair A's (1.97), and the comparator's through
+pair A's gain. QML reaches the comparator's input at 0.86 of QMI's strength (section 11.10).
+
+=====================  ==================  ===================  ==================================
+Block                  Separate instances  Expected sigma at    Measured sigma
+                       a side              the summer input
+=====================  ==================  ===================  ==================================
+Summer pair A          16 (Nx = 2)         0.92 mV              1.05 mV, summer alone, 10 seeds
+                                                                (section 11.10, first cut)
+Summer pair B          8                   0.15 mV              not measured alone
+Comparator QMI, QML    8 ballasted units   0.92 mV (1.8 mV at   1.59 mV at its own input,
+                       each                its own input)       10 samples (offset bench)
+Whole path             .                   1.31 mV              1.67 mV, 10 samples (offset bench)
+=====================  ==================  ===================  ==================================
+
+The ten samples at tt (``signoff sim signoff/bpdsm.toml offset --corner tt --samples 10`` of
+commit 20c2cc1, comparator and DAC extracted, summer schematic) read the offsets below in mV.
+Sample 6 (3.16 mV) and sample 2 (-2.70 mV) set the sigma. A 10-sample estimate of sigma spreads
+about 22%, so the measured 1.67 mV lies 1.2 of that spread above the expected 1.31 mV. The
+row offset_sigma (1 mV) stays listed in signoff/pending.
+
+==========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+Sample      1        2        3        4        5        6        7        8        9        10
+==========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+Summer      0.49     -2.70    -0.22    0.17     -0.94    3.16     0.17     2.27     1.76     1.02
+Bare        -1.32    -1.57    3.46     -0.74    -0.47    -1.46    -1.35    0.40     1.40     -0.45
+==========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+13.2 Offset bench
+-----------------
+
+The offset bench holds each path at its flip point with a servo in one transient. A test
+current into the summer input, through both Rcor of coupling_hpf with the tank side on the
+coil's series loss, sets the summer input, which is read back at every sampling edge. The bare
+comparator is driven through 188 ohm at the summer output's level. A behavioural integrator in
+the testbench turns each decision into a step of the input, 0.5 mV a clock from 32 ns and
+0.25 mV from about 60 ns, so the input runs a limit cycle across the comparator's hysteresis.
+The mean input over the whole cycles in the 50 clocks from 66 ns is the offset, the middle of
+the hysteresis, within about half a step. The reading fails when fewer than two whole cycles
+fall in the window or when the first and last cycles differ by more than 0.2 mV. The DACs stay
+in reset on their next stages (DAC1 on the tank side, DAC2 on the summer's termination). The
+clock is DC-coupled at the pins' bias level and held low until 30 ns, so the start costs few
+time steps. Without mismatch the bench reads 0.02, -0.002 and 0.015 mV through the summer at
+tt, slow_cold and fast_hot.
+
+13.3 SNDR in the mismatch samples
+---------------------------------
+
+The model bench over the five samples at tt (``signoff sim signoff/bpdsm.toml model --corner tt
+--samples 5`` of commit 20c2cc1) read 49.43, 46.30, 48.75, 48.28 and 48.32 dB, with offsets of
+0.49, -2.70, -0.22, 0.17 and -0.94 mV and Q of 204.8, 193.6, 178.3, 156.8 and 228.3. The row
+sndr_mismatch is met, with 0.30 dB to spare in sample 2.
+
+The loop must hold 46 dB at 2.6 times the expected sigma, the worst of five draws 95% of the
+time, at the lowest sample Q. ``make model-offset MODEL_ARGS="--json FILE"`` with the
+parameters of sample 4 (Q 156.8, k -0.167, offset swept) gave the worst of 12 tones below.
+2.6 times 1.31 mV is 3.4 mV, where the loop holds 46.26 dB (negative) and 46.53 dB (positive).
+At 2.6 times the measured 1.67 mV (4.3 mV) it would read between the 4 mV and 5 mV figures,
+about 45.6 dB on the negative side.
+
+==============  =====  =====  =====  =====  =====  =====  =====  =====
+Offset (mV)     -5.0   -4.0   -3.5   -3.0   -2.5   -2.0   -1.0   0.0
+SNDR (dB)       43.17  46.09  46.26  47.99  46.97  47.59  48.72  48.24
+Offset (mV)     1.0    2.0    2.5    3.0    3.5    4.0    5.0
+SNDR (dB)       48.90  48.55  47.65  48.18  46.53  46.50  44.32
+==============  =====  =====  =====  =====  =====  =====  =====  =====
