@@ -19,7 +19,7 @@ scaled, feeds the summer's second pair and compensates the excess loop delay.
 
 ::
 
-                 +------------------- DAC1 (RZ, 1 mA peak) <------------------+
+                 +------------------- DAC1 (RZ, 2 mA peak) <------------------+
                  |                                                            |
    inp/inn --> input_gm --> tank --> coupling high-pass --> summer --> comparator --> dout_p/n
                             |  coil, ctrim[3:0]             ^ pair B            |
@@ -207,8 +207,8 @@ The model bench takes every parameter from block benches at the same corner, wit
 comparator and DAC extracted: the tank peak and Q from the trim search, the high-pass time
 constant and gain, the summer pair A gain and pole and the direct path from AC runs, the pair's
 compression at 50 mV from a ring-down, Reff at the pins, the DAC pulse edges and peaks from a
-transient, the offset from the summer input to the decision from slow input ramps, and the input
-noise and the clock receiver's jitter. Both noise figures are estimates from .noise at the
+transient, the offset from the summer input to the decision from a servo that holds the path at
+its flip point, and the input noise and the clock receiver's jitter. Both noise figures are estimates from .noise at the
 operating point, because ngspice has no periodic noise analysis. The jitter estimate is the
 receiver's input-referred noise in its 3 dB band over the clock slope at the pins, added in power
 to the 0.5 ps at the pins.
@@ -228,7 +228,12 @@ model's spectrum and its SNDR against input level with the parameters of the tt 
 ========
 
 The comparator and the DAC, whose delays set the excess loop delay, are drawn in Magic, DRC
-and LVS clean, and every bench simulates their extracted netlists (capacitance only).
+and LVS clean, and every bench simulates their extracted netlists (capacitance only). The
+comparator's master input and regeneration pairs are eight single-emitter units a side, each
+with its own 100 ohm ballast, placed in three folded rows with dummies, so that every unit stays
+a mismatch draw of its own in the extracted netlist. Its dout tracks are shielded with vss.
+The DAC's tails are a few wide fingers: DAC1's 2 mA tail is eight 50 um fingers in two halves
+about the line diode.
 
 .. figure:: ../layout/comparator.png
 
@@ -241,17 +246,13 @@ and LVS clean, and every bench simulates their extracted netlists (capacitance o
 10 Unmet rows
 =============
 
-Two rows are not met. Both stand in signoff/pending with their best figures.
+One row is not met and stands in signoff/pending with its best figure.
 
-* sndr_mismatch: 42.81, 42.32, 37.79, 49.25 and 47.54 dB in the five mismatch samples at tt
-  (model bench). The samples' offsets from the summer input to the decision are 3.00, -3.19,
-  6.56, 0.38 and 0.94 mV, and the model loses about 3 dB at 2 mV of offset and 7 dB at 4 mV.
-* offset_sigma (own row): 3.60 mV sigma over 10 samples against 1 mV (offset bench). The
-  comparator's master input and regeneration pairs set about 3.3 mV of it at the summer input,
-  and the summer about 1 mV. A comparator with 8 ballasted units a side in both pairs read
-  0.83 mV from its schematic and 1.29 mV with a trial layout extracted. With the trial layout
-  the model read at least 47.97 dB in the five mismatch samples, but that comparator is not yet
-  in the product.
+* offset_sigma (own row): 1.67 mV sigma over 10 samples against 1 mV (offset bench). The
+  kit's per-instance area rule gives 1.31 mV for this design, about equal shares from summer
+  pair A and the comparator's master pairs. The loop holds 46 dB at 2.6 times 1.31 mV in the
+  model at the lowest sample Q, and sndr_mismatch is met in its five samples (design notes,
+  section 13).
 
-The stretch row (50 dB) is printed and not reached: 47.35 dB at slow_cold. Each unmet row has
-three recorded attempts in the design notes (sections 11.9 to 11.12).
+The stretch row (50 dB) is printed and not reached. The attempts are recorded in the design
+notes (sections 11.9 to 11.12 and 13).

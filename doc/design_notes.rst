@@ -1812,7 +1812,7 @@ Summer pair A          16 (Nx = 2)         0.92 mV              1.05 mV, summer 
 Summer pair B          8                   0.15 mV              not measured alone
 Comparator QMI, QML    8 ballasted units   0.92 mV (1.8 mV at   1.59 mV at its own input,
                        each                its own input)       10 samples (offset bench)
-Whole path             .                   1.31 mV              1.67 mV, 10 samples (offset bench)
+Whole path             all                 1.31 mV              1.67 mV, 10 samples (offset bench)
 =====================  ==================  ===================  ==================================
 
 The ten samples at tt (``signoff sim signoff/bpdsm.toml offset --corner tt --samples 10`` of
@@ -1855,7 +1855,8 @@ sndr_mismatch is met, with 0.30 dB to spare in sample 2.
 
 The loop must hold 46 dB at 2.6 times the expected sigma, the worst of five draws 95% of the
 time, at the lowest sample Q. ``make model-offset MODEL_ARGS="--json FILE"`` with the
-parameters of sample 4 (Q 156.8, k -0.167, offset swept) gave the worst of 12 tones below.
+parameters of sample 4 (Q 156.8, k -0.167, offset swept) gave the worst of 12 tones below,
+with the offset in the model's sense (the summer input that the decision adds).
 2.6 times 1.31 mV is 3.4 mV, where the loop holds 46.26 dB (negative) and 46.53 dB (positive).
 At 2.6 times the measured 1.67 mV (4.3 mV) it would read between the 4 mV and 5 mV figures,
 about 45.6 dB on the negative side.

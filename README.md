@@ -8,7 +8,7 @@ term in the tank response, and a coupling high-pass with Rcor·Ccor = L/Rs betwe
 the summer cancels it for both the input and the DAC1 path.
 
 ```
-              +--------------------- DAC1 (RZ, 1 mA) <-------------------+
+              +--------------------- DAC1 (RZ, 2 mA) <-------------------+
               |                                                          |
  inp/inn --> input_gm --> tank (coil, cap bank, -R pair) --> coupling --> summer --> comparator --> dout
                               ctrim[3:0]   gtrim[2:0]         high-pass     ^ pair B       |
