@@ -860,6 +860,45 @@ lacks.
 The core's estimated wire loads all lie on nets between blocks. Those on the DAC's pins (cw_tp,
 cw_tn, cw_qp, cw_qn, cw_kdp, cw_kdn, cw_d2p, cw_d2n) stay, since none lies inside the DAC.
 
+6.3 DAC1 at 2 mA and the redraw
+-------------------------------
+
+DAC1 was doubled to 2 mA peak for the offset budget (section 13), with DAC2 at 0.5 mA. MT1 is
+400u/2u in eight 50 um fingers, drawn as two four-finger halves either side of MD and MT2, at
+the old current per micrometre and L = 2 um. MD (40u), MT2 (100u, two fingers with a shared
+drain) and MR1 (20u) are single devices. The clock pair QC1D and QC1S has two emitters a side,
+while QD1P, QD1N, QS1P and QS1N keep one, so the data pair loads qp and qn with 1.27 times the
+charge of the first cut. The extracted DAC holds 17 MOS against 77 and 14 npn13G2, in
+6,735 um2 against 6,894 um2. The figures of this section come from ``signoff run
+signoff/dac.toml`` (SIGNOFF PASS) and ``signoff sim signoff/bpdsm.toml dac`` on the drawn DAC.
+
+The DAC-block bench now takes its clock from the clock_rx schematic behind 50 ohm and 2 pF at
+500 MHz and its line from the bias block fed by the PTAT current, and loads DAC1 with the tank
+(coil, input_gm, resonator, coupling_hpf) and DAC2 with the summer. The data turns every two
+clocks, about 0.1 ns after the rising edge, where the comparator's output would cross. Its
+settling reads 152.7, 191.0 and 131.8 ps at tt, slow_cold and fast_hot against the 200 ps row.
+
+The failures met on the way are listed below.
+
+* The first DAC-block run read 336.3 ps (schematic, tt). The data turned 0.3 ns after the edge,
+  so its feedthrough through the data pair's base-collector capacitance arrived after the
+  return had settled. Turning it at 0.1 ns gave 143.2 ps.
+* With the wider gate the DAC tails wake more slowly, and the first pulses read about 8% low at
+  tt (1.84 mA) with the old bench timing. The benches now enable at 6 ns, after a 5 ns supply
+  ramp, and read from 40 ns.
+* The small MOS beside the switches lost their substrate ties with the old unit array (three
+  LU.b errors). A p-tap strip down to the ground bus fixed them.
+* DAC2 overshot by 9 to 11% as its tail node t2 dipped about 69 mV at each clock crossing. MT2
+  as two separate fingers read 176.1 ps at tt and 205.6 ps at slow_cold, and as one two-finger
+  device with a shared drain 161.6 and 202.7 ps. CDP and CDN at 15 fF instead of 21 fF then
+  gave 152.8 and 189.7 ps with the hold margin at 38.4 ps or more.
+* Shrinking CDN left its Metal5 plate 0.1 um from the top-plate riser (M5.b). CDN was moved and
+  the TopMetal1 strap widened.
+
+In the modulator's dac bench with the redrawn comparator, slow_cold read 184.3 ps of settling,
+46.4 ps of hold margin and 558.3 ps of loop delay. The bench reads 10 ns of pulses from 40 ns
+at a 4 ps step ceiling, within 0.5 ps of 2 ps steps at tt and fast_hot.
+
 7 Comparator layout
 ===================
 
@@ -985,6 +1024,44 @@ figures below (``signoff sim signoff/bpdsm.toml dac --corner CORNER``).
 
 The planted layout fault (tests/faults/comparator_tail_strap_via.patch) leaves out the via2 from
 each tail row's gate strap to its ib track. LVS catches it, since every tail gate then floats.
+
+7.5 Ballasted master units and the compact redraw
+-------------------------------------------------
+
+QMI and QML are now eight single-emitter units a side, each with its own 100 ohm rppd ballast
+(2 um x 0.5 um) to emi or eml, at 62.5 uA a unit and 1 mA of master current. Every tail and
+mirror is built from one-finger 20u/2u units of 100 uA. The master is folded into three rows of
+14 cells: the two outer rows are equal (A B B A C D D C A B B A), the middle row's QML units are
+symmetric about its centre, the clock pair sits at the right end as E F E F, and every row has a
+dummy at each end. Each row has its own emitter buses under the ballasts, and a vss shield runs
+between every pair of local tracks and between mp and mn, qp and qn, and doutp and doutn in the
+channel. The extracted comparator holds 32 MOS against 123 and 50 npn13G2 (32 ballasted units,
+each its own device) in 16,169 um2 against 12,963 um2. doutp to doutn reads 3.2 fF against
+90 fF, and doutp to ts 0 fF against 67 fF. ``signoff run signoff/comparator.toml`` ended SIGNOFF
+PASS with decision delays of 98.8, 108.9 and 91.2 ps at tt, slow_cold and fast_hot (the
+schematic reads 52.4 ps at tt).
+
+The failures met on the way are listed below, each from the comparator bench at tt on the
+extracted netlist, with wiring capacitors removed from scratch copies of it to find the cause.
+
+* The first compact placement dropped the emitters to the channel on metal4 and read 120.6 ps
+  against 52 ps on the schematic, and 51.8 ps with every wiring capacitor removed. The emitter
+  drops put 39 fF (eml) and 24 fF (emi) on mp. Row buses removed that, but mn to mp rose from 32
+  to 50 fF.
+* A riser for tm under the clock pair cut its wiring from 119 to 78 fF with no gain (125.2 ps),
+  and removing the clock lines' capacitors alone gave 102.4 ps, so the clock lines were the
+  cost. The master clock pair at the far left put 47 fF on cksp and cksn behind 1.5 kohm
+  (149.9 ps). The slave clock resistors went back beside the slave clock pair and the master
+  clock pair to the right end of the middle row (118.9 ps).
+* clkp coupled to mp and clkn to mn (about 5 fF each) through the clock pair's base drops, a kick
+  of the same sign at every sampling edge. The pair in the order E F E F lets each clock line see
+  mp and mn equally (101.8 ps, the four decisions within 2 ps of each other).
+* The mp and mn tracks moved to the top of the channel, which took mp from 147 to 129 fF and
+  the delay to 98.8 ps.
+* A 1.5 mA master (133 ohm loads, 15 tail fingers) in an edited extracted netlist read 95.8 ps,
+  too little gain for 1.25 mW more, so it was not adopted.
+* The KLayout deck found 16 M3.c1 errors at the metal3 endcaps of the eml via2s. A metal3 pad
+  fixed them.
 
 8 Clock receiver, level shifters and the whole loop at every corner
 ===================================================================
