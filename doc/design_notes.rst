@@ -133,7 +133,7 @@ pair A stays at 32 instances.
 2 Open points
 =============
 
-The points below are open. Sections 3 to 12 give the runs behind them.
+The points below are open. Sections 3 to 13 give the runs behind them.
 
 * The held peak drifts -0.14% to +0.16% over temperature with the codes held, several times the
   0.035% that the peak budget leaves for capacitance drift (section 5.5). The held-peak row is
@@ -141,20 +141,15 @@ The points below are open. Sections 3 to 12 give the runs behind them.
 * The supply correction of the resonator's bias line does not track temperature, so the largest
   held drift sits at -40 C and 2.75 V (section 5.1). A cascoded line reference in the bias block
   would remove it.
-* The offset from the summer input to the decision is well above 1 mV sigma. The comparator's
-  master input and regeneration pairs set most of it, each a single draw of the kit's 10%
-  emitter-area mismatch, because the extracted netlist merges their parallel units
-  (section 11.10).
+* The offset from the summer input to the decision is 1.67 mV sigma over ten samples against
+  1 mV (section 13). The loop tolerates it: sndr_mismatch is met and the model holds 46 dB at
+  2.6 times the expected 1.31 mV.
 * The comparator keeps its last decision at a 1 mV input (section 7.3).
 * The model misses 46 dB at Q = 80 with the peak 0.5% off (44.91 dB), and at 0.65 T of loop
   delay for every direct path in the grid (section 9).
-* The model bench meets 46 dB at the three corners with 1.3 to 2.6 dB to spare, and the held
-  crossings with 0.15 to 1.15 dB (section 11.8). Its worst tone sits near 249.5 MHz at every
-  corner, and the 50 dB stretch row is not reached.
-* In mismatch samples the offset from the summer input to the decision (3 mV in the first two
-  samples) takes the model SNDR to about 42 dB, so sndr_mismatch fails until the offset is cut.
-* The clean-clone CI run takes 62 minutes on 8 cores (section 12), well inside 120 but above
-  the 30 minutes that CI aims at. The loop bench alone runs 40 to 48 minutes a corner.
+* The 50 dB stretch row is not reached; the worst tone sits near 249.5 MHz at every corner.
+* The check costs more than the 4 CPU hours it aims at (section 12). The loop bench's
+  whole-circuit transient and the power-down decks are the largest runs left.
 
 3 Input bias regulator
 ======================
