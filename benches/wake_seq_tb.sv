@@ -70,7 +70,8 @@ module wake_seq_tb;
     // clocks and SETTLE 6.
     localparam int BIAS_EDGE  = 3;
     localparam int PAIR_EDGE  = 11;
-    localparam int VALID_EDGE = 17;
+    localparam int DAC_EDGE   = 12;
+    localparam int VALID_EDGE = 18;
 
     logic clk_seq = 1'b0;
     logic clock_on = 1'b1;
@@ -114,7 +115,7 @@ module wake_seq_tb;
 
     function automatic logic [3:0] expected(int edge_count);
         return {edge_count >= BIAS_EDGE, edge_count >= PAIR_EDGE,
-                edge_count >= PAIR_EDGE, edge_count >= VALID_EDGE};
+                edge_count >= DAC_EDGE, edge_count >= VALID_EDGE};
     endfunction
 
     always @(posedge clk_seq) if (en) edges++;

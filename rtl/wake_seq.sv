@@ -54,6 +54,8 @@ module wake_seq #(
 
     // registered outputs
     // Decoded straight from the state they could glitch on the BIAS to SETTLE step.
+    // dac_run follows res_on by one clock, so that no two outputs change on the same
+    // edge: the loop bench's co-simulation lost one of two simultaneous changes.
     always_ff @(posedge clk_seq or negedge en) begin
         if (!en) begin
             bias_on <= 1'b0;
@@ -63,8 +65,8 @@ module wake_seq #(
         end else begin
             bias_on <= (state != OFF) || en_sync[1];
             res_on  <= (state == SETTLE) || (state == RUN) || (state == BIAS && count == 0);
-            dac_run <= (state == SETTLE) || (state == RUN) || (state == BIAS && count == 0);
-            valid   <= (state == RUN) || (state == SETTLE && count == 0);
+            dac_run <= (state == SETTLE) || (state == RUN);
+            valid   <= (state == RUN);
         end
     end
 
