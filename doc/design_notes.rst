@@ -1543,6 +1543,22 @@ sta::max_fanout_violation_count stopped OpenROAD 26Q2 with a segmentation fault 
 script. The script now reads the violators from report_check_types instead, which lists none
 on the routed block, where four nets drive exactly the limit of 8 loads.
 
+10.8 res_on lost in the co-simulation
+-------------------------------------
+
+In a clean-clone run of the check (commit cea3dd4) the loop bench read -7.81, -7.32 and
+-8.71 dBFS at tt, slow_cold and fast_hot, with the model gap at 2.19, 1.74 and 2.96 dB and
+10 mW less power at tt than the runs before. The stress probes showed that res_on never rose
+in the analog deck while dac_run, bias_on and valid did. The RTL set res_on and dac_run from
+the same expression on the same edge. The tt deck of that run, cut to 240 ns, was run twice
+more on one machine: res_on rose in one run and stayed low in the other, so the
+co-simulation of d_cosim and Icarus loses one of two outputs that change on the same edge,
+and not always. dac_run now rises one clock after res_on, and valid six clocks after
+dac_run, so no two outputs change on one edge. The self-checking bench expects the new edges
+(res_on at the 11th rising edge after enable, dac_run at the 12th, valid at the 18th), reads
+0 failures and 0 unknown outputs, and the planted early valid still fails it (31 failures).
+Valid now comes 8 ns later.
+
 11 Model bench
 ==============
 
