@@ -34,11 +34,18 @@ build/xschem/%.spice: cells/%.sch
 # -----------------------------------------------------------------------------
 # Sequencer RTL for d_cosim
 # -----------------------------------------------------------------------------
-rtl: build/rtl/wake_seq.vvp
+rtl: build/rtl/wake_seq_cosim.so
 
-build/rtl/wake_seq.vvp: rtl/wake_seq.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+# Verilated into the shared library that d_cosim loads. The Icarus co-simulation lost
+# single output changes at random (design notes, section 10.8). vlnggen exits 0
+# after a failed compile, so the library is checked.
+build/rtl/wake_seq_cosim.so: rtl/wake_seq.sv benches/wake_seq_cosim.v
+	@rm -rf build/rtl/cosim $@
+	@mkdir -p build/rtl/cosim
+	cp rtl/wake_seq.sv benches/wake_seq_cosim.v build/rtl/cosim/
+	cd build/rtl/cosim && ngspice vlnggen wake_seq_cosim.v wake_seq.sv >vlnggen.log 2>&1
+	@test -s build/rtl/cosim/wake_seq_cosim.so || (echo "vlnggen wrote no library; see build/rtl/cosim/vlnggen.log"; exit 1)
+	mv build/rtl/cosim/wake_seq_cosim.so $@
 
 # -----------------------------------------------------------------------------
 # Sequencer bench, reset test and OpenROAD flow

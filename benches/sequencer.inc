@@ -1,5 +1,5 @@
 * =============================================================================
-* sequencer.inc      wake_seq RTL in the loop through d_cosim (Icarus)
+* sequencer.inc      wake_seq RTL in the loop through d_cosim (Verilator)
 * =============================================================================
 * The including deck sets t_en. The RTL is compiled by make into build/rtl.
 
@@ -17,7 +17,7 @@ ven      en      0 pwl(0 0 {t_en} 0 {t_en + 100p} {vddl})
 aseq_in  [clk_seq en] [d_clk_seq d_en] seq_adc
 .model seq_adc adc_bridge(in_low = {0.5 * vddl} in_high = {0.5 * vddl} rise_delay = 1p fall_delay = 1p)
 aseq     [d_clk_seq d_en] [d_bias_on d_res_on d_dac_run d_valid] null seq_rtl
-.model seq_rtl d_cosim(simulation = "ivlng" sim_args = ["$ROOT/build/rtl/wake_seq.vvp"])
+.model seq_rtl d_cosim(simulation = "$ROOT/build/rtl/wake_seq_cosim.so")
 aseq_out [d_bias_on d_res_on d_dac_run d_valid] [bias_on res_on dac_run valid] seq_dac
 .model seq_dac dac_bridge(out_low = 0 out_high = {vddl} out_undef = 0 input_load = 1f
 + t_rise = 100p t_fall = 100p)
