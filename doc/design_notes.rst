@@ -1559,6 +1559,14 @@ dac_run, so no two outputs change on one edge. The self-checking bench expects t
 0 failures and 0 unknown outputs, and the planted early valid still fails it (31 failures).
 Valid now comes 8 ns later.
 
+The staggered outputs were not enough. The next clean-clone run (commit 71b0975) read -5.66
+and -5.64 dBFS at tt and slow_cold but -8.41 dBFS at fast_hot, with res_on again stuck low.
+The loop now co-simulates wake_seq Verilated by ngspice's vlnggen (make rtl builds
+build/rtl/wake_seq_cosim.so from rtl/wake_seq.sv and the vector-port wrapper
+benches/wake_seq_cosim.v), which runs inside ngspice's own thread. Two runs of the fast_hot
+deck cut to 240 ns both showed res_on, dac_run and bias_on rising, with equal figures. The
+self-checking bench and the reset test stay in Icarus.
+
 11 Model bench
 ==============
 

@@ -42,53 +42,62 @@ must reach their bias before valid.
 
 ## Results
 
-The figures below are from the clean-clone CI run (`.ci/run`, commit 9289f19, empty HOME) of
-the benches in `signoff/bpdsm.toml`, with the comparator and the DAC simulated as extracted from
-their layouts and every other block as its xschem schematic with estimated wire loads. The model
-rows run the behavioural loop on parameters that the model bench measured at the same corner.
-The datasheet (doc/datasheet.rst) gives the parameters and the plots.
+The figures below are from a clean-clone run of `.ci/run` at commit 71b0975 (empty HOME, 8
+cores) of the benches in `signoff/bpdsm.toml`, with the comparator and the DAC simulated as
+extracted from their layouts and every other block as its xschem schematic with estimated wire
+loads. The model rows run the behavioural loop on parameters that the model bench measured at
+the same corner. In that run the loop bench at fast_hot read -8.41 dBFS, because the Icarus
+co-simulation of wake_seq lost the res_on change (design notes, section 10.8). The loop now
+co-simulates a Verilated wake_seq, and its fast_hot figures in the table come from
+`signoff sim signoff/bpdsm.toml loop --corner fast_hot` at commit c5a256a, which was not
+run as a whole check before the stop. The datasheet (doc/datasheet.rst) gives the parameters
+and the plots.
 
 | Row | tt | slow_cold | fast_hot | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| sndr | 48.58 dB | 47.35 dB | 48.54 dB | at least 46 | model | model |
-| sndr_mismatch, unmet | 37.79 dB (worst of 5) | | | at least 46 | model | model, 5 samples |
-| sndr_stretch, not reached | 48.58 dB | 47.35 dB | 48.54 dB | 50, stretch | model | model |
+| sndr | 49.62 dB | 48.43 dB | 49.56 dB | at least 46 | model | model |
+| sndr_mismatch | 46.30 dB (worst of 5) | | | at least 46 | model | model, 5 samples |
+| sndr_stretch, not reached | 49.62 dB | 48.43 dB | 49.56 dB | 50, stretch | model | model |
 | stable_rc20 | 1 | 1 | 1 | 1 | model | model |
-| sndr_held (own row) | 47.15 dB | 46.15 dB | 47.15 dB | at least 46 | model | model |
-| function (tone at -6 dBFS) | -5.39 dBFS | -5.38 dBFS | -5.84 dBFS | -7.5 to -4.5 | transistors | loop |
-| wakeup_valid | 131.1 ns | 131.1 ns | 131.1 ns | at most 200 | transistors | loop |
-| model_agreement | 0.18 dB | 0.14 dB | 0.13 dB | at most 1 | model and transistors | loop |
-| npn_vce | 1.19 V | 1.20 V | 1.25 V | at most 1.5 | transistors | loop |
-| lv_stress | 1.20 V | 1.08 V | 1.32 V | at most 1.32 | transistors | loop |
-| active_power | 45.2 mW | | | at most 60 | transistors | loop |
+| sndr_rc20 (own row) | 49.02 dB | | | at least 46 | model | model |
+| sndr_held (own row) | 48.16 dB | 47.35 dB | 47.68 dB | at least 46 | model | model |
+| function (tone at -6 dBFS) | -5.66 dBFS | -5.64 dBFS | FF_TONE | -7.5 to -4.5 | transistors | loop |
+| wakeup_valid | 139.1 ns | 139.1 ns | FF_VALID | at most 200 | transistors | loop |
+| model_agreement | 0.04 dB | 0.06 dB | FF_GAP | at most 1 | model and transistors | loop |
+| npn_vce | 1.19 V | 1.21 V | FF_VCE | at most 1.5 | transistors | loop |
+| lv_stress | 1.20 V | 1.08 V | FF_LV | at most 1.32 | transistors | loop |
+| active_power | 47.6 mW | | | at most 60 | transistors | loop |
+| loop_instances (own row) | 359 | 359 | 359 | at most 600 | netlist | loop |
 | resonator_peak | 249.29 MHz | 249.06 MHz | 249.81 MHz | 248.75 to 251.25 | transistors | resonator |
 | resonator_q | 285.6 | 164.2 | 160.3 | 80 to 400 | transistors | resonator |
-| resonator_quiet | 0.0036 | 0.0001 | 0.0001 | at most 0.5 | transistors | resonator |
+| resonator_quiet | 0.0051 | 0.0001 | 0.0001 | at most 0.5 | transistors | resonator |
 | resonator_held_q (worst crossing) | 306.6 | 246.2 | 96.0 | 80 to 400 | transistors | resonator_held |
 | resonator_held_peak | -0.361% | -0.378% | -0.159% | within 0.5% | transistors | resonator_held |
-| dac_settling | 167.6 ps | 196.0 ps | 143.7 ps | at most 300 | extracted DAC | dac |
-| hold_margin | 39.9 ps | 42.9 ps | 34.6 ps | at least 20 | extracted DAC | dac |
-| tail_ptat | 2.15% | 3.49% | 2.94% | at most 5 | transistors | tails |
-| npn_forward_bc | 0.23 V | 0.19 V | 0.25 V | at most 0.3 | transistors | tails |
-| bias_loop_stability | 65.2 deg | 68.6 deg | 59.1 deg | at least 45 | transistors | stability |
+| dac_settling | 155.9 ps | 184.3 ps | 133.3 ps | at most 300 | extracted DAC | dac |
+| hold_margin | 43.3 ps | 46.4 ps | 37.7 ps | at least 20 | extracted DAC | dac |
+| tail_ptat | 1.78% | 3.62% | 2.36% | at most 5 | transistors | tails |
+| npn_forward_bc | 0.215 V | 0.178 V | 0.236 V | at most 0.3 | transistors | tails |
+| bias_loop_stability | 65.0 deg | 69.8 deg | 58.7 deg | at least 45 | transistors | stability |
+| input_common_mode_crossed | | 24.5 mV | -18.4 mV | within 50 | transistors | stability |
 | powerdown_current | | | 0.17 uA | at most 2 | transistors | powerdown |
-| no_vddl_current | | | 0.17 uA | at most 2 | transistors | no_vddl |
-| offset_sigma, unmet | 3.60 mV | | | at most 1 | extracted comparator and DAC | offset, 10 samples |
+| no_vddl_current | | | 0.18 uA | at most 2 | transistors | no_vddl |
+| offset_sigma, unmet | 1.67 mV | | | at most 1 | extracted comparator and DAC | offset, 10 samples |
 | sequencer failures, unknown outputs | 0, 0 | | | 0 | RTL in Icarus | sequencer |
-| setup and hold slack, derate | 5.013 ns, 0.151 ns, 5% | | | at least 0, 0, 5 | routed wake_seq | flow |
+| setup and hold slack, derate | 5.035 ns, 0.147 ns, 5% | | | at least 0, 0, 5 | routed wake_seq | flow |
 | route violations | 0 | | | 0 | routed wake_seq | flow |
 
-The resonator mismatch rows are met in all five samples at tt (Q 150.7 to 270.1, peaks 249.27 to
-249.39 MHz, ring ratio at most 0.044). The model's input noise and the clock receiver's jitter
-are estimates from .noise. The loop bench's whole-circuit transient takes about 25 CPU minutes a
-corner. The whole CI run took 62 minutes on 8 cores: 43 minutes for the spec group and 16 for
-the four planted faults. Benches of one check share ngspice runs of the same deck (design
-notes, section 12), which cut the run from 102 minutes at 91a06c8. Every row not met is listed,
-with its best figure, in `signoff/pending`, which CI prints.
+The resonator mismatch rows are met in all five samples at tt (Q 156.8 to 228.3, peaks 249.29
+to 249.36 MHz, ring ratio at most 0.0014). The model's input noise and the clock receiver's
+jitter are estimates from .noise. In that run the modulator's configuration took 2,095 s on
+8 cores and 3.87 CPU hours (rows 1,672 s, planted faults 389 s), and .ci/run stopped there, so
+the comparator and DAC configurations did not run in it. Each ended SIGNOFF PASS in its own
+`signoff run` (design notes, sections 6.3 and 7.5). Every row not met is listed, with its best
+figure, in `signoff/pending`, which CI prints.
 
 ## Tools
 
 The project needs ngspice 45, xschem, Magic, KLayout with its Python module, Icarus Verilog,
+Verilator (wake_seq in the loop's co-simulation, built by ngspice's vlnggen),
 OpenROAD with Yosys and the OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with
 the packages in requirements.txt (numpy, scipy, matplotlib and pytest, which `make sim` and
 `make check` install with pip), the SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
