@@ -72,39 +72,41 @@ Coil                                     20 nH, Q = 5 at 250 MHz, centre tap at 
 4 Performance
 =============
 
-The figures below come from the clean-clone CI run of the sign-off configuration
-(signoff/bpdsm.toml) at commit 9289f19, which read the same values as the runs at 91a06c8
-and e50d8b0. Every bench simulates the comparator and the DAC as
-extracted from their layouts (capacitance only) and every other block as its xschem schematic
-with estimated wire loads. The model rows run the behavioural loop with parameters measured by
-the model bench at the same corner. The bench that made each figure is named beside it.
+The figures below come from a clean-clone run of .ci/run at commit 71b0975 of the sign-off
+configuration (signoff/bpdsm.toml), except the loop bench at fast_hot, which comes from
+``signoff sim signoff/bpdsm.toml loop --corner fast_hot`` at commit c5a256a (the co-simulation
+of that run lost the sequencer's res_on, design notes section 10.8). Every bench simulates the
+comparator and the DAC as extracted from their layouts (capacitance only) and every other block
+as its xschem schematic with estimated wire loads. The model rows run the behavioural loop with
+parameters measured by the model bench at the same corner. The bench that made each figure is
+named beside it.
 
 The rows of the specification read as follows.
 
 ==============================  ==========  ==========  ==========  ================  ============
 Row                             tt          slow_cold   fast_hot    Limit             Bench
 ==============================  ==========  ==========  ==========  ================  ============
-sndr (model, dB)                48.58       47.35       48.54       at least 46       model
-sndr_mismatch (model, dB)       37.79                               at least 46       model, 5
+sndr (model, dB)                49.62       48.43       49.56       at least 46       model
+sndr_mismatch (model, dB)       46.30                               at least 46       model, 5
                                 (worst)                                               samples
-sndr_stretch (model, dB)        48.58       47.35       48.54       50, stretch       model
+sndr_stretch (model, dB)        49.62       48.43       49.56       50, stretch       model
 stable_rc20 (model)             1           1           1           1                 model
 resonator_peak (MHz)            249.29      249.06      249.81      248.75 to 251.25  resonator
 resonator_q                     285.6       164.2       160.3       80 to 400         resonator
-resonator_quiet                 0.0036      0.0001      0.0001      at most 0.5       resonator
-dac_settling (ps)               167.6       196.0       143.7       at most 300       dac
-function (dBFS)                 -5.39       -5.38       -5.84       -7.5 to -4.5      loop
-wakeup_valid (ns)               131.1       131.1       131.1       at most 200       loop
-model_agreement (dB)            0.18        0.14        0.13        at most 1         loop
-npn_vce (V)                     1.19        1.20        1.25        at most 1.5       loop
-lv_stress (V)                   1.20        1.08        1.32        at most 1.32      loop
-active_power (mW)               45.2                                at most 60        loop
+resonator_quiet                 0.0051      0.0001      0.0001      at most 0.5       resonator
+dac_settling (ps)               155.9       184.3       133.3       at most 300       dac
+function (dBFS)                 -5.66       -5.64       FF_TONE     -7.5 to -4.5      loop
+wakeup_valid (ns)               139.1       139.1       FF_VALID    at most 200       loop
+model_agreement (dB)            0.04        0.06        FF_GAP      at most 1         loop
+npn_vce (V)                     1.19        1.21        FF_VCE      at most 1.5       loop
+lv_stress (V)                   1.20        1.08        FF_LV       at most 1.32      loop
+active_power (mW)               47.6                                at most 60        loop
 powerdown_current (uA)                                  0.17        at most 2         powerdown
-bias_loop_stability (deg)       65.2        68.6        59.1        at least 45       stability
+bias_loop_stability (deg)       65.0        69.8        58.7        at least 45       stability
 sequencer failures              0                                   0                 sequencer
 sequencer unknown outputs       0                                   0                 sequencer
-setup, hold slack (ns)          5.013,                              at least 0        flow
-                                0.151
+setup, hold slack (ns)          5.035,                              at least 0        flow
+                                0.147
 derate (%)                      5                                   at least 5        flow
 route violations                0                                   0                 flow
 ==============================  ==========  ==========  ==========  ================  ============
@@ -115,15 +117,18 @@ corner's process and read the worst of the four crossings of -40 and 85 C with 2
 ==============================  ==========  ==========  ==========  ================  ============
 Row                             tt          slow_cold   fast_hot    Limit             Bench
 ==============================  ==========  ==========  ==========  ================  ============
-sndr_held (model, dB)           47.15       46.15       47.15       at least 46       model
+sndr_held (model, dB)           48.16       47.35       47.68       at least 46       model
+sndr_rc20 (model, dB)           49.02                               at least 46       model
 resonator_held_q                306.6       246.2       96.0        80 to 400         resonator_held
 resonator_held_peak (%)         -0.361      -0.378      -0.159      within 0.5        resonator_held
-resonator_compression (%)       0.516       0.653       0.290       at most 1         resonator
-hold_margin (ps)                39.9        42.9        34.6        at least 20       dac
-tail_ptat (%)                   2.15        3.49        2.94        at most 5         tails
-npn_forward_bc (V)              0.227       0.186       0.253       at most 0.3       tails
-input_common_mode (mV)          -5.8        -2.4        7.5         within 50         stability
-offset_sigma (mV)               3.60                                at most 1         offset, 10
+resonator_compression (%)       0.516       0.653       0.291       at most 1         resonator
+hold_margin (ps)                43.3        46.4        37.7        at least 20       dac
+tail_ptat (%)                   1.78        3.62        2.36        at most 5         tails
+npn_forward_bc (V)              0.215       0.178       0.236       at most 0.3       tails
+input_common_mode (mV)          2.4         -4.1        16.4        within 50         stability
+input_common_mode_crossed (mV)              24.5        -18.4       within 50         stability
+loop_instances                  359         359         359         at most 600       loop
+offset_sigma (mV)               1.67                                at most 1         offset, 10
                                                                                       samples
 ==============================  ==========  ==========  ==========  ================  ============
 
@@ -134,20 +139,21 @@ high-pass time constant against L/Rs of the coil.
 ================================  ==========  ==========  ==========
 Parameter                         tt          slow_cold   fast_hot
 ================================  ==========  ==========  ==========
-loop delay, DAC1 (ps)             548         557         541
-DAC1 peak (mA)                    0.992       0.747       1.205
-k, direct path                    -0.173      -0.152      -0.183
+loop delay, DAC1 (ps)             549         558         541
+DAC1 peak (mA)                    1.952       1.464       2.376
+k, direct path                    -0.168      -0.149      -0.177
 residual low-pass term (%)        -2.8        16.5        -19.9
 input noise at pins (nV/rtHz)     29.2        23.3        32.4
 jitter at the DAC edges (ps)      0.50        0.50        0.50
-model full scale (V)              0.218       0.150       0.268
+model full scale (V)              0.429       0.294       0.529
 ================================  ==========  ==========  ==========
 
 The loop bench's full scale is DAC1's average current for a held data value times Reff at the
-pins, 0.219 V peak differential at tt. The residual low-pass term follows the spread of rppd and
+pins, 0.429 V peak differential at tt. The residual low-pass term follows the spread of rppd and
 cap_cmim, which move Rcor and Ccor together; the model keeps every corner stable with Rcor and
-Ccor each moved by 20% on top of it. The model's SNDR against input level and its spectrum are
-shown in section 8.
+Ccor each moved by 20% on top of it, and at tt the four cases read 49.94, 49.53, 49.91 and
+49.02 dB (Rcor x1.2, x0.8, Ccor x1.2, x0.8). The model's SNDR against input level and its
+spectrum are shown in section 8.
 
 5 Trims
 =======
@@ -165,8 +171,9 @@ comparator's input (50 fF per side). It takes three passes:
 
 Q = 200 is the high end of the targets that the measured held drift allows, chosen because the
 loop's SNDR prefers a high Q. The held crossings move Q both ways. At tt the codes found at
-27 C and 2.5 V (ctrim 7, gtrim 5, Q 285.6) read Q 306.6 at 85 C and 2.75 V and less at the
-other three crossings. The resonator bench prints the codes, the peak and Q, and the held-trim
+27 C and 2.5 V (ctrim 7, gtrim 5, Q 285.6) read Q 306.6 at 85 C and 2.75 V, and 207.5, 139.4
+and 208.3 at -40 C and 2.25 V, -40 C and 2.75 V and 85 C and 2.25 V (resonator_held bench,
+clean-clone run of 71b0975). The resonator bench prints the codes, the peak and Q, and the held-trim
 bench prints the figures of those codes at the four crossings of -40 and 85 C with 2.25 and
 2.75 V. Figure 1 shows the tank impedance over the gtrim codes.
 
