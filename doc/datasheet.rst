@@ -95,11 +95,11 @@ resonator_peak (MHz)            249.29      249.06      249.81      248.75 to 25
 resonator_q                     285.6       164.2       160.3       80 to 400         resonator
 resonator_quiet                 0.0051      0.0001      0.0001      at most 0.5       resonator
 dac_settling (ps)               155.9       184.3       133.3       at most 300       dac
-function (dBFS)                 -5.66       -5.64       FF_TONE     -7.5 to -4.5      loop
-wakeup_valid (ns)               139.1       139.1       FF_VALID    at most 200       loop
-model_agreement (dB)            0.04        0.06        FF_GAP      at most 1         loop
-npn_vce (V)                     1.19        1.21        FF_VCE      at most 1.5       loop
-lv_stress (V)                   1.20        1.08        FF_LV       at most 1.32      loop
+function (dBFS)                 -5.66       -5.64       -5.89       -7.5 to -4.5      loop
+wakeup_valid (ns)               139.1       139.1       139.1       at most 200       loop
+model_agreement (dB)            0.04        0.06        0.14        at most 1         loop
+npn_vce (V)                     1.19        1.21        1.24        at most 1.5       loop
+lv_stress (V)                   1.20        1.08        1.32        at most 1.32      loop
 active_power (mW)               47.6                                at most 60        loop
 powerdown_current (uA)                                  0.17        at most 2         powerdown
 bias_loop_stability (deg)       65.0        69.8        58.7        at least 45       stability

@@ -61,11 +61,11 @@ and the plots.
 | stable_rc20 | 1 | 1 | 1 | 1 | model | model |
 | sndr_rc20 (own row) | 49.02 dB | | | at least 46 | model | model |
 | sndr_held (own row) | 48.16 dB | 47.35 dB | 47.68 dB | at least 46 | model | model |
-| function (tone at -6 dBFS) | -5.66 dBFS | -5.64 dBFS | FF_TONE | -7.5 to -4.5 | transistors | loop |
-| wakeup_valid | 139.1 ns | 139.1 ns | FF_VALID | at most 200 | transistors | loop |
-| model_agreement | 0.04 dB | 0.06 dB | FF_GAP | at most 1 | model and transistors | loop |
-| npn_vce | 1.19 V | 1.21 V | FF_VCE | at most 1.5 | transistors | loop |
-| lv_stress | 1.20 V | 1.08 V | FF_LV | at most 1.32 | transistors | loop |
+| function (tone at -6 dBFS) | -5.66 dBFS | -5.64 dBFS | -5.89 dBFS | -7.5 to -4.5 | transistors | loop |
+| wakeup_valid | 139.1 ns | 139.1 ns | 139.1 ns | at most 200 | transistors | loop |
+| model_agreement | 0.04 dB | 0.06 dB | 0.14 dB | at most 1 | model and transistors | loop |
+| npn_vce | 1.19 V | 1.21 V | 1.24 V | at most 1.5 | transistors | loop |
+| lv_stress | 1.20 V | 1.08 V | 1.32 V | at most 1.32 | transistors | loop |
 | active_power | 47.6 mW | | | at most 60 | transistors | loop |
 | loop_instances (own row) | 359 | 359 | 359 | at most 600 | netlist | loop |
 | resonator_peak | 249.29 MHz | 249.06 MHz | 249.81 MHz | 248.75 to 251.25 | transistors | resonator |
