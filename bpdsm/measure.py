@@ -271,29 +271,6 @@ def loop_delays(sampling_edges, pulse_starts, period):
 # -----------------------------------------------------------------------------
 # Offset
 # -----------------------------------------------------------------------------
-def flip_point(levels, bits, end_fraction=0.1):
-    """Input level at which the decisions of a rising input ramp turn from -1 to +1.
-
-    The first and last tenth of the ramp must decide -1 and +1, so that a ramp that
-    never crosses the offset, or a decision of the wrong sign, fails.
-    """
-    levels = _vector(levels, "levels")
-    bits = _vector(bits, "bits", levels.size)
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError("levels must rise")
-    if not np.all(np.isin(bits, (-1.0, 1.0))):
-        raise MeasureError("bits must be -1 or +1")
-    ends = max(1, int(end_fraction * bits.size))
-    if bits[:ends].mean() > -0.5 or bits[-ends:].mean() < 0.5:
-        raise MeasureError("the decisions do not turn from -1 to +1 inside the ramp")
-    last_low = np.nonzero(bits < 0)[0][-1]
-    first_high = np.nonzero(bits > 0)[0][0]
-    return float((levels[last_low] + levels[first_high]) / 2)
-
-
-# -----------------------------------------------------------------------------
-# Full scale and stress
-# -----------------------------------------------------------------------------
 def full_scale(dac_current, effective_resistance):
     """Peak differential full-scale input: Idac times Reff, both in (ip - in) units."""
     if dac_current == 0 or effective_resistance <= 0:
