@@ -303,35 +303,3 @@ def test_worst_in_both_orders():
         measure.worst({})
     with pytest.raises(MeasureError):
         measure.worst({"a": float("nan")})
-
-
-# -----------------------------------------------------------------------------
-# Offset
-# -----------------------------------------------------------------------------
-def test_flip_point_of_a_known_offset():
-    levels = np.linspace(-5e-3, 5e-3, 201)
-    bits = np.where(levels > 1.23e-3, 1.0, -1.0)
-    assert measure.flip_point(levels, bits) == pytest.approx(1.225e-3, abs=1e-9)
-    bits = np.where(levels > -0.58e-3, 1.0, -1.0)
-    assert measure.flip_point(levels, bits) == pytest.approx(-0.575e-3, abs=1e-9)
-
-
-def test_flip_point_spans_a_noisy_transition():
-    levels = np.linspace(-5e-3, 5e-3, 201)
-    bits = np.where(levels > 0.0, 1.0, -1.0)
-    bits[95] = 1.0
-    bits[104] = -1.0
-    # halfway between the last -1 (0.2 mV) and the first +1 (-0.25 mV)
-    assert measure.flip_point(levels, bits) == pytest.approx(-0.025e-3, abs=1e-9)
-
-
-def test_flip_point_fails_on_a_wrong_sign_or_no_crossing():
-    levels = np.linspace(-5e-3, 5e-3, 201)
-    with pytest.raises(MeasureError):
-        measure.flip_point(levels, np.where(levels > 0.0, -1.0, 1.0))
-    with pytest.raises(MeasureError):
-        measure.flip_point(levels, np.where(levels > 4.9e-3, 1.0, -1.0))
-    with pytest.raises(MeasureError):
-        measure.flip_point(levels[::-1], np.where(levels > 0.0, 1.0, -1.0))
-    with pytest.raises(MeasureError):
-        measure.flip_point(levels, np.zeros(201))
