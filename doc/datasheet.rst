@@ -45,7 +45,7 @@ ibias                         input      analog           PTAT bias current, 50 
 tankp, tankn                  inout      analog           coil ends
 dout_p, dout_n                output     analog           bitstream, CML levels below vdda
 clk_seq                       input      vddl             125 MHz sequencer clock
-en                            input      vddl             enable, asynchronous
+en                            input      vddl             enable, asynchronous; held low while vddl rises
 ctrim[3:0], gtrim[2:0]        input      vddl             static trims of tank capacitance and pair tail
 valid                         output     vddl             output data valid
 ============================  =========  ===============  ==================================================
@@ -57,17 +57,32 @@ The macro is specified over the conditions below. The three corners at which eve
 this sheet is simulated are tt (27 C, 2.5 V), slow_cold (ss, -40 C, 2.25 V, wcs passives and
 HBTs) and fast_hot (ff, 85 C, 2.75 V, bcs passives and HBTs).
 
-=======================================  ==========================
-Condition                                Range
-=======================================  ==========================
-Analog supply vdda                       2.25 to 2.75 V
-Logic supply vddl                        1.08 to 1.32 V
-Temperature                              -40 to 85 C
-Clock                                    1 GHz, 0.5 ps rms jitter
-IF source                                50 ohm, at most 20 pF coupling per side
-Clock source                             50 ohm, at most 2 pF coupling per side
-Coil                                     20 nH, Q = 5 at 250 MHz, centre tap at vdda
-=======================================  ==========================
+============================================  ===========================================
+Condition                                     Range
+============================================  ===========================================
+Analog supply vdda                            2.25 to 2.75 V
+Logic supply vddl                             1.08 to 1.32 V
+Supply ramp (vdda and vddl from 0 V, en low)  at least 100 ns [#ramp]_
+Temperature                                   -40 to 85 C
+Clock                                         1 GHz, 0.5 ps rms jitter
+IF source                                     50 ohm, at most 20 pF coupling per side
+Clock source                                  50 ohm, at most 2 pF coupling per side
+Coil                                          20 nH, Q = 5 at 250 MHz, centre tap at vdda
+============================================  ===========================================
+
+A faster ramp takes the clock receiver's input pair above 1.5 V collector-emitter, because the
+clock pins follow vdda only through their coupling.
+
+.. [#ramp] One run of the loop bench at each corner (``signoff sim signoff/bpdsm.toml loop
+   --corner C --samples 0``) on a scratch copy of commit 175743a, changed for that run alone:
+   vdda and vddl ramping together from 0 V in 100 ns with en low, the clock and IF sources at 0
+   V DC behind 2 pF and 20 pF, enable at 200 ns, the stop at 665 ns, and measures added for the
+   window from 0 to 200 ns. Each corner used the codes of its own trim search (ctrim 7, gtrim 5
+   at tt; 2, 6 at slow_cold; 13, 3 at fast_hot). Comparator and DAC extracted, the other blocks
+   schematic. The worst npn13G2 read 0.86 V (tt), 0.96 V (slow_cold) and 0.80 V (fast_hot)
+   collector-emitter from 0 to 200 ns, in the clock receiver's input pair at tt and slow_cold
+   and in input_gm's input pair at fast_hot, and 1.19 V, 1.21 V and 1.24 V over the whole run,
+   during conversion. Shorter ramps were not run for this sheet.
 
 4 Performance
 =============
@@ -186,10 +201,11 @@ bench prints the figures of those codes at the four crossings of -40 and 85 C wi
 ========================
 
 With en low every tail is open, the ctrim bank nodes are pulled to vss and the input and clock
-pins rise to vdda. A rising en is synchronized in two stages on clk_seq. The bias then comes up
-for 8 cycles (BIAS) with the pair off and the DAC in reset, the pair and the DAC are released
-for 6 cycles (SETTLE), and valid is raised. A falling en turns every output off at once.
-Figure 2 shows one wake-up from power-up.
+pins rise to vdda. en must be held low until vddl is within its range, because wake_seq has no
+power-on reset and its flops are cleared only while en is low. A rising en is synchronized in
+two stages on clk_seq. The bias then comes up for 8 cycles (BIAS) with the pair off and the DAC
+in reset, the pair and the DAC are released for 6 cycles (SETTLE), and valid is raised. A
+falling en turns every output off at once. Figure 2 shows one wake-up from power-up.
 
 .. figure:: plots/wakeup_tt.png
 

@@ -1143,18 +1143,20 @@ from -6 dBFS. With the first-cut resonator the pins read -6.020 to -6.023 dBFS a
 8.7 Stress from the start of the power-up
 -----------------------------------------
 
-The stress probes now read from t = 0 of a run whose supplies ramp together in 20 ns with enable
-low and the clock running. Enable comes at 100 ns, and the bench fails unless the vdda current (within 2 uA), the input
-pins' common mode and every ctrim bank node (within 2 mV) agree over the two 10 ns windows
-before it. The pins carry the test tone from t = 0, so their common mode is checked. With the first-cut resonator the check failed at every corner (the bank still charging, the
-vdda current falling from 236 to 212 uA at tt), and the resonator pair read 2.04 V (tt), 1.78 V
-(slow_cold) and 2.21 V (fast_hot) collector-emitter at the end of the ramp. The input pins sat
-0.3 V below vdda 40 ns after the ramp, because input_gm's power-down pull-up (2.1 kohm) recharged
-its 9.6 pF damping capacitor and the couplings slowly. A 20 um pmos switch (M23) left the vdda
-current still falling from 277 to 164 uA over the windows at tt with enable at 60 ns. M23 is now
-100 um wide (about 60 ohm), and a block run of input_gm with the 50 ohm sources and 20 pF
-couplings read the pins 0.26 mV under vdda at 90 to 100 ns at slow_cold, so enable moved to
-100 ns.
+The stress probes now read from t = 0 of a run whose supplies ramp together in 20 ns with the
+clock and IF sources held at vdda in DC, enable low and the clock running. Enable comes at 120
+ns, and the bench fails unless the vdda current (within 2 uA), the input pins' common mode and
+every ctrim bank node (within 2 mV) agree over the two 10 ns windows before it. The pins carry
+the test tone from t = 0, so their common mode is checked. With the first-cut resonator the
+check failed at every corner (the bank still charging, the vdda current falling from 236 to 212
+uA at tt), and the resonator pair read 2.04 V (tt), 1.78 V (slow_cold) and 2.21 V (fast_hot)
+collector-emitter at the end of the ramp. The input pins sat 0.3 V below vdda 40 ns after the
+ramp, because input_gm's power-down pull-up (2.1 kohm) recharged its 9.6 pF damping capacitor
+and the couplings slowly. A 20 um pmos switch (M23) left the vdda current still falling from 277
+to 164 uA over the windows at tt with enable at 60 ns. M23 is now 100 um wide (about 60 ohm),
+and a block run of input_gm with the 50 ohm sources and 20 pF couplings read the pins 0.26 mV
+under vdda at 90 to 100 ns at slow_cold, so enable moved to 100 ns. It moved on to 120 ns with
+the resonator change of section 8.10.
 
 8.8 Resonator reference starved after res_on
 --------------------------------------------

@@ -366,6 +366,12 @@ extracted couplings. The findings below name the test or run that covers each.
        ratio of like resistors.
      - stability bench rows input_common_mode_crossed and bias_loop_stability_crossed at
        fast_hot and slow_cold with the opposite passives. Exist.
+   * - R31
+     - With 0 V DC clock sources a 20 ns ramp took the clock pair to 1.91 V; en high as vddl
+       rose left wake_seq arbitrary.
+     - minor
+     - Datasheet and README conditions of use.
+     - Loop bench at a 100 ns ramp, once.
 
 6 Review of the closing plan
 ============================

@@ -33,7 +33,7 @@ Q = 5 at 250 MHz) is outside the core, from tankp and tankn to vdda.
 | tankp, tankn | inout | analog | coil ends |
 | dout_p, dout_n | output | analog | bitstream, CML levels below vdda |
 | clk_seq | input | vddl | 125 MHz sequencer clock |
-| en | input | vddl | enable, asynchronous |
+| en | input | vddl | enable, asynchronous; held low while vddl rises |
 | ctrim[3:0], gtrim[2:0] | input | vddl | static trims of the tank capacitance and the negative-resistance tail |
 | valid | output | vddl | output data valid |
 
