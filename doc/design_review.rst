@@ -370,8 +370,8 @@ extracted couplings. The findings below name the test or run that covers each.
      - With 0 V DC clock sources a 20 ns ramp took the clock pair to 1.91 V; en high as vddl
        rose left wake_seq arbitrary.
      - minor
-     - Datasheet and README conditions of use.
-     - Loop bench at a 100 ns ramp, once.
+     - Datasheet and README conditions.
+     - One loop run, 100 ns ramp; no standing test.
 
 6 Review of the closing plan
 ============================
