@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlists rtl sim sequencer flow pictures check test costs clean
+.PHONY: all deps netlists rtl sim sequencer flow pictures check test latchup costs clean
 
 all: netlists rtl
 
@@ -77,7 +77,12 @@ sim: deps all
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: deps all test
+# The kit's deck flags an N+ Activ shape only when no part of it is near a tie;
+# this measures every part of it against the same rule, LU.b (bpdsm/latchup.py).
+latchup: deps all
+	$(PYTHON) -m bpdsm.latchup $(DRAWN:%=build/gds/%.gds)
+
+check: deps all test latchup
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \

@@ -251,7 +251,9 @@ model's spectrum and its SNDR against input level with the parameters of the tt 
 ========
 
 The comparator and the DAC, whose delays set the excess loop delay, are drawn in Magic, DRC
-and LVS clean, and every bench simulates their extracted netlists (capacitance only). The
+and LVS clean, and every bench simulates their extracted netlists (capacitance only). No part
+of their N+ Activ lies more than 20 um from a substrate tie (rule LU.b): ``make latchup`` reads
+16.9 um at most in the DAC and 14.7 um in the comparator. The
 comparator's master input and regeneration pairs are eight single-emitter units a side, each
 with its own 100 ohm ballast, placed in three folded rows with dummies, so that every unit stays
 a mismatch draw of its own in the extracted netlist. Its dout tracks are shielded with vss.

@@ -891,6 +891,12 @@ The failures met on the way are listed below.
   gave 152.8 and 189.7 ps with the hold margin at 38.4 ps or more.
 * Shrinking CDN left its Metal5 plate 0.1 um from the top-plate riser (M5.b). CDN was moved and
   the TopMetal1 strap widened.
+* The tie under the tail row lay up to 28.5 um from the upper parts of the fingers of MT1A, MD,
+  MT2 and MT1B and from the top of MR1, past the 20 um that the kit's rule LU.b allows between
+  any part of N+ Activ in PWell and a substrate tie. The kit's deck passed the cell, as it flags
+  a shape only when no part of it is near a tie. The bus tie now turns up both ends of the row
+  to its top, and ``make latchup`` (bpdsm/latchup.py) measures every part of each shape: 16.9 um
+  at most in the DAC and 14.7 um in the comparator.
 
 In the modulator's dac bench with the redrawn comparator, slow_cold read 184.3 ps of settling,
 46.4 ps of hold margin and 558.3 ps of loop delay. The bench reads 10 ns of pulses from 40 ns

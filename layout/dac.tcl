@@ -226,10 +226,10 @@ foreach {name start fingers} $tail_devices {
 }
 rect metal2 [expr {$at(MT1A) - 0.2}] [expr {$gate_y - 0.25}] [expr {64.9 + $east}] [expr {$gate_y + 0.25}]
 
-# sources down to the ground bus over a substrate tie
+# sources down to the ground bus over a substrate tie, which turns up both ends
 set bus_y [expr {$base - 2.1}]
-rect psd    [expr {$at(MT1A) - 0.4}] [expr {$bus_y - 0.3}] [expr {$at(MR1) + 3.1}] [expr {$bus_y + 0.3}]
-rect psc    [expr {$at(MT1A) - 0.33}] [expr {$bus_y - 0.23}] [expr {$at(MR1) + 3.03}] [expr {$bus_y + 0.23}]
+rect psd    [expr {$at(MT1A) - 1.4}] [expr {$bus_y - 0.3}] [expr {$at(MR1) + 4.06}] [expr {$bus_y + 0.3}]
+rect psc    [expr {$at(MT1A) - 1.33}] [expr {$bus_y - 0.23}] [expr {$at(MR1) + 3.99}] [expr {$bus_y + 0.23}]
 foreach {name start fingers} $tail_devices {
     set bottom [expr {$name eq "MR1" ? $mr1_base : $base}]
     for {set k 0} {$k <= $fingers} {incr k 2} {
@@ -279,7 +279,18 @@ via  via1 $xd -42.25
 rect metal2 [expr {$xd - 0.2}] -42.5 [expr {59.18 + $east}] -42.0
 
 # ground bus, out to the column's riser
-pin vss metal1 [expr {$at(MT1A) - 0.5}] [expr {$bus_y - 0.5}] [expr {67.3 + $east}] [expr {$bus_y + 0.5}]
+pin vss metal1 [expr {$at(MT1A) - 1.4}] [expr {$bus_y - 0.5}] [expr {67.3 + $east}] [expr {$bus_y + 0.5}]
+
+# The tie under the row lies 20 um or more from the upper parts of the fingers,
+# past the 20 um that the kit's latch-up rule LU.b allows between any part of
+# N+ Activ in PWell and a substrate tie. The bus tie turns up both ends of the
+# row to its top, 0.5 um outside the thick oxide, so that no finger is more
+# than 17 um from a tie.
+foreach x [list [expr {$at(MT1A) - 1.4}] [expr {$at(MR1) + 3.46}]] {
+    rect psd    $x [expr {$bus_y - 0.3}] [expr {$x + 0.6}] $top
+    rect psc    [expr {$x + 0.07}] [expr {$bus_y - 0.23}] [expr {$x + 0.53}] [expr {$top - 0.07}]
+    rect metal1 $x [expr {$bus_y - 0.5}] [expr {$x + 0.6}] $top
+}
 via  via1 [expr {67.0 + $east}] $bus_y
 rect metal2 [expr {66.7 + $east}] [expr {$bus_y - 0.5}] [expr {67.3 + $east}] [expr {$bus_y + 1.0}]
 via  via2 [expr {67.0 + $east}] [expr {$bus_y + 0.6}]

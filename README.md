@@ -99,8 +99,8 @@ figure, in `signoff/pending`, which CI prints.
 The project needs ngspice 45, xschem, Magic, KLayout with its Python module, Icarus Verilog,
 Verilator (wake_seq in the loop's co-simulation, built by ngspice's vlnggen),
 OpenROAD with Yosys and the OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with
-the packages in requirements.txt (numpy, scipy, matplotlib and pytest, which `make sim` and
-`make check` install with pip), the SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+the packages in requirements.txt (numpy, scipy, matplotlib, pytest and klayout, which `make sim`
+and `make check` install with pip), the SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
 command of the chip machine (`signoff help`). Only a run whose last line is SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -112,7 +112,8 @@ make datasheet-plots  # the datasheet's plots from the tt runs of the last make 
 make datasheet-runs   # the four benches behind those plots at tt alone (then PLOT_SPEC=build/signoff/plots/spec)
 make pictures         # PNG pictures of the drawn cells in layout/
 make sequencer flow   # wake_seq's Icarus benches, and its OpenROAD flow
-make check            # unit tests, then signoff run on every configuration in signoff/
+make latchup          # distance from every part of N+ Activ to a substrate tie in the drawn cells
+make check            # unit tests, make latchup, then signoff run on every configuration in signoff/
 make costs            # CPU time of the command benches' ngspice runs in the last check
 make model-q80 model-offset model-delay   # model sweeps, design values or MODEL_ARGS
 make model-plots MODEL_JSON=FILE          # model spectrum and SNDR against level in doc/plots
@@ -135,7 +136,7 @@ The folders are listed below.
 | rtl/ | wake_seq, the wake-up sequencer (SystemVerilog) |
 | flow/ | OpenROAD flow settings, constraints and timing script of wake_seq |
 | benches/ | ngspice decks, command benches and the shared testbench parts |
-| bpdsm/ | measurement code, trim search, behavioural loop model, plots |
+| bpdsm/ | measurement code (waveforms, and the latch-up distance of the layouts), trim search, behavioural loop model, plots |
 | tests/ | unit tests; tests/faults holds the planted faults |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |
