@@ -1,6 +1,7 @@
 # =============================================================================
 # loop.py      whole modulator from power-up, with the sequencer
 # =============================================================================
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +24,8 @@ BANK, WAVES = loop.BANK, loop.WAVES
 # the trim search runs beside them. DAC1's collectors see the tank's capacitance but
 # hardly its codes.
 MID_CODES = (8, 3)
+# the whole circuit runs at the first of these that goes through
+RELTOLS = ("1e-4", "5e-5")
 
 
 # -----------------------------------------------------------------------------
@@ -62,9 +65,27 @@ def whole_circuit(corner, ctrim, gtrim, source_amplitude):
                "wrdata loop.txt " + " ".join(
                    w if w in ("clk", "tank", "pins", "pins_cm", "idda", "iddl") else f"v({w})" for w in WAVES),
                *probes]
-    text = bench.deck(corner, "whole modulator from power-up", body, control, params)
+    # While input_gm wakes its input pair saturates, with its collector near its emitter,
+    # and at slow_cold the solver may stop there with "timestep too small" at reltol 1e-4
+    # (design notes, section 8.14). Only that stop is retried, once, at 5e-5.
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = spice.run(text, corner.folder, "loop")
+    failures = []
+    for reltol in RELTOLS:
+        options, count = re.subn(r"reltol=\S+", f"reltol={reltol}", bench.OPTIONS)
+        if count != 1:
+            raise spice.SimulationError(f"no single reltol in {bench.OPTIONS!r}")
+        text = bench.deck(corner, "whole modulator from power-up", body, control, params, options)
+        try:
+            log = spice.run(text, corner.folder, "loop")
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            failures.append(f"reltol {reltol}: {error}")
+            print(f"whole circuit: stopped at reltol {reltol} with timestep too small")
+    else:
+        raise spice.SimulationError(" | ".join(failures))
+    print(f"whole circuit: ran through at reltol {reltol}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     data = spice.read_wrdata(corner.folder / "loop.txt", WAVES)
     return data, stress.figures(spice.measures(log), labels), cpu
@@ -134,7 +155,7 @@ def main():
                         ("full_scale_v", full_scale), ("source_amplitude_v", source)]:
         print(f"{name} = {value:.4f}")
     print(f"whole circuit: power-up ramp {RAMP * 1e9:g} ns, enable at {ENABLE * 1e9:g} ns, "
-          f"stop at {STOP * 1e9:g} ns, reltol 1e-4")
+          f"stop at {STOP * 1e9:g} ns, reltol {RELTOLS[0]} (a stop retried at {RELTOLS[1]})")
 
     data, ((npn_path, vce), (lv_path, lv)), cpu = whole_circuit(corner, ctrim, gtrim, source)
     figures, _ = analyse(data, corner, full_scale)

@@ -1310,6 +1310,26 @@ resonator_held bench at tt meets its rows (held Q 93.9 at -40 C and 2.75 V, held
 -0.337%). The seven extra start points lengthen one trim search from 38 s to 52 s of CPU time
 (sample 1 on one core).
 
+8.14 Whole loop stopped at slow_cold while input_gm wakes
+---------------------------------------------------------
+
+With the substrate ties beside the DAC's tail row (section 6.3), whose extracted netlist moved
+by 0.3 fF at most, the loop bench at slow_cold stopped at 160.5 ns, 40 ns after enable, with
+"timestep too small" in input_gm's Q1 at reltol 1e-4. The DAC drawn before the ties ran through
+the same bench. A copy of the stopped deck that wrote input_gm's nodes read Q1's base at
+2.31 V, its collector at 1.377 V and its emitter at 1.360 V there: while input_gm wakes, its
+input pair saturates, with the base-collector junction up to 0.93 V forward, until the
+common-mode loop pulls the pins from vdda (2.25 V) to their 1.40 V by about 190 ns (the same
+nodes in the run at 5e-5). The deck ran through at reltol 5e-5. The bench now
+retries the whole circuit once at 5e-5 when ngspice stops with "timestep too small", fails on
+any other error or a second stop, and prints the reltol that ran through.
+
+At slow_cold the retried run (``signoff sim signoff/bpdsm.toml loop --corner slow_cold``,
+comparator and DAC extracted) reads the figures of the run before the ties to the fourth
+digit: tone -5.6389 dBFS, valid 139.1 ns, power 32.814 mW, npn_vce 1.2104 V against
+1.2103 V, and the tank swing 89.23 mV against 89.20 mV. Its whole-circuit CPU time rose from
+927 s to 1,536 s, the stopped run included.
+
 9 Behavioural model
 ===================
 
