@@ -280,20 +280,20 @@ rect metal2 [expr {$xd - 0.2}] -42.5 [expr {59.18 + $east}] -42.0
 
 # ground bus, out to the column's riser
 pin vss metal1 [expr {$at(MT1A) - 1.4}] [expr {$bus_y - 0.5}] [expr {67.3 + $east}] [expr {$bus_y + 0.5}]
+via  via1 [expr {67.0 + $east}] $bus_y
+rect metal2 [expr {66.7 + $east}] [expr {$bus_y - 0.5}] [expr {67.3 + $east}] [expr {$bus_y + 1.0}]
+via  via2 [expr {67.0 + $east}] [expr {$bus_y + 0.6}]
 
-# The tie under the row lies 20 um or more from the upper parts of the fingers,
-# past the 20 um that the kit's latch-up rule LU.b allows between any part of
-# N+ Activ in PWell and a substrate tie. The bus tie turns up both ends of the
-# row to its top, 0.5 um outside the thick oxide, so that no finger is more
-# than 17 um from a tie.
+# Alone, the tie under the row would leave the upper parts of the 50 um fingers
+# more than the 20 um from a substrate tie that the kit's latch-up rule LU.b
+# allows for any part of N+ Activ in PWell. So the bus tie turns up both ends
+# of the row to its top, 0.5 um outside the thick oxide, and no part of a
+# finger is more than 17 um from a tie.
 foreach x [list [expr {$at(MT1A) - 1.4}] [expr {$at(MR1) + 3.46}]] {
     rect psd    $x [expr {$bus_y - 0.3}] [expr {$x + 0.6}] $top
     rect psc    [expr {$x + 0.07}] [expr {$bus_y - 0.23}] [expr {$x + 0.53}] [expr {$top - 0.07}]
     rect metal1 $x [expr {$bus_y - 0.5}] [expr {$x + 0.6}] $top
 }
-via  via1 [expr {67.0 + $east}] $bus_y
-rect metal2 [expr {66.7 + $east}] [expr {$bus_y - 0.5}] [expr {67.3 + $east}] [expr {$bus_y + 1.0}]
-via  via2 [expr {67.0 + $east}] [expr {$bus_y + 0.6}]
 
 # -----------------------------------------------------------------------------
 # Reset level, power-down and bias parts
